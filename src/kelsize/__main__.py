@@ -1,0 +1,3 @@
+from kelsize.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,10 @@
+cell = "column_buffer"
+kit = "nokit"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+
+[devices.M1]
+model = "nfet_01v8_lvt"
+w = 4.0
+l = 2.0
+

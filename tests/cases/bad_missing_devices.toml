@@ -1,0 +1,5 @@
+cell = "column_buffer"
+kit = "sky130A"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+

@@ -1,0 +1,8 @@
+cell = "column_buffer"
+kit = "sky130A"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+
+[devices.M1]
+w = 4.0
+l = 2.0

@@ -1,0 +1,11 @@
+# Only M1 is given, so the first other device the template places is missing
+cell = "column_buffer"
+kit = "sky130A"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+
+[devices.M1]
+model = "nfet_01v8_lvt"
+w = 4.0
+l = 2.0
+

@@ -1,0 +1,5 @@
+# Appended to specs/column_buffer.toml: a device the template never places
+[devices.MX1]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 1.0

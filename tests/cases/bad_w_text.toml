@@ -1,0 +1,9 @@
+cell = "column_buffer"
+kit = "sky130A"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+
+[devices.M1]
+model = "nfet_01v8_lvt"
+w = "4u"
+l = 2.0

@@ -1,0 +1,107 @@
+# kelsize
+
+kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer for a column driver, on the SKY130 PDK (kit `sky130A`). The circuit lives in a Jinja2 netlist template (`templates/column_buffer.spice.j2`) and the device sizes in a specification (`specs/column_buffer.toml`). `kelsize size` puts the two together into a SPICE netlist and a `sizes.json` that the layout step reads.
+
+## Setting up
+
+The project needs a Python 3.11 virtual environment with the package installed in it:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+```
+
+After that, two commands build and test everything from source:
+
+```
+make
+make test
+```
+
+`make` renders the netlist into `build/column_buffer/` and then draws the layout into `build/layout/`. The layout step reports an error until the `kelsize.layout` module is in place. `make signoff` runs the signoff configuration and `make clean` removes `build/`.
+
+## Tools
+
+Signoff is judged by `signoff`, a tool installed on the machine that is not part of this project. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that all failures are listed on `signoff/pending`, so the design is not finished yet.
+
+The other tools are also taken from the machine:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | simulation |
+| Magic 8.3 | layout, DRC and extraction |
+| netgen | LVS |
+| KLayout | layout viewing and DRC |
+| `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | device models and corners |
+
+`PDK_ROOT` must point at the PDK installation (`/opt/pdk` on this machine). The Python dependencies (numpy, scipy, jinja2, spicelib and pytest) are all served by PyPI, so no substitute was needed.
+
+## Commands
+
+| Command | Does | State |
+|---|---|---|
+| `kelsize lut` | lookup tables of device characteristics | not built |
+| `kelsize size SPEC [--out DIR]` | netlist and `sizes.json` from a specification | built |
+| `kelsize bench` | testbench runs | not built |
+| `kelsize mc` | Monte Carlo runs | not built |
+| `kelsize layout [--sizes FILE] [--out DIR]` | layout from `sizes.json` | hands over to `kelsize.layout` |
+| `kelsize signoff [CONFIG]` | `signoff run signoff/column_buffer.toml` | built |
+| `kelsize views` | views for release | not built |
+
+A command that is not built yet says so and exits with code 2. Its item stands on `signoff/pending`. An error in the input is reported on a single line beginning with `kelsize: error:`, and the exit code is 1. Nothing is written unless the whole run succeeds. `kelsize signoff` returns the exit code of `signoff` unchanged.
+
+## Writing a specification
+
+The specification names the cell, the kit, the template and the ports of the subcircuit in order, followed by one table for each device:
+
+```toml
+cell = "column_buffer"
+kit = "sky130A"
+template = "templates/column_buffer.spice.j2"
+ports = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
+
+[devices.M1]
+model = "nfet_01v8_lvt"
+w = 4.0
+l = 2.0
+
+[devices.R0]
+model = "res_xhigh_po_0p35"
+l = 80.0
+group = "bias"
+```
+
+Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` prefix and must be a subcircuit of the kit. A resistor takes its width from the model name (`0p35` is 0.35 um), so it has no `w`. The optional `fingers` (default 1) only splits the drawn device and does not appear in the netlist. A device belongs to group `core` unless it is marked `group = "bias"`.
+
+`kelsize size` checks these rules:
+
+- a core device is `nfet_01v8_lvt` or `pfet_01v8_lvt` with `l` of at least 0.35 um
+- a bias device may use any model of the kit
+- `w` and `l` are positive numbers of at most six significant digits, because the netlist prints them with `%g`
+- every device of the specification is placed exactly once by the template, and the template places no other
+- the `.subckt` line lists the ports in the order of `ports`
+- no instance carries a multiplier (`m=`), because the layout draws what the netlist says
+
+The template places a device with `{{ dev("M1") }}`, which expands to the model and its sizes (for example `sky130_fd_pr__nfet_01v8_lvt w=4 l=2`). The variables `spec_path` and `template_path` are also available. The instance name must be `X` followed by the device name.
+
+## sizes.json
+
+`sizes.json` is read back from the rendered netlist, so it always agrees with it. It holds the cell, the kit, the ports and one entry for each instance in netlist order:
+
+```json
+{
+  "name": "M1",
+  "model": "sky130_fd_pr__nfet_01v8_lvt",
+  "w": 4.0,
+  "l": 2.0,
+  "fingers": 1,
+  "group": "core",
+  "pins": {"d": "na", "g": "INP", "s": "tn", "b": "VSS"}
+}
+```
+
+A resistor has the pins `r0`, `r1` and `sub`.
+
+## Continuous integration
+
+`.ci/run` creates the virtual environment, installs the package, and runs `make`, `make test` and `signoff run signoff/column_buffer.toml`. It prints the time taken by each step and then `signoff/pending`. The run fails when signoff fails, and otherwise when the tests or the build fail.
