@@ -30,6 +30,14 @@ def render(spec):
         used.append(name)
         return device_card(spec.devices[name])
 
+    # Parallel copies are separate instances, since ngspice can drop m= on a subcircuit
+    def inst(name, nodes):
+        card = dev(name)
+        count = spec.devices[name].count
+        return "\n".join(
+            f"X{instance_name(name, index)} {nodes} {card}" for index in range(1, count + 1)
+        )
+
     try:
         source = spec.template.read_text()
         environment = jinja2.Environment(
@@ -37,7 +45,7 @@ def render(spec):
         )
         template = environment.from_string(source)
         text = template.render(
-            dev=dev, spec_path=str(spec.path), template_path=str(spec.template)
+            dev=dev, inst=inst, spec_path=str(spec.path), template_path=str(spec.template)
         )
     except jinja2.TemplateSyntaxError as exc:
         raise SpecError(f"{spec.template}:{exc.lineno}: {exc.message}")
@@ -52,6 +60,19 @@ def render(spec):
     if unused:
         raise SpecError(f"{spec.path}: device {unused[0]} is not used by {spec.template}")
     return text
+
+
+def instance_name(name, index):
+    return name if index == 1 else f"{name}_{index}"
+
+
+def device_of(instance, devices):
+    if instance in devices:
+        return instance
+    base, _, index = instance.rpartition("_")
+    if base in devices and index.isdigit() and 2 <= int(index) <= devices[base].count:
+        return base
+    return None
 
 
 def logical_lines(text):
@@ -172,15 +193,17 @@ def sizes(spec, text):
             raise SpecError(f"instance X{name} appears twice")
         seen.add(name)
 
-        device = spec.devices.get(name)
-        if device is None:
+        base = device_of(name, spec.devices)
+        if base is None:
             raise SpecError(f"instance X{name} has no device {name} in {spec.path}")
+        device = spec.devices[base]
         if (instance["model"], instance["w"], instance["l"]) != (device.full_model, device.w, device.l):
             raise SpecError(f"instance X{name} does not carry the sizes of device {name}")
 
         devices.append(
             {
                 "name": name,
+                "device": base,
                 "model": instance["model"],
                 "w": instance["w"],
                 "l": instance["l"],

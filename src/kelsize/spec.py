@@ -11,7 +11,7 @@ PREFIX = "sky130_fd_pr__"
 CORE_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 MIN_CORE_L = 0.35
 GROUPS = ("core", "bias")
-DEVICE_KEYS = {"model", "w", "l", "fingers", "group"}
+DEVICE_KEYS = {"model", "w", "l", "fingers", "count", "group"}
 TOP_KEYS = ("cell", "kit", "template", "ports", "devices")
 
 
@@ -27,6 +27,7 @@ class Device:
     l: float
     fingers: int = 1
     group: str = "core"
+    count: int = 1
 
     @property
     def is_resistor(self):
@@ -164,11 +165,15 @@ def _device(name, table, path):
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SpecError(f"{where}: fingers = {fingers!r} must be an integer >= 1")
 
+    count = table.get("count", 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SpecError(f"{where}: count = {count!r} must be an integer >= 1")
+
     group = table.get("group", "core")
     if group not in GROUPS:
         raise SpecError(f"{where}: group {group!r} must be one of {', '.join(GROUPS)}")
 
-    return Device(name=name, model=model, w=width, l=length, fingers=fingers, group=group)
+    return Device(name=name, model=model, w=width, l=length, fingers=fingers, group=group, count=count)
 
 
 def _core_rules(device, path):

@@ -1,0 +1,27 @@
+DC tracking of the column buffer, INP from 0.15 V to 1.35 V with INN tied to OUT
+.param vdd=1.35
+
+Vdd vdd 0 {vdd}
+Vddb vddb_src 0 {vdd}
+Vsssb vssb 0 0
+Vmeasp vddb_src vddb 0
+Vin inp 0 0.75
+xdut vdd 0 vddb vssb inp out out column_buffer
+Cload out 0 100p
+
+.control
+dc Vin 0.15 1.35 0.01
+let err = abs(v(out) - v(inp))
+let in_n = abs(i(Vsssb))
+let in_p = abs(i(Vmeasp))
+meas dc err_max max err
+meas dc classb_n_max max in_n
+meas dc classb_p_max max in_p
+let err_mv = err_max * 1e3
+let classb_n_na = classb_n_max * 1e9
+let classb_p_na = classb_p_max * 1e9
+echo "err_mv = $&err_mv"
+echo "classb_n_na = $&classb_n_na"
+echo "classb_p_na = $&classb_p_na"
+.endc
+.end
