@@ -193,13 +193,14 @@ def mos_cell(cell_name, device):
     top_half = max(length - 0.04, 0.37) / 2
     top = (units(strips[0] + pitch / 2 - top_half), units(-gate_y - 0.115),
            units(last_gate + top_half), units(-gate_y + 0.115))
+    metal1 = [bar, top]
 
     parameters = {"w": width, "l": length, "nf": fingers, "m": 1, "guard": 1,
                   "viagr": 100, "viagl": 0, "viagt": 0, "viagb": 0}
     body = pins["b"]
     isolated = body != (GROUND if kind == "nfet" else SUPPLY)
     cell = Cell(cell_name, device, kind, device["model"], parameters,
-                units(ring_x / 2 + 0.265), units(ring_y / 2 + 0.265), cell_pins, [bar, top],
+                units(ring_x / 2 + 0.265), units(ring_y / 2 + 0.265), cell_pins, metal1,
                 body=body, isolated=isolated)
     if isolated and kind == "nfet":
         # Tap of the n-well ring, on the bottom line of contacts that deep_nwell_draw paints
@@ -569,6 +570,20 @@ def run_magic(script, out_dir):
         raise LayoutError(f"Magic stopped early with exit code {code} (see {log_path})")
 
 
+def clear_timestamps(path):
+    """Zero the dates of the library and of every structure in a GDS file."""
+    data = bytearray(path.read_bytes())
+    offset = 0
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        if data[offset + 2] in (0x01, 0x05) and length == 28:   # BGNLIB, BGNSTR
+            data[offset + 4:offset + 28] = bytes(24)
+        offset += length
+    path.write_bytes(bytes(data))
+
+
 def build(sizes_path, out_dir):
     data = load_sizes(sizes_path)
     cells, rows, channels, spines, (width, height) = plan(data)
@@ -591,6 +606,8 @@ def build(sizes_path, out_dir):
     gds = out_dir / f"{cell}.gds"
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"Magic wrote no {gds}")
+    # Magic stamps the modification date with the time of writing even with nodatestamp
+    clear_timestamps(gds)
     print(f"layout: wrote {gds} in {time.monotonic() - start:.1f} s", flush=True)
     return gds
 
