@@ -41,14 +41,14 @@ WELL_GAP = 1.4
 DNW_MARGIN = 1.4       # device edge to deep n-well edge
 DNW_RING = 0.4         # n-well ring beyond the deep n-well
 DNW_TO_NWELL = 4.6
-TRACK_PITCH = 0.75
+TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.34
 TRACK_END = 0.25
 TRACK_SPACE = 0.35
-CHANNEL_MARGIN = 0.5
+CHANNEL_MARGIN = 0.35
 SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.3
-RISER_WIDTH = 0.2
+RISER_WIDTH = 0.28
 RESISTOR_SEGMENT = 5.0
 
 
@@ -268,6 +268,7 @@ def make_cells(data):
 class Row:
     kind: str
     cells: list = field(default_factory=list)
+    bottom: int = 0
     base: int = 0
 
     @property
@@ -400,16 +401,29 @@ def route(rows, block_width):
     return channels, spines
 
 
+def row_gap(below, above):
+    if below.kind == "pfet" and above.kind == "pfet" and any(
+            cell.isolated for cell in below.cells + above.cells):
+        return units(WELL_GAP)
+    return 0
+
+
 def stack(rows, channels, extra=None):
-    """Vertical positions of channels and rows, bottom up."""
+    """Vertical positions of rows and tracks, bottom up.
+
+    The tracks of a row run in metal3 over its own devices, which use no metal3, and the
+    row is raised above a channel only when they do not fit in its height."""
     y = 0
     for index, (row, (tracks, count)) in enumerate(zip(rows, channels)):
+        if index:
+            y += row_gap(rows[index - 1], row)
         if extra:
             y += extra[index]
-        top = y + units(2 * CHANNEL_MARGIN) + max(count - 1, 0) * units(TRACK_PITCH)
+        need = units(2 * CHANNEL_MARGIN) + max(count - 1, 0) * units(TRACK_PITCH)
+        row.bottom = y
+        row.base = y + max(0, need - row.height)
         for track in tracks:
-            track.y = top - units(CHANNEL_MARGIN) - track.index * units(TRACK_PITCH)
-        row.base = top
+            track.y = y + units(CHANNEL_MARGIN) + track.index * units(TRACK_PITCH)
         for cell in row.cells:
             cell.y = row.base + cell.height // 2
         y = row.base + row.height
@@ -460,11 +474,10 @@ def tcl_script(data, cells, rows, channels, spines, block):
                    and not row.cells[start].isolated
                    and row.cells[end + 1].body == row.cells[start].body):
                 end += 1
-            if end > start:
+            if not row.cells[start].isolated:
                 first, last = row.cells[start], row.cells[end]
-                top = max(c.y + c.half_height for c in row.cells[start:end + 1])
-                lines.append(f"kelsize::rect nwell {first.x - first.half_width} {row.base} "
-                             f"{last.x + last.half_width} {top}")
+                lines.append(f"kelsize::rect nwell {first.x - first.half_width} {row.bottom} "
+                             f"{last.x + last.half_width} {row.base + row.height}")
             start = end + 1
 
     # Deep n-well islands
@@ -494,7 +507,10 @@ def tcl_script(data, cells, rows, channels, spines, block):
         for x, y, net in pins:
             track = track_of[index][net]
             lines.append(f"kelsize::via1 {x} {y}")
-            lines.append(f"kelsize::rect metal2 {x - half} {track.y} {x + half} {y}")
+            # The riser covers both via pads whole, so that no notch is left between
+            # them when the track passes close to the pin
+            lines.append(f"kelsize::rect metal2 {x - half} {min(y, track.y) - units(0.19)} "
+                         f"{x + half} {max(y, track.y) + units(0.19)}")
             lines.append(f"kelsize::via2 {x} {track.y}")
 
     # Tracks and spines
