@@ -396,7 +396,8 @@ def route(rows, block_width):
                 spans[net] = (min(left, spines[net]), max(right, spines[net]))
             left, right = spans[net]
             if right - left < units(1.0):
-                spans[net] = (left - units(0.5), left + units(0.5))
+                middle = (left + right) // 2
+                spans[net] = (middle - units(0.5), middle + units(0.5))
         channels.append(assign_tracks(spans))
     return channels, spines
 
