@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from kelsize import netlist
+from kelsize.netlist import device_of
 from kelsize.cli import main
 from kelsize.spec import SpecError, load
 
@@ -49,7 +50,7 @@ def test_core_devices_are_lvt(built):
         model = next(word for word in reversed(words) if "=" not in word)
         if "fet_" not in model:
             continue
-        if spec.devices[words[0][1:]].group != "bias":
+        if spec.devices[device_of(words[0][1:], spec.devices)].group != "bias":
             assert model in CORE_MODELS, line
 
 
@@ -68,7 +69,10 @@ def test_sizes_agree_with_netlist(built):
     _, lines = instance_lines(text)
     assert table["cell"] == "column_buffer"
     assert [device["name"] for device in table["devices"]] == [line.split()[0][1:] for line in lines]
-    assert {device["name"] for device in table["devices"]} == set(spec.devices)
+    assert {device["device"] for device in table["devices"]} == set(spec.devices)
+    for name, device in spec.devices.items():
+        copies = [entry for entry in table["devices"] if entry["device"] == name]
+        assert len(copies) == device.count, name
 
     for device, line in zip(table["devices"], lines):
         words = line.split()
@@ -83,8 +87,8 @@ def test_sizes_agree_with_netlist(built):
         else:
             assert list(device["pins"]) == ["d", "g", "s", "b"]
             assert device["w"] == float(params["w"])
-        assert device["fingers"] == spec.devices[device["name"]].fingers
-        assert device["group"] == spec.devices[device["name"]].group
+        assert device["fingers"] == spec.devices[device["device"]].fingers
+        assert device["group"] == spec.devices[device["device"]].group
 
 
 def test_multiplier_is_rejected():
@@ -103,3 +107,18 @@ def test_stray_line_is_rejected():
     text = ".subckt column_buffer A B\nM1 A B B B nch w=4 l=2\n.ends\n"
     with pytest.raises(SpecError, match="unexpected line"):
         netlist.parse(text, "column_buffer")
+
+
+def test_count_repeats_the_instance(tmp_path):
+    spec_file = tmp_path / "count.toml"
+    template = tmp_path / "count.spice.j2"
+    template.write_text('.subckt column_buffer A B\n{{ inst("M1", "A B B B") }}\n.ends column_buffer\n')
+    spec_file.write_text(
+        f'cell = "column_buffer"\nkit = "sky130A"\ntemplate = "{template}"\nports = ["A", "B"]\n'
+        '[devices.M1]\nmodel = "nfet_01v8_lvt"\nw = 1\nl = 1\ncount = 3\n'
+    )
+    files = netlist.build(load(spec_file))
+    lines = [line for line in files["column_buffer.spice"].splitlines() if line.startswith("X")]
+    assert [line.split()[0] for line in lines] == ["XM1", "XM1_2", "XM1_3"]
+    table = json.loads(files["sizes.json"])
+    assert [entry["device"] for entry in table["devices"]] == ["M1"] * 3

@@ -1,0 +1,116 @@
+Design review of the column buffer
+==================================
+
+The plan was reviewed before design work began. Each finding below gives the failing case
+that was shown, its severity, what changed in the plan or the design, and the check that
+covers it. Where the covering check is not built yet, the row names it and signoff/pending
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loop at tt, 27 C, 1.5 V, 50 pF: long weak-inversion mirrors give node 1 about
+       57 MOhm, so A1 is 150 to 230 and the phase margin 6 to 30 degrees.
+     - serious
+     - Ratio A1^2 (gm_AB/gm1)(C1/CL) budgeted at 0.84 or less. The summing branch (M13,
+       M14) is short (L = 0.5 um) to hold node 1 low, and the comparators take their gates
+       from the mirror gates (nw, nz), never from node 1.
+     - Row phase_margin at 50, 100 and 200 pF on the extracted block. The sizing test that
+       predicts the ratio comes with sizing as code (pending kelsize:sizing).
+   * - R2
+     - tracking_mc at tt, 1.35 V, INP near 0.15 V: a 20 um2 p input device alone gives
+       2.9 mV of sigma, so 40 samples pass together only about one time in eight.
+     - serious
+     - Size each end of the input range on its own.
+     - Row tracking_mc. The v0 input devices are smaller than the plan's 85 um2 (p) and
+       27 um2 (n), so the row is expected to miss and stands on signoff/pending.
+   * - R3
+     - A reference that never starts passes a lone supply-current maximum.
+     - serious
+     - The supply bench ramps in 1 us and 1 ms and prints rest_err_mv for
+       startup_tracking. The start-up device MS1 is turned off by MS2 once pb carries
+       current, so it draws no static current.
+     - Rows startup_tracking and quiescent_current, both ramps, every corner.
+   * - R4
+     - Delta(W/L) = 0 on the MN1 side: the loop can keep I(MN1) far under 6 uA, so
+       quiescent_current need not fail.
+     - serious
+     - The fault names the class-B rest-current row of the patched side.
+     - The [[fault]] entry, which comes with sizing as code (pending kelsize:faults).
+   * - R5
+     - sf, -10 C, 1.35 V, INP at 1.30 V: VDS of the n pair goes negative with p-mirror
+       diode loads.
+     - serious
+     - Seen in a v0 probe (19 mV tracking error at sf, -10 C). Both pairs now fold into
+       current sources MF1, MF2 and MG1, MG2 through cascodes MK1, MK2 and MJ1, MJ2, so
+       each pair drain sits about 0.15 V from its rail.
+     - Rows tracking and settling_rise at sf, -10 C, 1.35 V.
+   * - R6
+     - 1.65 V: the copy in each comparator sits near the far rail, so drain-voltage
+       error (12% to 76%) eats the Delta allowance, and the class-B pfet leaks at its real
+       rest VGS.
+     - serious
+     - The comparator copies MC1 to MC4 are cascoded from the class-AB stack voltages, so
+       copy and reference see nearly the same VDS. The class-B gates are driven by
+       inverters, so each rests exactly at its rail. MP2 has L = 2 um to hold its leakage.
+     - Rows classb_n_quiescent, classb_p_quiescent and their mismatch rows.
+   * - R7
+     - 0.2 V to 1.3 V into 100 pF: slow class-B turn-on and overshoot at turn-off.
+     - serious
+     - A current-gain stage (MD, MA against MU) and an inverter follow each comparator.
+       The v0 step run still shows overshoot at turn-off and repeated class-B turn-ons.
+     - Rows settling_rise and settling_fall, and the turn-on counts printed by the step
+       bench.
+   * - R8
+     - The literal eq. 1 stack spans 12 pA to 5.1 uA over the corners.
+     - serious
+     - Rail-referenced stacks (MB8R on MN2R, MB7R on MP1R) set the class-AB current.
+     - The eq. 1 study of the sizing report (pending kelsize:sizing) and every row.
+   * - R9
+     - The quiescent-current count left out the gate stacks and the reference's rise at
+       ff, 85 C.
+     - minor
+     - Every branch is counted.
+     - Row quiescent_current and its stretch row.
+   * - R10
+     - Body forward bias is worst when cold.
+     - minor
+     - MR1 and MR2 are checked at ff, -10 C, 1.65 V.
+     - Row body_forward_bias.
+   * - R11
+     - With 200 pF the output pole is near 100 Hz.
+     - minor
+     - The loop bench sweeps from 1 mHz and reads gain_db there.
+     - Row dc_loop_gain.
+   * - R12
+     - Tables bounded by 1.5 V miss 1.65 V and forward VSB.
+     - minor
+     - Sweep VGS and VDS to 1.8 V and VSB from -0.45 V to 1.35 V.
+     - The table tests (pending kelsize:lut).
+   * - R13
+     - The FOM at printed precision fails on rounding (552.7 against 553.4).
+     - minor
+     - Compare within the interval of each input's printed precision.
+     - The FOM test (pending kelsize:fom_test).
+   * - R14
+     - iq could be read as the sum of all four supply pins.
+     - minor
+     - iq is I(VDD) + I(VDDB), as the locked row says.
+     - Row quiescent_current (benches/supply.sp).
+   * - R15
+     - A swapped-edge prediction test passes when both edges are alike.
+     - minor
+     - Hold the predictions on a case with the class-B nfet at a quarter width too.
+     - The prediction tests (pending kelsize:prediction_tests).
+   * - R16
+     - The fault slot of the CI budget was too short.
+     - minor
+     - The first landing times each bench on the extracted netlist.
+     - doc/timing.rst.

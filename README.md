@@ -18,7 +18,7 @@ make
 make test
 ```
 
-`make` renders the netlist into `build/column_buffer/` and then draws the layout into `build/layout/`. The layout step reports an error until the `kelsize.layout` module is in place. `make signoff` runs the signoff configuration and `make clean` removes `build/`.
+`make` renders the netlist into `build/column_buffer/` and then draws the layout into `build/layout/`. `make signoff` runs the signoff configuration and `make clean` removes `build/`.
 
 ## Tools
 
@@ -44,7 +44,7 @@ The other tools are also taken from the machine:
 | `kelsize size SPEC [--out DIR]` | netlist and `sizes.json` from a specification | built |
 | `kelsize bench` | testbench runs | not built |
 | `kelsize mc` | Monte Carlo runs | not built |
-| `kelsize layout [--sizes FILE] [--out DIR]` | layout from `sizes.json` | hands over to `kelsize.layout` |
+| `kelsize layout [--sizes FILE] [--out DIR]` | Magic layout from `sizes.json` | built (plain rows, see doc/layout.rst) |
 | `kelsize signoff [CONFIG]` | `signoff run signoff/column_buffer.toml` | built |
 | `kelsize views` | views for release | not built |
 
@@ -71,7 +71,7 @@ l = 80.0
 group = "bias"
 ```
 
-Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` prefix and must be a subcircuit of the kit. A resistor takes its width from the model name (`0p35` is 0.35 um), so it has no `w`. The optional `fingers` (default 1) only splits the drawn device and does not appear in the netlist. A device belongs to group `core` unless it is marked `group = "bias"`.
+Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` prefix and must be a subcircuit of the kit. A resistor takes its width from the model name (`0p35` is 0.35 um), so it has no `w`. The optional `count` (default 1) repeats the instance in parallel (`XM1`, `XM1_2`, ...), which is how mirror ratios are set, because the kit's models are binned by width and a scaled width does not scale the current exactly. The optional `fingers` (default 1) only splits the drawn device and does not appear in the netlist. A device belongs to group `core` unless it is marked `group = "bias"`.
 
 `kelsize size` checks these rules:
 
@@ -82,15 +82,16 @@ Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` p
 - the `.subckt` line lists the ports in the order of `ports`
 - no instance carries a multiplier (`m=`), because the layout draws what the netlist says
 
-The template places a device with `{{ dev("M1") }}`, which expands to the model and its sizes (for example `sky130_fd_pr__nfet_01v8_lvt w=4 l=2`). The variables `spec_path` and `template_path` are also available. The instance name must be `X` followed by the device name.
+The template places a device with `{{ inst("M1", "na INP tn VSS") }}`, which expands to one instance line for each copy, with the model and its sizes (for example `XM1 na INP tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2`). `{{ dev("M1") }}` gives the model and sizes alone. The variables `spec_path` and `template_path` are also available.
 
 ## sizes.json
 
-`sizes.json` is read back from the rendered netlist, so it always agrees with it. It holds the cell, the kit, the ports and one entry for each instance in netlist order:
+`sizes.json` is read back from the rendered netlist, so it always agrees with it. It holds the cell, the kit, the ports and one entry for each instance in netlist order, where `device` names the specification entry of a repeated instance:
 
 ```json
 {
   "name": "M1",
+  "device": "M1",
   "model": "sky130_fd_pr__nfet_01v8_lvt",
   "w": 4.0,
   "l": 2.0,
