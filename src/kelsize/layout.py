@@ -450,7 +450,7 @@ def well_keepout(rows):
 
 # Tcl script
 
-def tcl_script(data, cells, rows, channels, spines, block):
+def tcl_script(data, cells, rows, channels, spines):
     lines = [f"# {data['cell']}: written by kelsize.layout from sizes.json; do not edit",
              f"source {{{HELPERS}}}",
              "if {[catch {",
@@ -615,7 +615,7 @@ def build(sizes_path, out_dir):
     for stale in list(out_dir.glob("*.mag")) + [out_dir / f"{cell}.gds"]:
         stale.unlink(missing_ok=True)
     script = out_dir / f"{cell}.tcl"
-    script.write_text(tcl_script(data, cells, rows, channels, spines, (width, height)))
+    script.write_text(tcl_script(data, cells, rows, channels, spines))
     print(f"layout: wrote {script}, running Magic", flush=True)
 
     start = time.monotonic()
