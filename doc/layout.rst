@@ -7,8 +7,8 @@ the PDK's own generators, places and wires them, and writes the GDS::
 
     kelsize layout --sizes build/column_buffer/sizes.json --out build/layout
 
-Magic needs about 3 s for the 98 devices of the current netlist. With the sizes of this
-writing the block is 44 um wide and 62 um tall (about 2,800 um2, against the 4,000 um2 limit).
+Magic needs about 4 s for the 128 devices of the v1 netlist, which give a block of
+48.6 um by 69.3 um (3,369 um2, against the 4,000 um2 limit).
 
 Floorplan
 ---------
