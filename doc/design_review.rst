@@ -114,3 +114,41 @@ holds it.
      - minor
      - The first landing times each bench on the extracted netlist.
      - doc/timing.rst.
+
+Second review
+-------------
+
+A second reading of the plan and the specification brought two more cases. Each was run
+on the v1 schematic where a bench could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Large-signal stability is never checked at 50 pF. The step bench uses 100 pF, the
+       loop row is small-signal with class-B off, and the track row is DC. Run with
+       benches/large_step.sp (steps to 0.2, 0.75 and 1.3 V): at tt, 27 C, 1.5 V, 50 pF the
+       class-B devices turned on 679 times in one edge window and OUT kept swinging by
+       256 mV; at ff, -10 C, 1.65 V, 225 turn-ons and 452 mV. At 200 pF (tt) there was one
+       turn-on and 0.35 mV.
+     - serious
+     - Not fixed in v1. The turn-off budget of sizing as code must hold at 50 pF.
+     - Rows large_signal_turnons and large_signal_ringing of signoff/column_buffer.toml,
+       at 50 and 200 pF. Both stand on signoff/pending.
+   * - S2
+     - The phase-margin budget counts only OUT and node 1, while the offset budget makes
+       the mirror gates large. Take 50 pF, A1 = 30 dB and 0.15 uA in MP1 and MN2: a mirror
+       pole near 4 Mrad/s leaves about 20 degrees with one pair on.
+     - serious
+     - The budget is part of sizing as code, which is not built. Its description on
+       signoff/pending (kelsize:sizing) holds the rule to count every mirror pole with
+       offset-sized gates and comparator loads. The loop bench already sees every pole of
+       the extracted block.
+     - Row phase_margin (29.7 degrees at ff, -10 C, 1.5 V, 50 pF on the v1 block) and the
+       sizing test that comes with sizing as code.

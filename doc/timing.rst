@@ -1,0 +1,69 @@
+Run times
+=========
+
+These figures replace the planned CI budget. They were measured on this machine
+(8 cores, 24 GiB) on 2026-12-23 with the v1 sizes and layout (commit 42c1fa1).
+
+Benches on the extracted netlist
+--------------------------------
+
+One run of each deck as sign-off wrote it (tt, 27 C, 1.5 V unless noted), started by hand
+from its run folder with one ngspice thread, six runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Point
+     - Time
+   * - supply
+     - ramp of 1 ms
+     - 3.0 s
+   * - supply
+     - ramp of 1 us
+     - 1.9 s
+   * - step
+     - 100 pF
+     - 6.4 s
+   * - loop
+     - 100 pF, three input levels
+     - 1.1 s
+   * - track
+     - 1.35 V, corner
+     - 12.6 s
+   * - track
+     - 1.35 V, mismatch sample 1
+     - 12.7 s
+
+Sign-off makes 540 runs: 90 supply, 45 step, 135 loop, 15 track at the corners and 120
+track with mismatch. The track runs take most of the time because the DC sweep has 121
+points of 10 mV each.
+
+Sign-off and CI
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores (CI run on a clean clone)
+     - 6 cores (sign-off alone)
+   * - install (venv and pip)
+     - 38 s
+     -
+   * - make (netlist and layout)
+     - 6 s
+     -
+   * - make test
+     - 17 s
+     -
+   * - signoff run (DRC, LVS, extraction, 540 bench runs, one fault)
+     - 409 s
+     - 414 s wall, 38.5 min of CPU
+   * - whole CI
+     - 470 s
+     -
+
+The CPU time of the sign-off run shows that two cores need about 20 minutes for sign-off,
+so CI fits in its 60 minutes on a 2-core machine. A run pinned to two cores is recorded
+below once it has finished.
