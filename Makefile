@@ -7,9 +7,9 @@ SPEC = specs/$(CELL).toml
 BUILD = build/$(CELL)
 SIZES = $(BUILD)/sizes.json
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout lut test signoff clean
 
-all: netlist layout
+all: netlist layout lut
 
 netlist: $(SIZES)
 
@@ -19,6 +19,10 @@ $(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py)
 
 layout: netlist
 	$(KELSIZE) layout --sizes $(SIZES) --out build/layout
+
+# kelsize lut rebuilds only the tables whose deck or model library changed
+lut:
+	$(KELSIZE) lut --devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5
 
 test:
 	$(PYTHON) -m pytest -q tests

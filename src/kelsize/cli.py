@@ -8,7 +8,7 @@ from pathlib import Path
 from kelsize import netlist
 from kelsize.spec import SpecError, load
 
-PENDING = ("lut", "bench", "mc", "views")
+PENDING = ("bench", "mc", "views")
 DEFAULT_SIGNOFF = "signoff/column_buffer.toml"
 
 
@@ -45,6 +45,40 @@ def layout(args):
     return result or 0
 
 
+def numbers(text, kind=float):
+    try:
+        return tuple(kind(item) for item in text.split(",") if item.strip())
+    except ValueError:
+        raise Failure(f"'{text}' is not a comma-separated list of numbers")
+
+
+def lut(args):
+    from kelsize import lut_run
+
+    grid = lut_run.Grid(
+        lengths=numbers(args.lengths) if args.lengths else lut_run.LENGTHS,
+        vsb=numbers(args.vsb) if args.vsb else lut_run.VSB,
+        step=args.step,
+    )
+    try:
+        return lut_run.build(
+            devices=[name.strip() for name in args.devices.split(",") if name.strip()],
+            vdd=args.vdd,
+            jobs=args.jobs,
+            out=args.out,
+            kit=args.kit,
+            corners=tuple(args.corners.split(",")) if args.corners else lut_run.CORNERS,
+            temps=numbers(args.temps) if args.temps else lut_run.TEMPS,
+            grid=grid,
+            ngspice=args.ngspice,
+        )
+    except lut_run.LutError as exc:
+        raise Failure(str(exc))
+    except lut_run.SweepsFailed as exc:
+        print(f"kelsize: error: {exc}", file=sys.stderr)
+        return 3
+
+
 def signoff(args):
     command = shutil.which("signoff")
     if command is None:
@@ -75,6 +109,20 @@ def parser():
     command.add_argument("--sizes", default="build/column_buffer/sizes.json")
     command.add_argument("--out", default="build/layout")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("lut", help="characterise devices into look-up tables")
+    command.add_argument("--devices", required=True, help="comma-separated, such as nfet_01v8_lvt,pfet_01v8_lvt")
+    command.add_argument("--vdd", type=float, required=True, help="supply of the summary bias (VDS = vdd/2)")
+    command.add_argument("-j", "--jobs", type=int, help="parallel ngspice runs (default: all cores)")
+    command.add_argument("--out", default="build/lut")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--corners", help="comma-separated subset of tt,ss,ff,sf,fs")
+    command.add_argument("--temps", help="comma-separated, in C (default -10,27,85)")
+    command.add_argument("--lengths", help="comma-separated, in um (default 0.35,0.5,1,2,4,8)")
+    command.add_argument("--vsb", help="comma-separated, in V (default -0.45,...,1.35)")
+    command.add_argument("--step", type=float, default=0.05, help="VGS and VDS step in V")
+    command.add_argument("--ngspice", default="ngspice", help=argparse.SUPPRESS)
+    command.set_defaults(run=lut)
 
     command = commands.add_parser("signoff", help="run signoff on the configuration")
     command.add_argument("config", nargs="?", default=DEFAULT_SIGNOFF)

@@ -40,7 +40,7 @@ The other tools are also taken from the machine:
 
 | Command | Does | State |
 |---|---|---|
-| `kelsize lut` | lookup tables of device characteristics | not built |
+| `kelsize lut --devices LIST --vdd V [-j N]` | lookup tables of device characteristics | built (see doc/lut.rst) |
 | `kelsize size SPEC [--out DIR]` | netlist and `sizes.json` from a specification | built |
 | `kelsize bench` | testbench runs | not built |
 | `kelsize mc` | Monte Carlo runs | not built |
@@ -49,6 +49,8 @@ The other tools are also taken from the machine:
 | `kelsize views` | views for release | not built |
 
 A command that is not built yet says so and exits with code 2. Its item stands on `signoff/pending`. An error in the input is reported on a single line beginning with `kelsize: error:`, and the exit code is 1. Nothing is written unless the whole run succeeds. `kelsize signoff` returns the exit code of `signoff` unchanged.
+
+`kelsize lut` characterises the core devices with ngspice at the five process corners and at -10, 27 and 85 C, and writes one table for each device, corner and temperature to `build/lut/`, with `summary.csv` beside them. Unlike the other commands it keeps the tables of the sweeps that finished when another fails, and it exits with code 3 after listing the deck and log of each failed sweep. A second call builds only the tables that are missing or out of date. `make` runs it, and doc/lut.rst describes the tables and how to read them.
 
 ## Writing a specification
 
