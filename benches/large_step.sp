@@ -9,16 +9,15 @@ Vin inp 0 pwl(0 0.75 2u 0.75 2.001u 0.2 12u 0.2 12.001u 0.75 22u 0.75 22.001u 1.
 xdut vdd 0 vddb vssb inp out out column_buffer
 Cload out 0 {cload}
 
-* A turn-on is a rising crossing of 5 uA in either class-B device, so a device that idles
-* near a microampere is not counted. Each edge should need at most one turn-on, of the
+* A turn-on is the gate drive of either class-B device crossing half the supply (dn rising,
+* dp falling). The supply current is not used, because it rings numerically when a gate snaps. Each edge should need at most one turn-on, of the
 * device that moves OUT towards the target. unsettled_mv is the largest swing of OUT over
 * the last 2 us before the next edge, which shows ringing that never dies out.
 .control
 tran 2n 42u 0 5n
 let points = length(time)
-let in_n = i(Vsssb)
-let in_p = i(Vmeasp)
-let on = (in_n gt 5u) + (in_p gt 5u)
+let half = vecmax(v(vdd)) / 2
+let on = (v(xdut.dn) gt half) + (v(xdut.dp) lt half)
 let next = on[1,points-1]
 let last = on[0,points-2]
 let rising = next gt last

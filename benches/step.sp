@@ -11,7 +11,8 @@ Cload out 0 100p
 
 * Each edge gets 10 us. Settling is the last time |OUT - final| exceeds 11 mV (1% of the
 * 1.1 V step), with the final value read 0.1 us before the next edge, so the offset is not
-* counted as a settling error. An edge that never settles reads about 9.9 us.
+* counted as a settling error. An edge that never settles, or whose output moves less than
+* 90% of the step, reads 9.9 us or close to it.
 .control
 tran 2n 22u 0 5n
 let rise = (time gt 2u) * (time lt 11.9u)
@@ -24,6 +25,16 @@ let out_rise = time * (err_rise gt 0.011)
 let out_fall = time * (err_fall gt 0.011)
 let ts_rise_us = (vecmax(out_rise) - 2u) * 1e6
 let ts_fall_us = (vecmax(out_fall) - 12u) * 1e6
+
+* an output that did not make 90% of the step has not settled, whatever it reads
+meas tran start_rise find v(out) at=2u
+meas tran start_fall find v(out) at=12u
+if final_rise - start_rise lt 0.99
+  let ts_rise_us = 9.9
+end
+if start_fall - final_fall lt 0.99
+  let ts_fall_us = 9.9
+end
 
 * slew between 20% and 80% of the swing
 let t20r = vecmin(time + 1 - rise * (v(out) gt 0.42))
@@ -38,8 +49,12 @@ let in_n = i(Vsssb)
 let in_p = i(Vmeasp)
 let ipeak_n_ua = vecmax(in_n * fall) * 1e6
 let ipeak_p_ua = vecmax(in_p * rise) * 1e6
-let on_n = (in_n gt 1u) * fall
-let on_p = (in_p gt 1u) * rise
+* Turn-ons are counted on the class-B gate drives (dn rising, dp falling through half the
+* supply), because the supply current rings numerically when a gate snaps and would be
+* counted many times.
+let half = vecmax(v(vdd)) / 2
+let on_n = (v(xdut.dn) gt half) * fall
+let on_p = (v(xdut.dp) lt half) * rise
 let points = length(time)
 let next_n = on_n[1,points-1]
 let last_n = on_n[0,points-2]
