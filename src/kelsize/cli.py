@@ -45,9 +45,9 @@ def layout(args):
     return result or 0
 
 
-def numbers(text, kind=float):
+def numbers(text):
     try:
-        return tuple(kind(item) for item in text.split(",") if item.strip())
+        return tuple(float(item) for item in text.split(",") if item.strip())
     except ValueError:
         raise Failure(f"'{text}' is not a comma-separated list of numbers")
 
