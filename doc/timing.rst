@@ -64,6 +64,18 @@ Sign-off and CI
      - 470 s
      -
 
-The CPU time of the sign-off run shows that two cores need about 20 minutes for sign-off,
-so CI fits in its 60 minutes on a 2-core machine. A run pinned to two cores is recorded
-below once it has finished.
+A whole CI run of the same commit on a clean clone, pinned to two cores of this machine
+with taskset while other work shared the machine, took 1211 s (about 20 minutes) and
+passed. Two later additions lengthen it: the large-step rows add 90 transient runs of
+about 12 s each (about 9 minutes on two cores, estimated from their time in
+`signoff sim`), and the look-up tables below add about 80 s. CI therefore stays near
+30 minutes on two cores, inside its 60 minutes.
+
+Look-up tables
+--------------
+
+`kelsize lut --devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5` builds 30 tables, one ngspice
+process each. On this machine, with a load average near 5 from other runs, the whole build
+took 79 s with `-j 2` and 34 s on all 8 cores. Most of each 5 s to 9 s sweep is ngspice
+reading the combined model library. A second call with every table up to date takes
+about 3 s. The tests build two small tables of their own and take 25 s to 40 s.
