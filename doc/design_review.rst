@@ -152,3 +152,10 @@ on the v1 schematic where a bench could show it.
        the extracted block.
      - Row phase_margin (29.7 degrees at ff, -10 C, 1.5 V, 50 pF on the v1 block) and the
        sizing test that comes with sizing as code.
+   * - S3
+     - The stability budget pairs a ratio of 0.84 with 40 degrees. For two poles the phase
+       margin is 90 - atan(ratio), so 0.84 gives 50 degrees and 40 degrees needs 1.19 or
+       less (kelsize.equations, tests/test_equations.py).
+     - minor
+     - The budget keeps 0.84, which is the stricter of the two, so no bar is eased.
+     - The stability functions of kelsize.equations and their tests.
