@@ -138,7 +138,10 @@ on the v1 schematic where a bench could show it.
        256 mV; at ff, -10 C, 1.65 V, 225 turn-ons and 452 mV. At 200 pF (tt) there was one
        turn-on and 0.35 mV.
      - serious
-     - Not fixed in v1. The turn-off budget of sizing as code must hold at 50 pF.
+     - The class-B lockout (ML1 to ML14 with the inverters MF1N/MF1P and MF2N/MF2P) holds the opposite side off for about a
+       microsecond after any class-B event (doc/sizing.rst). On the schematic the same
+       runs then gave one turn-on and under 0.4 mV at every point above. The turn-off
+       budget of sizing as code must still hold at 50 pF.
      - Rows large_signal_turnons and large_signal_ringing of signoff/column_buffer.toml,
        at 50 and 200 pF. Both stand on signoff/pending.
    * - S2
@@ -159,3 +162,49 @@ on the v1 schematic where a bench could show it.
      - minor
      - The budget keeps 0.84, which is the stricter of the two, so no bar is eased.
      - The stability functions of kelsize.equations and their tests.
+
+Review of the class-B lockout
+-----------------------------
+
+The lockout added for S1 changes the class-B path, so it was reviewed in the same way
+before it was kept. The reviewer got the requirements, the plan and the changed netlist,
+and ran the benches at hot and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - step, ff, 85 C, 1.65 V, 100 pF: leakage of ML7 and ML8 (0.42/0.35 um) beat the pull-down
+       ML9 and held zn at 1.61 V at rest, so MP2 never fired. ts_rise was 3.45 us against
+       1.62 us without the lockout (5.20 against 2.21 us at tt, 85 C, 1.5 V).
+     - serious
+     - ML7 and ML8 are 2 um long. The same run then gave 1.62 us with 131 uA of class-B
+       current.
+     - Row settling_rise at the hot corners.
+   * - L2
+     - step, ff, 85 C, 1.65 V, 100 pF, falling edge: ML2 pulls zp down while dn is still
+       rising, so the hold pulls kn back and MN1 carries 9 uA instead of 180 uA. ts_fall
+       was 2.32 us against 1.29 us without the lockout.
+     - serious
+     - The hold is now released by a light inverter (MF1N/MF1P, MF2N/MF2P) that follows kn
+       faster than dn. This was not enough at that corner: the run still gives 2.32 us with
+       29 uA, because kn only falls to 0.67 V there and both dn and ML2 sit half on. Still
+       open. A sign-off run of the lockout without these inverters gave a better falling
+       edge (44 instead of 45 points over 2 us) but one mismatch sample with 173 nA of
+       class-B pfet rest current (tt, 27 C, sample 13), so the rest margin under mismatch
+       is thin in both versions.
+     - Row settling_fall (open on signoff/pending).
+   * - L3
+     - Two edges in quick succession at 100 pF, tt, 27 C, 1.5 V: a fall 1.5 us after a rise
+       settles in 1.82 us against 1.30 us without the lockout, because the recovery of zp and
+       zn takes 1.1 us to 1.6 us.
+     - minor
+     - None yet. The recovery must stay near 1 us at the slow corners. No bench covers
+       back-to-back edges yet.
+     - Not covered. Stands on signoff/pending as kelsize:back_to_back_edges.

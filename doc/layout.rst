@@ -7,8 +7,9 @@ the PDK's own generators, places and wires them, and writes the GDS::
 
     kelsize layout --sizes build/column_buffer/sizes.json --out build/layout
 
-Magic needs about 4 s for the 128 devices of the v1 netlist, which give a block of
-48.6 um by 69.3 um (3,369 um2, against the 4,000 um2 limit).
+Magic needs about 4 s for the 152 devices of the v2 netlist (with the class-B lockout),
+which give a block of 51.6 um by 75.6 um (3,899 um2, against the 4,000 um2 limit). The v1
+netlist of 128 devices gave 3,369 um2.
 
 Floorplan
 ---------

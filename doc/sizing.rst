@@ -41,6 +41,10 @@ groups of the template (templates/column_buffer.spice.j2).
    * - Class-B
      - MC1 to MC4 with cascodes, MD, MA, MU, inverters MI, outputs MN1, MP2
      - Current comparators, current gain, rail-to-rail gate drive
+   * - Class-B lockout
+     - ML1 to ML14, MF1N, MF1P, MF2N, MF2P
+     - After any class-B event the side that is not driving is held off for about a
+       microsecond, so a turn-off overshoot cannot fire the opposite device
    * - Boosters
      - MN1A, MR1, MP2A, MR2
      - Forward-bias the body of MN1 (p-well in deep n-well) and MP2 (own n-well) while
@@ -105,6 +109,23 @@ about 0.5 uA), so kn and kp swing in tens of nanoseconds and the turn-off oversh
 under the dead zone of about 14 mV on the falling edge. The rising edge is slower, because
 near 1.3 V only the n pair drives the comparators, and MP1 then finishes the edge in
 triode.
+
+The class-B path needs about 40 ns to turn off. At 50 pF the slew rate reaches 2.4 V/us
+(tt) to 4.4 V/us (ff, -10 C), so the overshoot is 100 mV to 180 mV, far above the dead
+zone, and without further measures the opposite device fires and a limit cycle follows
+(second review S1). A larger dead zone or a faster path did not absorb that much overshoot
+in the v1 study, so a lockout was added. Any class-B activity pulls zp low (ML1 from kp, ML2
+from dn) and zn high (ML7 from kn, ML8 from dp). While zp is low, ML5 and ML6 hold kn high,
+so MN1 stays off unless it is already driving, and zn does the same for MP2 through ML11
+and ML12. zp and zn recover through ML3 and ML9 (bias copies of a few tens of nA) into the
+gate capacitors ML4 and ML10 (2.5/2 um) in about 1.1 us to 1.6 us at tt. A side also
+trips its own lockout once its gate has switched (ML2 from dn, ML8 from dp, current-limited
+by ML13 and ML14), which stops it firing again on the same edge. The hold of a side is
+released by the light inverters MF1N/MF1P and MF2N/MF2P, which follow kn and kp faster than the heavy
+class-B gates do, so that a side does not hold itself off while it turns on. ML7 and ML8
+are 2 um long, because at 0.35 um their leakage at ff, 85 C held zn high at rest and kept
+MP2 off for good. The overshoot is then removed by the class-AB loop. Note that a second large step
+within the recovery time is handled by the class-AB path alone.
 
 Current
 -------

@@ -2,7 +2,8 @@ Run times
 =========
 
 These figures replace the planned CI budget. They were measured on this machine
-(8 cores, 24 GiB) on 2026-12-23 with the v1 sizes and layout (commit 42c1fa1).
+(8 cores, 24 GiB) on 2026-12-23, first with the v1 sizes and layout (commit 42c1fa1) and
+then with the class-B lockout added (v2).
 
 Benches on the extracted netlist
 --------------------------------
@@ -35,8 +36,8 @@ from its run folder with one ngspice thread, six runs side by side.
      - 1.35 V, mismatch sample 1
      - 12.7 s
 
-Sign-off makes 540 runs: 90 supply, 45 step, 135 loop, 15 track at the corners and 120
-track with mismatch. The track runs take most of the time because the DC sweep has 121
+Sign-off makes 630 runs: 90 supply, 45 step, 135 loop, 90 large-step, 15 track at the
+corners and 120 track with mismatch. The track runs take most of the time because the DC sweep has 121
 points of 10 mV each.
 
 Sign-off and CI
@@ -68,8 +69,12 @@ A whole CI run of the same commit on a clean clone, pinned to two cores of this 
 with taskset while other work shared the machine, took 1211 s (about 20 minutes) and
 passed. Two later additions lengthen it: the large-step rows add 90 transient runs of
 about 12 s each (about 9 minutes on two cores, estimated from their time in
-`signoff sim`), and the look-up tables below add about 80 s. CI therefore stays near
-30 minutes on two cores, inside its 60 minutes.
+`signoff sim`), and the look-up tables below add about 80 s. With the class-B lockout
+(v2 before its review, 148 instances) a whole sign-off run took 13 min 20 s on 5 cores, with 64 minutes of
+CPU time, while a review run shared the machine. Two cores therefore need about 32 minutes
+for sign-off, and CI stays near 40 minutes on a 2-core machine, inside its 60 minutes.
+The track runs (135 of about 12 s) and the large-step runs (90 of about 15 s) take most of
+it.
 
 Look-up tables
 --------------
