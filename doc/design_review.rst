@@ -166,9 +166,10 @@ on the v1 schematic where a bench could show it.
 Review of the class-B lockout
 -----------------------------
 
-The lockout added for S1 changes the class-B path, so it was reviewed in the same way
-before it was kept. The reviewer got the requirements, the plan and the changed netlist,
-and ran the benches at hot and fast corners.
+The lockout added for S1 changes the class-B path, so its first version went to a
+reviewer who had no part in it, with the requirements, the plan and the changed netlist. The
+reviewer ran the benches at hot and fast corners. The fixes in the table were made after
+that review and were checked only by the runs named there, not by a second review.
 
 .. list-table::
    :header-rows: 1
