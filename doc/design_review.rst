@@ -43,7 +43,10 @@ holds it.
        quiescent_current need not fail.
      - serious
      - The fault names the class-B rest-current row of the patched side.
-     - The [[fault]] entry, which comes with sizing as code (pending kelsize:faults).
+     - The [[fault]] entry delta_zero_mn1_side (MN1 side only), which must fail
+       classb_n_quiescent. It is not caught by the v2 block, because the current-gain stage
+       after the comparator keeps MN1 off on its own, and it stands on signoff/pending as a
+       miss. The MP2 side has no entry yet.
    * - R5
      - sf, -10 C, 1.35 V, INP at 1.30 V: VDS of the n pair goes negative with p-mirror
        diode loads.

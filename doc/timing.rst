@@ -74,7 +74,9 @@ about 12 s each (about 9 minutes on two cores, estimated from their time in
 CPU time, while a review run shared the machine. Two cores therefore need about 32 minutes
 for sign-off, and CI stays near 40 minutes on a 2-core machine, inside its 60 minutes.
 The track runs (135 of about 12 s) and the large-step runs (90 of about 15 s) take most of
-it.
+it. The CI run of the final v2 commit (44aa163) on a clean clone with 8 cores took 668 s:
+install 26 s, make 35 s (netlist, layout and the 30 tables), make test 68 s and sign-off
+539 s.
 
 Look-up tables
 --------------
