@@ -1,7 +1,7 @@
-Column buffer sizes (v1, by hand)
+Column buffer sizes (v2, by hand)
 =================================
 
-The sizes in specs/column_buffer.toml were chosen by hand calculation and then corrected
+The sizes in specs/column_buffer.toml (v1 sizes plus the class-B lockout of v2) were chosen by hand calculation and then corrected
 with short ngspice runs of the schematic. They stand until sizing as code replaces them.
 This page gives the reasoning for each group, in the order of the budgets: stability,
 headroom, offset, class-B rest current, speed, current, body bias and area. Operating-point
