@@ -1,4 +1,9 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# Set-up is part of the build: the first make creates .venv and installs the package with
+# its dependencies, and later runs reuse it until pyproject.toml changes.
+PYTHON3 ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+READY = $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 KELSIZE = $(PYTHON) -m kelsize
@@ -7,27 +12,35 @@ SPEC = specs/$(CELL).toml
 BUILD = build/$(CELL)
 SIZES = $(BUILD)/sizes.json
 
-.PHONY: all netlist layout lut test signoff clean
+.PHONY: all setup netlist layout lut test signoff clean
 
 all: netlist layout lut
+
+setup: $(READY)
+
+# a half-made environment would be reused, so the marker is written last
+$(READY): pyproject.toml
+	test -x $(PYTHON) || $(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 netlist: $(SIZES)
 
 # kelsize writes the netlist and sizes.json together, so sizes.json stands for both
-$(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py)
+$(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py) | $(READY)
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
 
 layout: netlist
 	$(KELSIZE) layout --sizes $(SIZES) --out build/layout
 
 # kelsize lut rebuilds only the tables whose deck or model library changed
-lut:
+lut: | $(READY)
 	$(KELSIZE) lut --devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5
 
-test:
+test: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: | $(READY)
 	$(KELSIZE) signoff
 
 clean:

@@ -4,21 +4,16 @@ kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer f
 
 ## Setting up
 
-The project needs a Python 3.11 virtual environment with the package installed in it:
-
-```
-python3 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-```
-
-After that, two commands build and test everything from source:
+On a fresh clone two commands do all the set-up, build and test:
 
 ```
 make
 make test
 ```
 
-`make` renders the netlist into `build/column_buffer/` and then draws the layout into `build/layout/`. `make signoff` runs the signoff configuration and `make clean` removes `build/`.
+The first `make` creates a Python virtual environment in `.venv` with `python3` (3.11 or newer), installs the package there with its dependencies from `pyproject.toml`, and then renders the netlist into `build/column_buffer/`, draws the layout into `build/layout/` and builds the look-up tables into `build/lut/`. Later runs reuse the environment and install again only when `pyproject.toml` changes. `make test` makes the same environment when it is missing and runs the tests. `make signoff` runs the signoff configuration and `make clean` removes `build/` (the environment stays).
+
+After the first `make`, `kelsize` is called from the environment, either directly as `.venv/bin/kelsize size specs/column_buffer.toml` or after `source .venv/bin/activate` as plain `kelsize`.
 
 ## Tools
 
@@ -107,4 +102,4 @@ A resistor has the pins `r0`, `r1` and `sub`.
 
 ## Continuous integration
 
-`.ci/run` creates the virtual environment, installs the package, and runs `make`, `make test` and `signoff run signoff/column_buffer.toml`. It prints the time taken by each step and then `signoff/pending`. The run fails when signoff fails, and otherwise when the tests or the build fail.
+`.ci/run` runs `make`, `make test` and `signoff run signoff/column_buffer.toml` on the clean clone, so the environment comes from `make` exactly as above. It prints the time taken by each step and then `signoff/pending`. The run fails when signoff fails, and otherwise when the tests or the build fail.
