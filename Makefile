@@ -14,7 +14,7 @@ SIZES = $(BUILD)/sizes.json
 
 .PHONY: all setup netlist layout lut test signoff clean
 
-all: netlist layout lut
+all: lut netlist layout
 
 setup: $(READY)
 
@@ -26,8 +26,9 @@ $(READY): pyproject.toml
 
 netlist: $(SIZES)
 
-# kelsize writes the netlist and sizes.json together, so sizes.json stands for both
-$(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py) | $(READY)
+# kelsize writes the netlist, sizes.json and the budgets together, so sizes.json stands for all;
+# the budgets read the tables, which lut keeps up to date
+$(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
 
 layout: netlist
@@ -35,9 +36,9 @@ layout: netlist
 
 # kelsize lut rebuilds only the tables whose deck or model library changed
 lut: | $(READY)
-	$(KELSIZE) lut --devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5
+	$(KELSIZE) lut --devices nfet_01v8_lvt,pfet_01v8_lvt --resistors res_xhigh_po_0p35 --vdd 1.5
 
-test: | $(READY)
+test: | $(READY) lut
 	$(PYTHON) -m pytest -q tests
 
 signoff: | $(READY)

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +10,7 @@ from kelsize import netlist
 from kelsize.spec import load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT_PATH = Path(ROOT)
 
 DECK = """* operating point of column_buffer at tt, 27 C, 1.5 V, INP = 0.75 V
 .lib {lib} tt
@@ -23,8 +25,12 @@ xdut vdd 0 vddb vssb inp out out column_buffer
 op
 let error_mv = (v(out) - v(inp)) * 1e3
 let classb_n_na = i(Vssb) * 1e9
+let iq_ua = -(i(Vdd) + i(Vddb)) * 1e6
+let iab_na = (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmp1_2.msky130_fd_pr__pfet_01v8_lvt[id]) * -1e9
 echo "error_mv = $&error_mv"
 echo "classb_n_na = $&classb_n_na"
+echo "iq_ua = $&iq_ua"
+echo "iab_na = $&iab_na"
 .endc
 .end
 """
@@ -42,7 +48,7 @@ def operating_point(tmp_path_factory):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     values = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    if done.returncode != 0 or set(values) != {"error_mv", "classb_n_na"}:
+    if done.returncode != 0 or set(values) != {"error_mv", "classb_n_na", "iq_ua", "iab_na"}:
         pytest.fail(f"ngspice operating point failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return {name: float(value) for name, value in values.items()}
 
@@ -53,3 +59,32 @@ def test_output_follows_input(operating_point):
 
 def test_class_b_nfet_is_off(operating_point):
     assert abs(operating_point["classb_n_na"]) < 50
+
+
+@pytest.fixture(scope="module")
+def model():
+    import json
+
+    from kelsize.buffer_model import ColumnBuffer, Point
+
+    if not (ROOT_PATH / "build" / "lut" / "res_xhigh_po_0p35" / "nom.npz").is_file():
+        pytest.fail("the tables are not built; run make first")
+    spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
+    sizes = json.loads(netlist.build(spec)["sizes.json"])
+    buffer = ColumnBuffer(sizes, Point("tt", 27.0, 1.5), root=ROOT_PATH / "build" / "lut")
+    return buffer, buffer.bias(0.75)
+
+
+# The budgets predict these from the tables alone, so they are held against the operating point.
+# A factor of 2 either way fails.
+def test_predicted_quiescent_current(operating_point, model):
+    buffer, bias = model
+    predicted = sum(buffer.supply_branches(bias).values()) * 1e6
+    assert predicted == pytest.approx(operating_point["iq_ua"], rel=0.2)
+
+
+def test_predicted_class_ab_current(operating_point, model):
+    # The model reads the floating control from 5 um tables, 0.5 um and 1 um devices sit in
+    # other width bins, so it is 30% low here
+    _, bias = model
+    assert bias.currents["MP1"] * 1e9 == pytest.approx(abs(operating_point["iab_na"]), rel=0.4)

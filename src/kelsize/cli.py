@@ -1,4 +1,5 @@
 import argparse
+import json
 import importlib
 import shutil
 import subprocess
@@ -22,8 +23,13 @@ class Parser(argparse.ArgumentParser):
 
 
 def size(args):
+    from kelsize import sizing
+
     spec = load(args.spec)
     files = netlist.build(spec)
+    targets = sizing.load_targets(spec.path)
+    if targets is not None:
+        files.update(sizing.size(json.loads(files["sizes.json"]), targets))
     out_dir = Path(args.out) if args.out else Path("build") / spec.cell
     try:
         netlist.write(out_dir, files)
@@ -53,15 +59,16 @@ def numbers(text):
 
 
 def lut(args):
-    from kelsize import lut_run
+    from kelsize import lut_run, res_table
 
     grid = lut_run.Grid(
         lengths=numbers(args.lengths) if args.lengths else lut_run.LENGTHS,
         vsb=numbers(args.vsb) if args.vsb else lut_run.VSB,
         step=args.step,
     )
+    resistors = [name.strip() for name in (args.resistors or "").split(",") if name.strip()]
     try:
-        return lut_run.build(
+        code = lut_run.build(
             devices=[name.strip() for name in args.devices.split(",") if name.strip()],
             vdd=args.vdd,
             jobs=args.jobs,
@@ -72,6 +79,15 @@ def lut(args):
             grid=grid,
             ngspice=args.ngspice,
         )
+        if resistors:
+            _, lib = lut_run.library(args.kit)
+            temps = numbers(args.temps) if args.temps else lut_run.TEMPS
+            for model in resistors:
+                for path in res_table.build(model, lib, temps, args.out, args.ngspice):
+                    print(path, flush=True)
+        return code
+    except res_table.ResistorError as exc:
+        raise Failure(str(exc))
     except lut_run.LutError as exc:
         raise Failure(str(exc))
     except lut_run.SweepsFailed as exc:
@@ -113,6 +129,7 @@ def parser():
     command = commands.add_parser("lut", help="characterise devices into look-up tables")
     command.add_argument("--devices", required=True, help="comma-separated, such as nfet_01v8_lvt,pfet_01v8_lvt")
     command.add_argument("--vdd", type=float, required=True, help="supply of the summary bias (VDS = vdd/2)")
+    command.add_argument("--resistors", help="comma-separated kit resistors to tabulate, such as res_xhigh_po_0p35")
     command.add_argument("-j", "--jobs", type=int, help="parallel ngspice runs (default: all cores)")
     command.add_argument("--out", default="build/lut")
     command.add_argument("--kit", default="sky130A")

@@ -46,6 +46,14 @@ class Table:
         self._linear = {
             name: RegularGridInterpolator(points, self.data[name]) for name in QUANTITIES
         }
+        # The same values for the fast path along VGS, which interpolates the other three axes by hand
+        self._grids = {
+            id(self._log_current): np.log(current),
+            id(self._gm_id): gm / current,
+            id(self._log_gain): np.log(np.maximum(gm, CURRENT_FLOOR) / gds),
+        }
+        self._grids.update({id(self._linear[name]): self.data[name] for name in QUANTITIES})
+        self._log_l = np.log(self.axes["l"])
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temp:g} C)"
@@ -75,26 +83,40 @@ class Table:
 
     # ratios and per-width current
     def gm_id(self, vds, vsb, l, vgs):
-        return float(self._gm_id(self._point(vgs, vds, vsb, l))[0])
+        return self._at(self._gm_id, self._point(vgs, vds, vsb, l))
 
     def gm_gds(self, vds, vsb, l, vgs=None, gm_id=None):
-        return float(np.exp(self._log_gain(self._bias(vgs, gm_id, vds, vsb, l))[0]))
+        return float(np.exp(self._at(self._log_gain, self._bias(vgs, gm_id, vds, vsb, l))))
 
     def id_w(self, vds, vsb, l, vgs=None, gm_id=None):
-        return float(np.exp(self._log_current(self._bias(vgs, gm_id, vds, vsb, l))[0]))
+        return float(np.exp(self._at(self._log_current, self._bias(vgs, gm_id, vds, vsb, l))))
 
     def lookup(self, name, vds, vsb, l, vgs=None, gm_id=None):
         if name not in QUANTITIES:
             raise KeyError(f"{name} is not one of {', '.join(QUANTITIES)}")
-        return float(self._linear[name](self._bias(vgs, gm_id, vds, vsb, l))[0])
+        return self._at(self._linear[name], self._bias(vgs, gm_id, vds, vsb, l))
 
     # inversion along VGS
     def _curve(self, interpolator, vds, vsb, l):
-        grid = self.axes["vgs"]
-        base = self._point(grid[0], vds, vsb, l)
-        points = np.repeat(base[None, :], len(grid), axis=0)
-        points[:, 3] = grid
-        return grid, interpolator(points)
+        # Multilinear in log L, VSB and VDS as RegularGridInterpolator does, but for a whole VGS row
+        base = self._point(self.axes["vgs"][0], vds, vsb, l)
+        slices, weights = [], []
+        for grid, value in zip((self._log_l, self.axes["vsb"], self.axes["vds"]), base[:3]):
+            if len(grid) == 1:
+                slices.append(slice(0, 1))
+                weights.append(np.ones(1))
+                continue
+            index = int(np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2))
+            weight = (value - grid[index]) / (grid[index + 1] - grid[index])
+            slices.append(slice(index, index + 2))
+            weights.append(np.array([1 - weight, weight]))
+        block = self._grids[id(interpolator)][tuple(slices)]
+        values = np.einsum("i,j,k,ijkv->v", *weights, block)
+        return self.axes["vgs"], values
+
+    def _at(self, interpolator, point):
+        grid, curve = self._curve(interpolator, point[2], point[1], float(np.exp(point[0])))
+        return float(np.interp(point[3], grid, curve))
 
     def gm_id_curve(self, vds, vsb, l):
         return self._curve(self._gm_id, vds, vsb, l)

@@ -1,0 +1,516 @@
+"""The column buffer topology as code: bias currents, loop and class-B figures from the tables.
+
+Every figure comes from the device tables of kelsize lut and the resistor table, with no
+simulator. Node voltages that the tables need as VDS are estimated from the gate voltages of
+the stages around them, as a designer would on paper.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from scipy.optimize import brentq
+
+from kelsize import budgets, lut, res_table
+from kelsize.spec import PREFIX
+
+UT_FLOOR = 0.05
+# Lowest VDS used for a table look-up of a device in triode
+VDS_FLOOR = 0.05
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    temp: float
+    vdd: float
+
+    @property
+    def resistor_corner(self):
+        return {"ss": "high", "ff": "low"}.get(self.corner, "nom")
+
+    def __str__(self):
+        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+
+
+@dataclass
+class Part:
+    """One device of the specification, all its parallel copies together."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+    count: int
+    pins: dict
+
+    @property
+    def width(self):
+        return self.w * self.count
+
+    @property
+    def area(self):
+        return self.w * self.l * self.count
+
+
+def parts_from_sizes(sizes):
+    parts = {}
+    for entry in sizes["devices"]:
+        name = entry["device"]
+        model = entry["model"]
+        if model.startswith(PREFIX):
+            model = model[len(PREFIX):]
+        if name in parts:
+            parts[name].count += 1
+        else:
+            parts[name] = Part(name, model, float(entry["w"]), float(entry["l"]), 1, dict(entry["pins"]))
+    return parts
+
+
+class Devices:
+    """Table look-ups for the devices of one block at one point (pfet values are magnitudes)."""
+
+    def __init__(self, parts, point, root):
+        self.parts = parts
+        self.point = point
+        self.root = root
+        self.tables = {}
+
+    def part(self, name):
+        try:
+            return self.parts[name]
+        except KeyError:
+            raise ModelError(f"the block has no device {name}, which the column buffer model needs")
+
+    def table(self, name):
+        model = self.part(name).model
+        if model not in self.tables:
+            try:
+                self.tables[model] = lut.load(model, self.point.corner, self.point.temp, self.root)
+            except FileNotFoundError:
+                raise ModelError(
+                    f"no table for {model} at {self.point.corner}, {self.point.temp:g} C under {self.root}; "
+                    "run kelsize lut")
+            except (OSError, KeyError, ValueError) as exc:
+                raise ModelError(f"the table of {model} at {self.point} cannot be read ({exc})")
+        return self.tables[model]
+
+    def _bias(self, name, vds, vsb):
+        part = self.part(name)
+        return self.table(name), part, dict(vds=max(vds, VDS_FLOOR), vsb=vsb, l=part.l)
+
+    def vgs(self, name, current, vds, vsb=0.0):
+        table, part, bias = self._bias(name, vds, vsb)
+        if not current > 0:
+            raise ModelError(f"{name} carries {current:.3g} A at {self.point}; the branch has no current")
+        try:
+            return table.vgs(id_w=current / part.width, **bias)
+        except LookupError as exc:
+            raise ModelError(f"{name} at {self.point}: {exc}")
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        table, part, bias = self._bias(name, vds, vsb)
+        try:
+            return part.width * table.id_w(vgs=min(max(vgs, 0.0), 1.8), **bias)
+        except LookupError as exc:
+            raise ModelError(f"{name} at {self.point}: {exc}")
+
+    def quantity(self, name, quantity, vgs, vds, vsb=0.0):
+        table, part, bias = self._bias(name, vds, vsb)
+        try:
+            return part.width * table.lookup(quantity, vgs=min(max(vgs, 0.0), 1.8), **bias)
+        except LookupError as exc:
+            raise ModelError(f"{name} at {self.point}: {exc}")
+
+
+@dataclass
+class Bias:
+    """Operating point of the block at rest with OUT = INP = level."""
+
+    level: float
+    currents: dict = field(default_factory=dict)
+    gates: dict = field(default_factory=dict)
+    drains: dict = field(default_factory=dict)
+
+
+def _solve_log(function, low, high, what):
+    try:
+        return math.exp(brentq(lambda x: function(math.exp(x)), math.log(low), math.log(high), xtol=1e-6))
+    except ValueError:
+        raise ModelError(f"{what} has no solution between {low:.3g} A and {high:.3g} A")
+
+
+class ColumnBuffer:
+    """The v2 column buffer (templates/column_buffer.spice.j2) at one point."""
+
+    def __init__(self, sizes, point, root="build/lut", routing=None):
+        self.parts = parts_from_sizes(sizes)
+        self.point = point
+        self.root = root
+        self.routing = routing or {}
+        self.dev = Devices(self.parts, point, root)
+        self.vdd = point.vdd
+        self._biases = {}
+        self._stages = {}
+        self._reference()
+        self._stacks()
+
+    # reference and bias lines
+    def _reference(self):
+        dev, vdd = self.dev, self.vdd
+        resistor = self.dev.part("R0")
+        try:
+            self.r0 = res_table.resistance(resistor.model, self.point.resistor_corner, self.point.temp,
+                                           resistor.l, self.root)
+        except res_table.ResistorError as exc:
+            raise ModelError(str(exc))
+        ratio = self.dev.part("MB4").width / self.dev.part("MB3").width
+
+        def excess(current):
+            drop = current * self.r0
+            diode = dev.vgs("MB1", current * ratio, vds=dev.vgs("MB1", current * ratio, 0.4))
+            vsg = dev.vgs("MB3", current, 0.45)
+            upper = dev.vgs("MB2", current, vds=max(vdd - vsg - drop, VDS_FLOOR), vsb=min(drop, 1.35))
+            return diode - upper - drop
+
+        current = _solve_log(excess, 2e-8, 2e-6, f"the reference at {self.point}")
+        self.i_ref = current
+        self.vpb = dev.vgs("MB3", current, 0.45)
+        self.vpb = dev.vgs("MB3", current, self.vpb)
+        self.vnb = dev.vgs("MB1", current * ratio, 0.45)
+        self.vnb = dev.vgs("MB1", current * ratio, self.vnb)
+        self.i_mb4 = current * ratio
+
+    def ncopy(self, name, vds):
+        return self.dev.current(name, self.vnb, vds)
+
+    def pcopy(self, name, vds):
+        return self.dev.current(name, self.vpb, vds)
+
+    def _stack(self, source, diode, floating, vds_source):
+        current = source(vds_source)
+        lower = self.dev.vgs(diode, current, vds=0.4)
+        lower = self.dev.vgs(diode, current, vds=lower)
+        upper = self.dev.vgs(floating, current, vds=0.5, vsb=lower)
+        upper = self.dev.vgs(floating, current, vds=upper, vsb=lower)
+        return current, lower + upper
+
+    def _stacks(self):
+        self.i_stack_n, self.v_stack_n = self._stack(lambda vds: self.pcopy("MB9", vds), "MN2R", "MB8R", self.vdd - 1.0)
+        self.i_stack_p, self.v_stack_p = self._stack(lambda vds: self.ncopy("MB10", vds), "MP1R", "MB7R", self.vdd - 1.0)
+        # the source of each stack sees what is left of the supply
+        self.i_stack_n = self.pcopy("MB9", self.vdd - self.v_stack_n)
+        self.i_stack_p = self.ncopy("MB10", self.vdd - self.v_stack_p)
+
+    # operating point at a level
+    def bias(self, level):
+        if level not in self._biases:
+            self._biases[level] = self._bias(level)
+        return self._biases[level]
+
+    def _bias(self, level):
+        dev, vdd = self.dev, self.vdd
+        bias = Bias(level)
+        currents = bias.currents
+
+        # n pair and its tail
+        tail_node = max(level - 0.45, 0.0)
+        for _ in range(3):
+            tail = self.ncopy("MB6", tail_node)
+            try:
+                tail_node = max(level - dev.vgs("M1", tail / 2, vds=0.6, vsb=min(tail_node, 1.35)), 0.0)
+            except ModelError:
+                tail_node = 0.0
+        currents["MB6"] = self.ncopy("MB6", tail_node)
+        # p pair and its tail
+        tail_node_p = max(vdd - level - 0.45, 0.0)
+        for _ in range(3):
+            tail = self.pcopy("MB5", tail_node_p)
+            try:
+                tail_node_p = max(vdd - level - dev.vgs("M3", tail / 2, vds=0.6, vsb=min(tail_node_p, 1.35)), 0.0)
+            except ModelError:
+                tail_node_p = 0.0
+        currents["MB5"] = self.pcopy("MB5", tail_node_p)
+        for name, tail in (("M1", "MB6"), ("M2", "MB6"), ("M3", "MB5"), ("M4", "MB5")):
+            currents[name] = currents[tail] / 2
+        bias.drains["tn"], bias.drains["tp"] = tail_node, tail_node_p
+
+        # cascode gate lines
+        currents["MQS"] = self.ncopy("MQS", vdd - 0.6)
+        currents["MQ"] = currents["MQS"]
+        vsg_q = dev.vgs("MQ", currents["MQ"], 0.6)
+        currents["MRS"] = self.pcopy("MRS", vdd - 0.6)
+        currents["MR"] = currents["MRS"]
+        vgs_r = dev.vgs("MR", currents["MR"], 0.6)
+
+        # folding sources: na sits VSG(MK1) above vbk, pa VGS(MJ1) below vbj
+        for source, cascode, pair in (("MF1", "MK1", "M1"), ("MF2", "MK2", "M2")):
+            guess = self.pcopy(source, 0.2)
+            vsd = max(vsg_q - dev.vgs(cascode, max(guess - currents[pair], 1e-10), 0.5, vsb=0.1), VDS_FLOOR)
+            currents[source] = self.pcopy(source, vsd)
+            currents[cascode] = currents[source] - currents[pair]
+            bias.drains[source] = vsd
+        for sink, cascode, pair in (("MG1", "MJ1", "M3"), ("MG2", "MJ2", "M4")):
+            guess = self.ncopy(sink, 0.2)
+            vds = max(vgs_r - dev.vgs(cascode, max(guess - currents[pair], 1e-10), 0.5, vsb=0.1), VDS_FLOOR)
+            currents[sink] = self.ncopy(sink, vds)
+            currents[cascode] = currents[sink] - currents[pair]
+            bias.drains[sink] = vds
+
+        # summing diodes
+        currents["M9"] = currents["MK1"] - currents["MJ1"]
+        currents["M10"] = currents["MK2"] - currents["MJ2"]
+        for name in ("M9", "M10"):
+            if currents[name] <= 0:
+                raise ModelError(f"{name} carries no current at {self.point}, level {level:g} V")
+        v_ny = dev.vgs("M9", currents["M9"], 0.45)
+        v_nz = dev.vgs("M10", currents["M10"], 0.45)
+        bias.gates.update(ny=v_ny, nz=v_nz)
+
+        # cross mirror into nw
+        xm = max(self.v_stack_n - dev.vgs("M11C", self.parts["M11"].count * 1e-7, 0.5, vsb=0.3), VDS_FLOOR)
+        currents["M11"] = dev.current("M11", v_ny, xm)
+        currents["M11C"] = currents["M12"] = currents["M11"]
+        v_nw = dev.vgs("M12", currents["M12"], 0.55)
+        v_nw = dev.vgs("M12", currents["M12"], v_nw)
+        bias.gates["nw"] = v_nw
+
+        # summing branch and floating class-AB control
+        self._class_ab(bias, v_nw, v_nz)
+
+        # comparators
+        for copy, reference in (("MC1", "nw"), ("MC3", "nw")):
+            currents[copy] = dev.current(copy, bias.gates[reference], 0.5)
+        for copy, reference in (("MC2", "nz"), ("MC4", "nz")):
+            currents[copy] = dev.current(copy, bias.gates[reference], 0.5)
+        return bias
+
+    def _class_ab(self, bias, v_nw, v_nz):
+        dev, vdd = self.dev, self.vdd
+        currents = bias.currents
+        vsg_guess, vgs_guess = 0.4, 0.4
+        for _ in range(3):
+            branch_p = dev.current("M13", v_nw, vsg_guess)
+            branch_n = dev.current("M14", v_nz, vgs_guess)
+            branch = min(branch_p, branch_n)
+
+            def mismatch(share):
+                i_mb8 = branch * share
+                i_mb7 = branch - i_mb8
+                vgs_n = self.v_stack_n - dev.vgs("MB8", i_mb8, 0.6, vsb=vgs_guess)
+                vsg_p = self.v_stack_p - dev.vgs("MB7", i_mb7, 0.6, vsb=vsg_guess)
+                return (math.log(dev.current("MN2", vgs_n, max(bias.level, VDS_FLOOR)))
+                        - math.log(dev.current("MP1", vsg_p, max(vdd - bias.level, VDS_FLOOR))))
+
+            try:
+                share = brentq(mismatch, 0.02, 0.98, xtol=1e-4)
+            except ValueError:
+                raise ModelError(f"the floating class-AB control has no balance at {self.point}, level {bias.level:g} V")
+            i_mb8 = branch * share
+            vgs_guess = self.v_stack_n - dev.vgs("MB8", i_mb8, 0.6, vsb=vgs_guess)
+            vsg_guess = self.v_stack_p - dev.vgs("MB7", branch - i_mb8, 0.6, vsb=vsg_guess)
+        currents["M13"] = branch_p
+        currents["M14"] = branch_n
+        currents["MB8"] = i_mb8
+        currents["MB7"] = branch - i_mb8
+        currents["MP1"] = currents["MN2"] = dev.current("MN2", vgs_guess, max(bias.level, VDS_FLOOR))
+        bias.gates.update(g1p=vsg_guess, g1n=vgs_guess)
+
+    # quiescent current
+    def supply_branches(self, bias):
+        currents = bias.currents
+        return {
+            "reference": self.i_ref + self.i_mb4,
+            "p tail": currents["MB5"],
+            "folding sources": currents["MF1"] + currents["MF2"],
+            "cascode bias": currents["MQ"] + currents["MRS"],
+            "class-AB stacks": self.i_stack_n + self.i_stack_p,
+            "cross mirror": currents["M12"],
+            "summing branch": currents["M13"],
+            "comparators": currents["MC1"] + currents["MC3"],
+            "class-AB pair": currents["MP1"],
+        }
+
+    # small signal
+    def gm(self, name, bias, vds, vsb=0.0):
+        return self.dev.quantity(name, "gm", self._vgs(name, bias, vds, vsb), vds, vsb)
+
+    def _vgs(self, name, bias, vds, vsb=0.0):
+        return self.dev.vgs(name, bias.currents[name], vds, vsb)
+
+    def _q(self, name, quantity, bias, vds, vsb=0.0):
+        return self.dev.quantity(name, quantity, self._vgs(name, bias, vds, vsb), vds, vsb)
+
+    def loop(self, bias, load):
+        """Small-signal loop figures at one level and load (F)."""
+        if bias.level not in self._stages:
+            self._stages[bias.level] = self._stage(bias)
+        stage = dict(self._stages[bias.level])
+        poles = stage["poles"]
+        # ny and nw sit in the half path through the cross mirror, nz in the other half
+        gbw = budgets.unity_gain_hz(stage["a1"], stage["gm_ab"], load)
+        ugb, pm = budgets.loop_response(gbw, [stage["p1"]], doublets=[poles["ny"], poles["nw"], poles["nz"]])
+        stage.update(gbw=gbw, ugb=ugb, pm=pm)
+        return stage
+
+    def _stage(self, bias):
+        level, vdd = bias.level, self.vdd
+        gm_n = self.gm("M1", bias, 0.5, vsb=min(bias.drains["tn"], 1.35)) if bias.currents["M1"] > 2e-9 else 0.0
+        gm_p = self.gm("M3", bias, 0.5, vsb=min(bias.drains["tp"], 1.35)) if bias.currents["M3"] > 2e-9 else 0.0
+        gm1 = gm_n + gm_p
+        if gm1 <= 0:
+            raise ModelError(f"no input pair conducts at {self.point}, level {level:g} V")
+
+        vsg_p, vgs_n = bias.gates["g1p"], bias.gates["g1n"]
+        g1 = self._q("M13", "gds", bias, vsg_p) + self._q("M14", "gds", bias, vgs_n)
+        r1 = 1 / g1
+        c1 = (self._q("MP1", "cgg", bias, max(vdd - level, VDS_FLOOR)) + self._q("MN2", "cgg", bias, max(level, VDS_FLOOR))
+              + self._q("M13", "cdd", bias, vsg_p) + self._q("M14", "cdd", bias, vgs_n)
+              + self._q("MB7", "cdd", bias, 0.6) + self._q("MB8", "cdd", bias, 0.6)
+              + self.routing.get("node1", 0.0))
+        a1 = gm1 * r1
+        gm_ab = self.gm("MP1", bias, max(vdd - level, VDS_FLOOR)) + self.gm("MN2", bias, max(level, VDS_FLOOR))
+        gds_out = (self._q("MP1", "gds", bias, max(vdd - level, VDS_FLOOR))
+                   + self._q("MN2", "gds", bias, max(level, VDS_FLOOR)))
+        a2 = gm_ab / gds_out
+        p1 = budgets.pole_hz(g1, c1)
+
+        route = self.routing.get("mirror", 0.0)
+        mirrors = {
+            "ny": (self.gm("M9", bias, bias.gates["ny"]),
+                   self._q("M9", "cgg", bias, bias.gates["ny"]) + self._q("M11", "cgg", bias, 0.3)
+                   + self._q("M9", "cdd", bias, bias.gates["ny"]) + self._q("MK1", "cdd", bias, 0.6, 0.1)
+                   + self._q("MJ1", "cdd", bias, 0.6, 0.1) + route),
+            "nz": (self.gm("M10", bias, bias.gates["nz"]),
+                   self._q("M10", "cgg", bias, bias.gates["nz"]) + self._q("M14", "cgg", bias, vgs_n)
+                   + self._q("MC2", "cgg", bias, 0.5) + self._q("MC4", "cgg", bias, 0.5)
+                   + self._q("M10", "cdd", bias, bias.gates["nz"]) + self._q("MK2", "cdd", bias, 0.6, 0.1)
+                   + self._q("MJ2", "cdd", bias, 0.6, 0.1) + route),
+            "nw": (self.gm("M12", bias, bias.gates["nw"]),
+                   self._q("M12", "cgg", bias, bias.gates["nw"]) + self._q("M13", "cgg", bias, vsg_p)
+                   + self._q("MC1", "cgg", bias, 0.5) + self._q("MC3", "cgg", bias, 0.5)
+                   + self._q("M12", "cdd", bias, bias.gates["nw"]) + self._q("M11C", "cdd", bias, 0.5, 0.3)
+                   + route),
+        }
+        poles = {name: budgets.pole_hz(g, c) for name, (g, c) in mirrors.items()}
+        return {
+            "gm1": gm1, "gm_n": gm_n, "gm_p": gm_p, "r1": r1, "c1": c1, "a1": a1, "a2": a2,
+            "gm_ab": gm_ab, "p1": p1, "poles": poles, "gain_db": budgets.gain_db(a1, a2),
+        }
+
+    # class-B path
+    def _dead_zone(self, gm1, pull, hold, bias):
+        """Input error (V) at which the comparator copy pull overtakes hold."""
+        currents = bias.currents
+        slope = {"MC1": currents["MC1"] / currents["M12"], "MC3": currents["MC3"] / currents["M12"],
+                 "MC2": currents["MC2"] / currents["M10"], "MC4": currents["MC4"] / currents["M10"]}
+        excess = currents[hold] - currents[pull]
+        if excess <= 0:
+            return 0.0
+        return excess / (gm1 / 2 * (slope[pull] + slope[hold]))
+
+    def _slew(self, name, gate, drain_of, start, stop, load, steps=40):
+        """Time (s) for device name with gate drive gate (V) to move OUT from start to stop into load."""
+        total = 0.0
+        span = (stop - start) / steps
+        for index in range(steps):
+            out = start + (index + 0.5) * span
+            current = self.dev.current(name, gate, drain_of(out))
+            if current <= 0:
+                raise ModelError(f"{name} gives no current at OUT = {out:.3g} V at {self.point}")
+            total += load * abs(span) / current
+        return total
+
+    def edges(self, rest, step, load, band, unity_gain):
+        """Settling of both edges of the step into load, each as class-B turn-on, slew and the loop."""
+        low, high = step
+        vdd = self.vdd
+        results = {}
+        for edge, device, pull, hold, final, drain_of in (
+            ("fall", "MN1", "MC1", "MC2", low, lambda out: out),
+            ("rise", "MP2", "MC4", "MC3", high, lambda out: vdd - out),
+        ):
+            end = self.bias(final)
+            loop = self.loop(end, load)
+            dead_zone = self._dead_zone(loop["gm1"], pull, hold, end)
+            residue = max(dead_zone, band * 1.0001)
+            start = high if edge == "fall" else low
+            stop = final + residue if edge == "fall" else final - residue
+            slew = self._slew(device, vdd, drain_of, start, stop, load) if abs(stop - start) > 0 else 0.0
+            # the comparator node charges the current-gain diode with the copy's rest current
+            gate = {"fall": ("MD1", "MA1"), "rise": ("MD2", "MA2")}[edge]
+            node = sum(self.dev.quantity(name, "cgg", 0.3, 0.3) for name in gate)
+            turn_on = budgets.gate_charge_time(node, 0.3, rest.currents[pull])
+            linear = budgets.linear_settling(residue, band, unity_gain[final])
+            middle = (low + high) / 2
+            current = self.dev.current(device, vdd, drain_of(middle))
+            results[edge] = {
+                "settling": budgets.Edge(turn_on, slew, linear),
+                "dead_zone": dead_zone,
+                "current": current,
+                "slew_rate": current / load,
+            }
+        return results
+
+    def classb_rest(self, low, high):
+        """Rest current of both class-B devices over the tracking range, and their comparator margins."""
+        vdd = self.vdd
+        top = min(high, vdd)
+        leak_n = max(self.dev.current("MN1", 0.0, out) for out in (low, top))
+        leak_p = max(self.dev.current("MP2", 0.0, vdd - out) for out in (low, top))
+        rest = self.bias((low + high) / 2)
+        currents = rest.currents
+        margin_n = 1 - currents["MC1"] / currents["MC2"] * currents["M10"] / currents["M12"]
+        margin_p = 1 - currents["MC4"] / currents["MC3"] * currents["M12"] / currents["M10"]
+        return {"n": leak_n, "p": leak_p, "margin_n": margin_n, "margin_p": margin_p}
+
+    # offset
+    def offset_sigmas(self, levels):
+        """Input-referred offset sigma (V) at each level, from the kit's Pelgrom coefficients."""
+        from kelsize.mismatch import a_vt
+
+        sigmas = {}
+        for level in levels:
+            bias = self.bias(level)
+            loop_bias = bias
+            gm = {}
+            for name, vds in (("M1", 0.5), ("M3", 0.5)):
+                vsb = min(bias.drains["tn" if name == "M1" else "tp"], 1.35)
+                gm[name] = self.gm(name, loop_bias, vds, vsb) if bias.currents[name] > 2e-9 else 0.0
+            gm_input = gm["M1"] + gm["M3"]
+            if gm_input <= 0:
+                raise ModelError(f"no input pair conducts at {self.point}, level {level:g} V")
+            terms = []
+            for first, second, vds in (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2),
+                                       ("MG1", "MG2", 0.2), ("M9", "M11", 0.45), ("M12", "M13", 0.5),
+                                       ("M10", "M14", 0.45)):
+                if first in ("M1", "M3"):
+                    transconductance = gm[first]
+                    if transconductance <= 0:
+                        continue
+                else:
+                    transconductance = self.gm(first, bias, vds)
+                sigma = math.hypot(*(budgets.pelgrom_sigma(a_vt(self.parts[name].model), self.parts[name].w,
+                                                           self.parts[name].l, self.parts[name].count)
+                                     for name in (first, second)))
+                terms.append((sigma, transconductance, gm_input))
+            sigmas[level] = budgets.referred_sigma(terms)
+        return sigmas
+
+    # eq. 1 study
+    def class_ab_literal(self, rest):
+        """Class-AB current (A) that the literal stack of eq. 1 would give at this point and level."""
+        from kelsize.equations import Device, class_ab_current_literal
+
+        parts, level = self.parts, rest.level
+
+        def device(name, vds):
+            part = parts[name]
+            return Device(self.dev.table(name), part.width, part.l, vds)
+
+        branch = rest.currents["MB7"] + rest.currents["MB8"]
+        return class_ab_current_literal(self.vdd, device("MN2", level), device("MP1", self.vdd - level),
+                                        device("MB8", 0.5), device("MB7", 0.5), branch / 2)

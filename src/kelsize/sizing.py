@@ -1,0 +1,380 @@
+"""Budgets of the column buffer at every corner, supply and temperature, from the tables."""
+
+import json
+import math
+import os
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from kelsize import budgets, equations
+from kelsize.buffer_model import ColumnBuffer, ModelError, Point
+from kelsize.spec import SpecError
+
+STACK_FORMS = ("rail", "literal")
+TARGET_KEYS = {"limits", "tables", "stack", "settling_load_pf", "step", "band_mv", "loop_levels",
+               "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing_ff"}
+ROUTING_KEYS = {"node1", "mirror"}
+
+# Locked rows that the budgets predict, with the figure of predictions.json that each reads
+ROWS = {
+    "quiescent_current": "iq_ua",
+    "settling_rise": "ts_rise_us",
+    "settling_fall": "ts_fall_us",
+    "phase_margin": "pm_deg",
+    "dc_loop_gain": "gain_db",
+    "tracking_mc": "tracking_mv",
+    "classb_n_quiescent": "classb_n_na",
+    "classb_p_quiescent": "classb_p_na",
+}
+
+
+@dataclass
+class Targets:
+    limits: Path
+    tables: Path
+    stack: str
+    settling_load: float
+    step: tuple
+    band: float
+    loop_levels: tuple
+    supply_levels: tuple
+    offset_sigmas: float
+    systematic_offset: float
+    routing: dict
+
+
+@dataclass
+class Limit:
+    name: str
+    sense: str
+    value: float
+    unit: str
+    at: dict
+
+
+def _number(value, where, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where} = {value!r} is not a number")
+    if positive and value <= 0:
+        raise SpecError(f"{where} = {value!r} must be positive")
+    return float(value)
+
+
+def _numbers(value, where, count=None):
+    if not isinstance(value, list) or not value or (count and len(value) != count):
+        size = f"{count} numbers" if count else "a non-empty list of numbers"
+        raise SpecError(f"{where} must be {size}")
+    return tuple(_number(item, where) for item in value)
+
+
+def load_targets(path):
+    """The [targets] table of a specification, or None when the specification has none."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SpecError(f"{path}: {exc}")
+    if "targets" not in data:
+        return None
+    table = data["targets"]
+    where = f"{path}: targets"
+    if not isinstance(table, dict):
+        raise SpecError(f"{where} must be a table")
+    unknown = sorted(set(table) - TARGET_KEYS)
+    if unknown:
+        raise SpecError(f"{where}: unknown key '{unknown[0]}'")
+    missing = sorted(TARGET_KEYS - set(table))
+    if missing:
+        raise SpecError(f"{where}: missing key '{missing[0]}'")
+
+    stack = table["stack"]
+    if stack not in STACK_FORMS:
+        raise SpecError(f"{where}.stack = {stack!r} must be one of {', '.join(STACK_FORMS)}")
+    routing = table["routing_ff"]
+    if not isinstance(routing, dict) or set(routing) != ROUTING_KEYS:
+        raise SpecError(f"{where}.routing_ff must give exactly {', '.join(sorted(ROUTING_KEYS))}")
+    step = _numbers(table["step"], f"{where}.step", 2)
+    if not step[0] < step[1]:
+        raise SpecError(f"{where}.step must rise, low level first")
+    for key in ("limits", "tables"):
+        if not isinstance(table[key], str) or not table[key]:
+            raise SpecError(f"{where}.{key} must be a path")
+
+    return Targets(
+        limits=Path(table["limits"]),
+        tables=Path(table["tables"]),
+        stack=stack,
+        settling_load=_number(table["settling_load_pf"], f"{where}.settling_load_pf") * 1e-12,
+        step=step,
+        band=_number(table["band_mv"], f"{where}.band_mv") * 1e-3,
+        loop_levels=_numbers(table["loop_levels"], f"{where}.loop_levels"),
+        supply_levels=_numbers(table["supply_levels"], f"{where}.supply_levels"),
+        offset_sigmas=_number(table["offset_sigmas"], f"{where}.offset_sigmas"),
+        systematic_offset=_number(table["systematic_offset_mv"], f"{where}.systematic_offset_mv",
+                                  positive=False) * 1e-3,
+        routing={key: _number(value, f"{where}.routing_ff.{key}", positive=False) * 1e-15
+                 for key, value in routing.items()},
+    )
+
+
+def _farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = str(text).strip().lower()
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def load_limits(path):
+    """Corners and the rows that the budgets predict, from the locked limits file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"limits file {path} not found")
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SpecError(f"limits file {path}: {exc}")
+    corners = [entry.get("process") for entry in data.get("corner", [])]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise SpecError(f"limits file {path} lists no corners")
+    limits = {}
+    for row in data.get("spec", []):
+        name = row.get("name")
+        if name not in ROWS and name != "area":
+            continue
+        senses = [sense for sense in ("max", "min") if sense in row]
+        if len(senses) != 1:
+            raise SpecError(f"limits file {path}: row {name} needs exactly one of max and min")
+        limits[name] = Limit(name, senses[0], float(row[senses[0]]), row.get("unit", ""), row.get("at", {}))
+    missing = sorted(set(ROWS) - set(limits))
+    if missing:
+        raise SpecError(f"limits file {path} has no row {missing[0]}")
+    return corners, limits
+
+
+def _as_list(value):
+    return value if isinstance(value, list) else [value]
+
+
+def points(corners, limits):
+    at = limits["settling_rise"].at
+    try:
+        vdds = [float(value) for value in _as_list(at["vdd"])]
+        temps = [float(value) for value in _as_list(at["temp"])]
+    except (KeyError, TypeError, ValueError):
+        raise SpecError("row settling_rise must sweep vdd and temp in its 'at'")
+    return [Point(corner, temp, vdd) for corner in corners for temp in temps for vdd in vdds]
+
+
+# figures at one point
+def evaluate(model, targets, loads):
+    """Every predicted figure of the block at the model's point."""
+    figures = {}
+    point = model.point
+
+    # quiescent current, the largest over the supply bench's input levels
+    supply = {}
+    for level in targets.supply_levels:
+        branches = model.supply_branches(model.bias(level))
+        supply[level] = sum(branches.values())
+    figures["iq_ua"] = max(supply.values()) * 1e6
+
+    # loop at each level and load
+    loops = {}
+    for level in targets.loop_levels:
+        bias = model.bias(level)
+        for load in loads:
+            loops[level, load] = model.loop(bias, load)
+    figures["pm_deg"] = min(loop["pm"] for loop in loops.values())
+    figures["gain_db"] = min(loop["gain_db"] for loop in loops.values())
+    settling_loops = [loops[level, load] for level, load in loops if load == targets.settling_load]
+    figures["ugb_khz"] = min(loop["ugb"] for loop in settling_loops) / 1e3
+    figures["p1_khz"] = min(loop["p1"] for loop in loops.values()) / 1e3
+    figures["a1_db"] = min(20 * math.log10(loop["a1"]) for loop in loops.values())
+
+    # class-B path
+    low, high = targets.step
+    rest = model.bias(sum(targets.step) / 2)
+    edges = model.edges(rest, targets.step, targets.settling_load, targets.band,
+                        {level: loops[level, targets.settling_load]["ugb"] for level in targets.loop_levels})
+    for edge, result in edges.items():
+        figures[f"ts_{edge}_us"] = result["settling"].total * 1e6
+        figures[f"sr_{edge}_vus"] = result["slew_rate"] / 1e6
+        figures[f"ipeak_{edge}_ua"] = result["current"] * 1e6
+    figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
+
+    # offset at the ends and the middle of the tracking range
+    sigmas = model.offset_sigmas((0.15, 0.75, 1.35))
+    figures["offset_sigma_mv"] = max(sigmas.values()) * 1e3
+    figures["tracking_mv"] = (targets.systematic_offset + targets.offset_sigmas * max(sigmas.values())) * 1e3
+
+    # class-B rest current
+    leak = model.classb_rest(0.15, 1.35)
+    figures["classb_n_na"] = leak["n"] * 1e9
+    figures["classb_p_na"] = leak["p"] * 1e9
+    figures["classb_margin_n"] = leak["margin_n"]
+    figures["classb_margin_p"] = leak["margin_p"]
+
+    # eq. 1 study: the class-AB current of both stack forms at mid supply
+    figures["iab_rail_na"] = rest.currents["MP1"] * 1e9
+    try:
+        figures["iab_literal_na"] = model.class_ab_literal(rest) * 1e9
+    except (LookupError, ModelError):
+        figures["iab_literal_na"] = float("nan")
+    return figures
+
+
+# the whole run
+def run(sizes, targets, jobs=None):
+    corners, limits = load_limits(targets.limits)
+    loads = sorted({_farads(value) for value in _as_list(limits["phase_margin"].at.get("cload", []))})
+    if not loads:
+        raise SpecError("row phase_margin gives no cload")
+    if targets.settling_load not in loads:
+        loads.append(targets.settling_load)
+    start = time.monotonic()
+    every = points(corners, limits)
+    # One worker per corner and temperature, so that each loads its two tables once
+    groups = {}
+    for point in every:
+        groups.setdefault((point.corner, point.temp), []).append(point)
+    workers = min(len(groups), jobs or os.cpu_count() or 1)
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_evaluate_group, sizes, group, targets, loads) for group in groups.values()]
+        for future in futures:
+            found, error = future.result()
+            if error:
+                raise SpecError(error)
+            results.update(found)
+    seconds = time.monotonic() - start
+    return {point: results[point] for point in every}, limits, seconds
+
+
+def _evaluate_group(sizes, group, targets, loads):
+    found = {}
+    for point in group:
+        try:
+            model = ColumnBuffer(sizes, point, root=targets.tables, routing=targets.routing)
+            found[point] = evaluate(model, targets, loads)
+        except (ModelError, budgets.BudgetError, LookupError) as exc:
+            return found, f"budgets at {point}: {exc}"
+    return found, None
+
+
+def worst_points(results, limits, area):
+    rows = {}
+    for name, figure in ROWS.items():
+        limit = limits[name]
+        values = {point: figures[figure] for point, figures in results.items()}
+        point, value = budgets.worst(values, limit.sense)
+        misses = sum(not budgets.meets(item, limit.value, limit.sense) for item in values.values())
+        rows[name] = dict(figure=figure, limit=limit, point=point, value=value, misses=misses,
+                          meets=budgets.meets(value, limit.value, limit.sense))
+    if "area" in limits:
+        limit = limits["area"]
+        rows["gate_area"] = dict(figure="gate_area_um2", limit=limit, point=None, value=area, misses=0,
+                                 meets=budgets.meets(area, limit.value, limit.sense))
+    return rows
+
+
+def predictions(results, rows, seconds):
+    return {
+        "points": [dict(corner=point.corner, temp=point.temp, vdd=point.vdd, **figures)
+                   for point, figures in results.items()],
+        "worst": {name: dict(figure=row["figure"], value=row["value"], limit=row["limit"].value,
+                             sense=row["limit"].sense,
+                             point=str(row["point"]) if row["point"] else None, misses=row["misses"])
+                  for name, row in rows.items()},
+        "seconds": round(seconds, 2),
+    }
+
+
+def _format(value):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "n/a"
+    return f"{value:.3g}"
+
+
+def report(results, rows, seconds, targets, gate_area):
+    lines = [
+        "# Sizing report: column_buffer",
+        "",
+        "Written by `kelsize size` from the device and resistor tables, with no simulator in the loop.",
+        f"The sizes are those of the specification, so a budget that misses is reported here and not",
+        f"searched. {len(results)} points evaluated in {seconds:.1f} s.",
+        "",
+        "## Budgets at their worst point",
+        "",
+        "| Row | Predicted worst | Limit | Point | Points missing | Verdict |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, row in rows.items():
+        limit = row["limit"]
+        bound = "<=" if limit.sense == "max" else ">="
+        verdict = "meets" if row["meets"] else "misses"
+        lines.append(f"| {name} | {_format(row['value'])} {limit.unit} | {bound} {limit.value:g} | "
+                     f"{row['point'] or 'whole block'} | {row['misses']} of {len(results)} | {verdict} |")
+    lines += [
+        "",
+        f"The gate area is the sum of W L over every device ({gate_area:.0f} um2); the layout",
+        "row judges the drawn bounding box, which the routing and the guard rings make larger.",
+        "tracking_mc is predicted as the systematic offset of the targets plus",
+        f"{targets.offset_sigmas:g} times the largest input-referred sigma. Body bias and the",
+        "large-signal rows are not predicted.",
+        "",
+        "## Figures at every point",
+        "",
+        "| Corner | Temp (C) | VDD (V) | Iq (uA) | PM (deg) | Gain (dB) | UGB at 100 pF (kHz) | "
+        "Node 1 (kHz) | ts rise (us) | ts fall (us) | SR rise (V/us) | SR fall (V/us) | "
+        "Dead zone (mV) | Offset sigma (mV) |",
+        "| --- " * 14 + "|",
+    ]
+    for point, figures in results.items():
+        lines.append("| " + " | ".join([point.corner, f"{point.temp:g}", f"{point.vdd:g}"] + [
+            _format(figures[key]) for key in ("iq_ua", "pm_deg", "gain_db", "ugb_khz", "p1_khz", "ts_rise_us",
+                                              "ts_fall_us", "sr_rise_vus", "sr_fall_vus", "dead_zone_mv",
+                                              "offset_sigma_mv")]) + " |")
+    lines += [
+        "",
+        "## Eq. 1 study",
+        "",
+        "Class-AB quiescent current of the output pair (nA) with OUT at mid-step, for the",
+        "rail-referenced stacks of the block and for the literal stack of the reference paper with",
+        "the same devices (MB7 and MB8 as diodes in series across the supply).",
+        "",
+        "| Corner | Temp (C) | VDD (V) | Rail-referenced (nA) | Literal (nA) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for point, figures in results.items():
+        lines.append(f"| {point.corner} | {point.temp:g} | {point.vdd:g} | {_format(figures['iab_rail_na'])} | "
+                     f"{_format(figures['iab_literal_na'])} |")
+    rail = [figures["iab_rail_na"] for figures in results.values()]
+    literal = [value for value in (figures["iab_literal_na"] for figures in results.values()) if math.isfinite(value)]
+    lines.append("")
+    lines.append(f"The rail-referenced current spans {min(rail):.3g} nA to {max(rail):.3g} nA "
+                 f"(a ratio of {max(rail) / min(rail):.3g}).")
+    if literal:
+        lines.append(f"The literal stack spans {min(literal):.3g} nA to {max(literal):.3g} nA "
+                     f"(a ratio of {max(literal) / min(literal):.3g}) at the {len(literal)} points where it has a solution.")
+    missing = len(results) - len(literal)
+    if missing:
+        lines.append(f"At {missing} points the literal stack leaves no drive for the output pair.")
+    return "\n".join(lines) + "\n"
+
+
+def size(sizes, targets):
+    """predictions.json and sizing.md for a rendered block."""
+    results, limits, seconds = run(sizes, targets)
+    from kelsize.buffer_model import parts_from_sizes
+
+    gate_area = sum(part.area for part in parts_from_sizes(sizes).values() if not part.model.startswith("res_"))
+    rows = worst_points(results, limits, gate_area)
+    return {
+        "predictions.json": json.dumps(predictions(results, rows, seconds), indent=1) + "\n",
+        "sizing.md": report(results, rows, seconds, targets, gate_area),
+    }

@@ -1,0 +1,130 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kelsize import res_table, sizing
+from kelsize.buffer_model import ColumnBuffer, ModelError, Point
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPEC = ROOT / "specs" / "column_buffer.toml"
+TABLES = ROOT / "build" / "lut"
+
+
+def kelsize(*args):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "kelsize", *map(str, args)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def spliced(tmp_path, case):
+    text = SPEC.read_text()
+    start, end = text.index("[targets]"), text.index("# w and l in um per instance")
+    path = tmp_path / f"{case}.toml"
+    path.write_text(text[:start] + (CASES / f"{case}.toml").read_text() + "\n" + text[end:])
+    return path
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    if not (TABLES / "res_xhigh_po_0p35" / "nom.npz").is_file():
+        pytest.fail("the tables are not built; run make first")
+    from kelsize import netlist
+    from kelsize.spec import load
+
+    return json.loads(netlist.build(load(SPEC))["sizes.json"])
+
+
+BAD = {
+    "targets_unknown_key": "unknown key 'speed'",
+    "targets_missing_key": "missing key 'band_mv'",
+    "targets_bad_stack": "must be one of rail, literal",
+    "targets_step_falls": "step must rise",
+    "targets_text_number": "is not a number",
+    "targets_no_tables": "run kelsize lut",
+    "targets_no_limits": "signoff/absent.limits.toml not found",
+    "targets_routing_short": "routing_ff must give exactly",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_targets_fail_on_one_line(case, tmp_path):
+    out = tmp_path / "out"
+    result = kelsize("size", spliced(tmp_path, case), "--out", out)
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("kelsize: error:"), result.stderr
+    assert BAD[case] in lines[0]
+    assert not out.exists()
+
+
+def test_size_writes_budgets_at_45_points(tmp_path, sizes):
+    out = tmp_path / "out"
+    result = kelsize("size", SPEC, "--out", out)
+    assert result.returncode == 0, result.stderr
+    predictions = json.loads((out / "predictions.json").read_text())
+    assert len(predictions["points"]) == 45
+    assert {(point["corner"], point["temp"], point["vdd"]) for point in predictions["points"]} == {
+        (corner, temp, vdd) for corner in ("tt", "ss", "ff", "sf", "fs")
+        for temp in (-10.0, 27.0, 85.0) for vdd in (1.35, 1.5, 1.65)}
+    worst = predictions["worst"]["quiescent_current"]
+    assert worst["value"] == max(point["iq_ua"] for point in predictions["points"])
+    assert "| quiescent_current |" in (out / "sizing.md").read_text()
+
+
+def test_worst_point_follows_the_limit_sense():
+    limits = {name: sizing.Limit(name, "min" if name in ("phase_margin", "dc_loop_gain") else "max", 1.0, "", {})
+              for name in sizing.ROWS}
+    first, second = Point("tt", 27.0, 1.5), Point("ss", -10.0, 1.65)
+    for order in ((first, second), (second, first)):
+        results = {point: {figure: (2.0 if point is second else 0.5) for figure in sizing.ROWS.values()}
+                   for point in order}
+        rows = sizing.worst_points(results, limits, 100.0)
+        assert rows["quiescent_current"]["point"] == second
+        assert rows["quiescent_current"]["misses"] == 1
+        assert rows["phase_margin"]["point"] == first
+        assert rows["phase_margin"]["misses"] == 1
+
+
+def test_missing_device_table_fails(tmp_path, sizes):
+    shutil.copytree(TABLES / "res_xhigh_po_0p35", tmp_path / "res_xhigh_po_0p35")
+    with pytest.raises(ModelError, match="run kelsize lut"):
+        ColumnBuffer(sizes, Point("tt", 27.0, 1.5), root=tmp_path)
+
+
+def test_garbled_device_table_fails(tmp_path, sizes):
+    shutil.copytree(TABLES / "res_xhigh_po_0p35", tmp_path / "res_xhigh_po_0p35")
+    for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        (tmp_path / device).mkdir()
+        (tmp_path / device / "tt_27.npz").write_bytes(b"not a table")
+    with pytest.raises(ModelError, match="cannot be read"):
+        ColumnBuffer(sizes, Point("tt", 27.0, 1.5), root=tmp_path)
+
+
+def test_missing_and_garbled_resistor_tables_fail(tmp_path):
+    with pytest.raises(res_table.ResistorError, match="run kelsize lut"):
+        res_table.resistance("res_xhigh_po_0p35", "nom", 27, 50, tmp_path)
+    path = res_table.table_path(tmp_path, "res_xhigh_po_0p35", "nom")
+    path.parent.mkdir(parents=True)
+    np.savez(path, resistance=np.ones((2, 2)), temps=np.array([-10.0, 27.0, 85.0]), lengths=np.array([10.0, 50.0]))
+    with pytest.raises(res_table.ResistorError, match="garbled"):
+        res_table.resistance("res_xhigh_po_0p35", "nom", 27, 50, tmp_path)
+
+
+def test_resistor_outside_its_table_fails():
+    with pytest.raises(res_table.ResistorError, match="outside"):
+        res_table.resistance("res_xhigh_po_0p35", "nom", 27, 500, TABLES)
+
+
+def test_resistor_against_its_sheet_resistance():
+    # 2000 Ohm per square over 50 / 0.35 squares, plus the heads and the narrow-line correction
+    value = res_table.resistance("res_xhigh_po_0p35", "nom", 27, 50, TABLES)
+    assert value == pytest.approx(2000 * 50 / 0.35, rel=0.35)
+    assert res_table.resistance("res_xhigh_po_0p35", "high", 27, 50, TABLES) > value
+    assert res_table.resistance("res_xhigh_po_0p35", "low", 27, 50, TABLES) < value
