@@ -106,3 +106,35 @@ def test_worst_refuses_what_is_no_figure(values):
 def test_garbled_input_fails(call):
     with pytest.raises(budgets.BudgetError):
         call()
+
+
+def test_crossing_of_one_pole_loop():
+    # A0 = 1000 with a pole at 1 kHz crosses near 1 MHz with 90 degrees
+    ugb, pm = budgets.crossing(lambda f: 1000 / (1 + 1j * f / 1e3), 1.0, 1e8)
+    assert ugb == pytest.approx(1e6, rel=1e-3)
+    assert pm == pytest.approx(90.06, abs=0.05)
+
+
+def test_crossing_of_two_pole_loop_by_hand():
+    # second pole at the unity-gain frequency of the first: |T| = 1 at f = p2 when A0 p1 = sqrt(2) p2
+    p1, p2 = 10.0, 1e6
+    ugb, pm = budgets.crossing(lambda f: math.sqrt(2) * 1e5 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)), 0.01, 1e9)
+    assert ugb == pytest.approx(1e6, rel=2e-3)
+    assert pm == pytest.approx(45, abs=0.1)
+
+
+def test_crossing_three_poles_goes_past_180_degrees_of_phase():
+    # three poles at 10 kHz under a gain of 100: the phase passes -180 deg before unity gain
+    ugb, pm = budgets.crossing(lambda f: 100 / (1 + 1j * f / 1e4) ** 3, 1.0, 1e8)
+    assert pm < 0
+
+
+@pytest.mark.parametrize("transfer", [
+    lambda f: -10 / (1 + 1j * f),
+    lambda f: 0.5 / (1 + 1j * f),
+    lambda f: 1e9 + 0j,
+    lambda f: float("nan"),
+])
+def test_crossing_refuses_what_has_no_crossing(transfer):
+    with pytest.raises(budgets.BudgetError):
+        budgets.crossing(transfer, 1.0, 1e6)

@@ -88,3 +88,45 @@ def test_predicted_class_ab_current(operating_point, model):
     # other width bins, so it is 30% low here
     _, bias = model
     assert bias.currents["MP1"] * 1e9 == pytest.approx(abs(operating_point["iab_na"]), rel=0.4)
+
+
+LOOP_DECK = """* loop gain of column_buffer at tt, 27 C, 1.5 V, INP = 0.75 V, 50 pF
+.lib {lib} tt
+.include column_buffer.spice
+.temp 27
+Vdd vdd 0 1.5
+Vddb vddb 0 1.5
+Vssb vssb 0 0
+Vin inp 0 0.75
+Vprobe inn out dc 0 ac 1
+xdut vdd 0 vddb vssb inp inn out column_buffer
+Cload out 0 50p
+.control
+ac dec 50 1 100meg
+let loop_db = db(-v(out)/v(inn))
+let loop_ph = 180/pi*cph(-v(out)/v(inn))
+meas ac ugbw when loop_db=0 fall=1
+meas ac phase_u find loop_ph at=ugbw
+let pm_deg = 180 + phase_u
+echo "ugbw_hz = $&ugbw"
+echo "pm_deg = $&pm_deg"
+.endc
+.end
+"""
+
+
+# The loop budget is held against an AC run of the schematic, so the model has no routing
+def test_predicted_loop_at_50_pf(tmp_path, model):
+    buffer, bias = model
+    spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
+    netlist.write(tmp_path, netlist.build(spec))
+    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    (tmp_path / "loop.sp").write_text(LOOP_DECK.format(lib=lib))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    if done.returncode != 0 or set(values) != {"ugbw_hz", "pm_deg"}:
+        pytest.fail(f"ngspice loop run failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    predicted = buffer.loop(bias, 50e-12)
+    assert predicted["ugb"] == pytest.approx(values["ugbw_hz"], rel=0.25)
+    assert predicted["pm"] == pytest.approx(values["pm_deg"], abs=10)

@@ -49,7 +49,9 @@ BAD = {
     "targets_text_number": "is not a number",
     "targets_no_tables": "run kelsize lut",
     "targets_no_limits": "signoff/absent.limits.toml not found",
-    "targets_routing_short": "routing_ff must give exactly",
+    "targets_no_routing": "routing file specs/absent.routing.toml not found",
+    "targets_routing_short": "gives no capacitance for nz, nw",
+    "targets_routing_garbled": "routing_ff.ny = '33.5 fF' is not a number",
 }
 
 

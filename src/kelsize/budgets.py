@@ -58,6 +58,41 @@ def loop_response(gbw, poles, doublets=()):
     return unity, phase_margin(unity, poles, doublets)
 
 
+def crossing(transfer, low, high, per_decade=100):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain transfer(f) (complex).
+
+    transfer takes an array of frequencies and gives the loop gain at each.
+    transfer must be positive real at low frequency; its phase is followed continuously from low
+    to the first frequency where |transfer| falls through 1, which must lie below high.
+    """
+    import numpy
+
+    _positive(low=low, high=high)
+    if not low < high:
+        raise BudgetError(f"the frequency range {low:g}..{high:g} Hz is empty")
+    count = int(math.ceil(per_decade * math.log10(high / low))) + 1
+    frequencies = numpy.logspace(math.log10(low), math.log10(high), count)
+    values = numpy.broadcast_to(numpy.asarray(transfer(frequencies), dtype=complex), frequencies.shape)
+    if not numpy.all(numpy.isfinite(values)):
+        raise BudgetError("the loop gain is not finite over the frequency range")
+    if values[0].real <= 0 or abs(values[0].imag) > abs(values[0].real):
+        raise BudgetError(f"the loop gain at {low:g} Hz is not positive ({values[0]:.3g})")
+    magnitude = numpy.abs(values)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(values)))
+    below = numpy.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise BudgetError(f"the loop gain stays above 1 up to {high:g} Hz")
+    index = int(below[0])
+    if index == 0:
+        raise BudgetError(f"the loop gain is below 1 already at {low:g} Hz")
+    # interpolate in log frequency and log magnitude between the two grid points
+    first, second = math.log(magnitude[index - 1]), math.log(magnitude[index])
+    share = first / (first - second)
+    unity = math.exp(math.log(frequencies[index - 1]) + share * math.log(frequencies[index] / frequencies[index - 1]))
+    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return unity, 180.0 + angle
+
+
 def phase_margin(unity_gain, poles, doublets=()):
     """Phase margin (deg) at unity_gain (Hz) of a loop dominated by the output pole.
 

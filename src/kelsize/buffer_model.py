@@ -8,6 +8,7 @@ the stages around them, as a designer would on paper.
 import math
 from dataclasses import dataclass, field
 
+import numpy
 from scipy.optimize import brentq
 
 from kelsize import budgets, lut, res_table
@@ -98,9 +99,9 @@ class Devices:
                 raise ModelError(f"the table of {model} at {self.point} cannot be read ({exc})")
         return self.tables[model]
 
-    def _bias(self, name, vds, vsb):
+    def _bias(self, name, vds, vsb, floor=VDS_FLOOR):
         part = self.part(name)
-        return self.table(name), part, dict(vds=max(vds, VDS_FLOOR), vsb=vsb, l=part.l)
+        return self.table(name), part, dict(vds=max(vds, floor), vsb=vsb, l=part.l, w=part.w)
 
     def vgs(self, name, current, vds, vsb=0.0):
         table, part, bias = self._bias(name, vds, vsb)
@@ -111,8 +112,8 @@ class Devices:
         except LookupError as exc:
             raise ModelError(f"{name} at {self.point}: {exc}")
 
-    def current(self, name, vgs, vds, vsb=0.0):
-        table, part, bias = self._bias(name, vds, vsb)
+    def current(self, name, vgs, vds, vsb=0.0, floor=VDS_FLOOR):
+        table, part, bias = self._bias(name, vds, vsb, floor)
         try:
             return part.width * table.id_w(vgs=min(max(vgs, 0.0), 1.8), **bias)
         except LookupError as exc:
@@ -216,27 +217,11 @@ class ColumnBuffer:
         bias = Bias(level)
         currents = bias.currents
 
-        # n pair and its tail
-        tail_node = max(level - 0.45, 0.0)
-        for _ in range(3):
-            tail = self.ncopy("MB6", tail_node)
-            try:
-                tail_node = max(level - dev.vgs("M1", tail / 2, vds=0.6, vsb=min(tail_node, 1.35)), 0.0)
-            except ModelError:
-                tail_node = 0.0
-        currents["MB6"] = self.ncopy("MB6", tail_node)
-        # p pair and its tail
-        tail_node_p = max(vdd - level - 0.45, 0.0)
-        for _ in range(3):
-            tail = self.pcopy("MB5", tail_node_p)
-            try:
-                tail_node_p = max(vdd - level - dev.vgs("M3", tail / 2, vds=0.6, vsb=min(tail_node_p, 1.35)), 0.0)
-            except ModelError:
-                tail_node_p = 0.0
-        currents["MB5"] = self.pcopy("MB5", tail_node_p)
+        # each pair and its tail, which starves as the input nears its rail
+        currents["MB6"], bias.drains["tn"] = self._tail("MB6", "M1", self.vnb, level)
+        currents["MB5"], bias.drains["tp"] = self._tail("MB5", "M3", self.vpb, vdd - level)
         for name, tail in (("M1", "MB6"), ("M2", "MB6"), ("M3", "MB5"), ("M4", "MB5")):
             currents[name] = currents[tail] / 2
-        bias.drains["tn"], bias.drains["tp"] = tail_node, tail_node_p
 
         # cascode gate lines
         currents["MQS"] = self.ncopy("MQS", vdd - 0.6)
@@ -288,6 +273,24 @@ class ColumnBuffer:
             currents[copy] = dev.current(copy, bias.gates[reference], 0.5)
         return bias
 
+    def _tail(self, tail, pair, gate, headroom):
+        """Tail current (A) and tail drop (V) of a pair whose gates sit headroom (V) from the tail's rail."""
+        dev = self.dev
+        full = dev.current(tail, gate, 0.6)
+
+        def drop(current):
+            return max(headroom - dev.vgs(pair, current / 2, vds=0.5, vsb=min(max(headroom - 0.4, 0.0), 1.35)), 0.0)
+
+        def excess(current):
+            return math.log(max(dev.current(tail, gate, drop(current), floor=0.0), 1e-30)) - math.log(current)
+
+        # the pair's own leakage at VGS = 0 is the least current the tables can invert
+        low = 2.02 * dev.current(pair, 0.0, 0.5, vsb=min(max(headroom - 0.4, 0.0), 1.35))
+        if excess(low) <= 0:
+            return 0.0, 0.0
+        current = _solve_log(excess, low, full * 1.5, f"the {tail} tail at {self.point}")
+        return current, drop(current)
+
     def _class_ab(self, bias, v_nw, v_nz):
         dev, vdd = self.dev, self.vdd
         currents = bias.currents
@@ -305,8 +308,11 @@ class ColumnBuffer:
                 return (math.log(dev.current("MN2", vgs_n, max(bias.level, VDS_FLOOR)))
                         - math.log(dev.current("MP1", vsg_p, max(vdd - bias.level, VDS_FLOOR))))
 
+            # neither floating device can carry less than its own leakage at VGS = 0
+            least_8 = 1.01 * dev.current("MB8", 0.0, 0.6, vsb=vgs_guess) / branch
+            least_7 = 1.01 * dev.current("MB7", 0.0, 0.6, vsb=vsg_guess) / branch
             try:
-                share = brentq(mismatch, 0.02, 0.98, xtol=1e-4)
+                share = brentq(mismatch, max(least_8, 1e-4), min(1 - least_7, 1 - 1e-4), xtol=1e-5)
             except ValueError:
                 raise ModelError(f"the floating class-AB control has no balance at {self.point}, level {bias.level:g} V")
             i_mb8 = branch * share
@@ -349,12 +355,42 @@ class ColumnBuffer:
         if bias.level not in self._stages:
             self._stages[bias.level] = self._stage(bias)
         stage = dict(self._stages[bias.level])
-        poles = stage["poles"]
-        # ny and nw sit in the half path through the cross mirror, nz in the other half
-        gbw = budgets.unity_gain_hz(stage["a1"], stage["gm_ab"], load)
-        ugb, pm = budgets.loop_response(gbw, [stage["p1"]], doublets=[poles["ny"], poles["nw"], poles["nz"]])
-        stage.update(gbw=gbw, ugb=ugb, pm=pm)
+        transfer = self._transfer(stage, load)
+        ugb, pm = budgets.crossing(transfer, 1e-3, 1e9)
+        # the closed loop settles at the output pole times one plus the DC loop gain, which is the
+        # gain-bandwidth where the loop gain is high and more where the output stage is in triode
+        output_pole = stage["g_out"] / (2 * math.pi * load)
+        settle = output_pole * (1 + abs(complex(transfer(0.0))))
+        stage.update(ugb=ugb, pm=pm, settle=settle, gbw=stage["a1"] * stage["gm_ab"] / (2 * math.pi * load))
         return stage
+
+    @staticmethod
+    def _transfer(stage, load):
+        """Loop gain T(f): both input halves into the two nodes of node 1, and on into the load."""
+        node = stage["node1"]
+        poles = stage["poles"]
+        conductance = numpy.array([[node["g13"] + node["gm7"] + node["gf"], -(node["gm8"] + node["gf"])],
+                                   [-(node["gm7"] + node["gf"]), node["g14"] + node["gm8"] + node["gf"]]])
+        capacitance = numpy.diag([node["cp"], node["cn"]])
+        output = numpy.array([stage["gm_p1"], stage["gm_n2"]])
+
+        def transfer(f):
+            s = 2j * math.pi * numpy.asarray(f, dtype=float)
+            # the g1p half passes the cross mirror (ny, nw), the g1n half only nz
+            half = stage["gm1"] / 2
+            inject_p = half / ((1 + s / (2 * math.pi * poles["ny"])) * (1 + s / (2 * math.pi * poles["nw"])))
+            inject_n = half / (1 + s / (2 * math.pi * poles["nz"]))
+            # two-node solve by Cramer's rule, for every frequency at once
+            a = conductance[0, 0] + s * capacitance[0, 0]
+            b = conductance[0, 1]
+            c = conductance[1, 0]
+            d = conductance[1, 1] + s * capacitance[1, 1]
+            determinant = a * d - b * c
+            node_p = (inject_p * d - b * inject_n) / determinant
+            node_n = (a * inject_n - c * inject_p) / determinant
+            return (output[0] * node_p + output[1] * node_n) / (stage["g_out"] + s * load)
+
+        return transfer
 
     def _stage(self, bias):
         level, vdd = bias.level, self.vdd
@@ -365,40 +401,59 @@ class ColumnBuffer:
             raise ModelError(f"no input pair conducts at {self.point}, level {level:g} V")
 
         vsg_p, vgs_n = bias.gates["g1p"], bias.gates["g1n"]
-        g1 = self._q("M13", "gds", bias, vsg_p) + self._q("M14", "gds", bias, vgs_n)
-        r1 = 1 / g1
-        c1 = (self._q("MP1", "cgg", bias, max(vdd - level, VDS_FLOOR)) + self._q("MN2", "cgg", bias, max(level, VDS_FLOOR))
-              + self._q("M13", "cdd", bias, vsg_p) + self._q("M14", "cdd", bias, vgs_n)
-              + self._q("MB7", "cdd", bias, 0.6) + self._q("MB8", "cdd", bias, 0.6)
-              + self.routing.get("node1", 0.0))
-        a1 = gm1 * r1
-        gm_ab = self.gm("MP1", bias, max(vdd - level, VDS_FLOOR)) + self.gm("MN2", bias, max(level, VDS_FLOOR))
-        gds_out = (self._q("MP1", "gds", bias, max(vdd - level, VDS_FLOOR))
-                   + self._q("MN2", "gds", bias, max(level, VDS_FLOOR)))
-        a2 = gm_ab / gds_out
-        p1 = budgets.pole_hz(g1, c1)
+        out_p, out_n = max(vdd - level, VDS_FLOOR), max(level, VDS_FLOOR)
+        across = max(vdd - vsg_p - vgs_n, VDS_FLOOR)
+        node = {
+            "g13": self._q("M13", "gds", bias, vsg_p),
+            "g14": self._q("M14", "gds", bias, vgs_n),
+            "gm7": self.gm("MB7", bias, across, vsb=vsg_p),
+            "gm8": self.gm("MB8", bias, across, vsb=vgs_n),
+            "gf": self._q("MB7", "gds", bias, across, vsg_p) + self._q("MB8", "gds", bias, across, vgs_n),
+            "cp": (self._q("MP1", "cgg", bias, out_p) + self._q("M13", "cdd", bias, vsg_p)
+                   + self._q("MB8", "cdd", bias, across, vgs_n) + self._q("MB7", "cgg", bias, across, vsg_p) / 2
+                   + self.routing.get("g1p", 0.0)),
+            "cn": (self._q("MN2", "cgg", bias, out_n) + self._q("M14", "cdd", bias, vgs_n)
+                   + self._q("MB7", "cdd", bias, across, vsg_p) + self._q("MB8", "cgg", bias, across, vgs_n) / 2
+                   + self.routing.get("g1n", 0.0)),
+        }
+        gm_p1 = self.gm("MP1", bias, out_p)
+        gm_n2 = self.gm("MN2", bias, out_n)
+        gm_ab = gm_p1 + gm_n2
+        g_out = self._q("MP1", "gds", bias, out_p) + self._q("MN2", "gds", bias, out_n)
+        a2 = gm_ab / g_out
 
-        route = self.routing.get("mirror", 0.0)
+        # DC gain of node 1 and its slow pole, from the two-node admittance
+        conductance = numpy.array([[node["g13"] + node["gm7"] + node["gf"], -(node["gm8"] + node["gf"])],
+                                   [-(node["gm7"] + node["gf"]), node["g14"] + node["gm8"] + node["gf"]]])
+        dc = numpy.linalg.solve(conductance, numpy.array([gm1 / 2, gm1 / 2]))
+        a1 = float(numpy.array([gm_p1, gm_n2]) @ dc) / gm_ab
+        rates = numpy.linalg.eigvals(numpy.diag([1 / node["cp"], 1 / node["cn"]]) @ conductance)
+        p1 = float(min(abs(rates))) / (2 * math.pi)
+        r1 = a1 / gm1
+        c1 = node["cp"] + node["cn"]
+
+        route = self.routing
         mirrors = {
             "ny": (self.gm("M9", bias, bias.gates["ny"]),
                    self._q("M9", "cgg", bias, bias.gates["ny"]) + self._q("M11", "cgg", bias, 0.3)
                    + self._q("M9", "cdd", bias, bias.gates["ny"]) + self._q("MK1", "cdd", bias, 0.6, 0.1)
-                   + self._q("MJ1", "cdd", bias, 0.6, 0.1) + route),
+                   + self._q("MJ1", "cdd", bias, 0.6, 0.1) + route.get("ny", 0.0)),
             "nz": (self.gm("M10", bias, bias.gates["nz"]),
                    self._q("M10", "cgg", bias, bias.gates["nz"]) + self._q("M14", "cgg", bias, vgs_n)
                    + self._q("MC2", "cgg", bias, 0.5) + self._q("MC4", "cgg", bias, 0.5)
                    + self._q("M10", "cdd", bias, bias.gates["nz"]) + self._q("MK2", "cdd", bias, 0.6, 0.1)
-                   + self._q("MJ2", "cdd", bias, 0.6, 0.1) + route),
+                   + self._q("MJ2", "cdd", bias, 0.6, 0.1) + route.get("nz", 0.0)),
             "nw": (self.gm("M12", bias, bias.gates["nw"]),
                    self._q("M12", "cgg", bias, bias.gates["nw"]) + self._q("M13", "cgg", bias, vsg_p)
                    + self._q("MC1", "cgg", bias, 0.5) + self._q("MC3", "cgg", bias, 0.5)
                    + self._q("M12", "cdd", bias, bias.gates["nw"]) + self._q("M11C", "cdd", bias, 0.5, 0.3)
-                   + route),
+                   + route.get("nw", 0.0)),
         }
         poles = {name: budgets.pole_hz(g, c) for name, (g, c) in mirrors.items()}
         return {
             "gm1": gm1, "gm_n": gm_n, "gm_p": gm_p, "r1": r1, "c1": c1, "a1": a1, "a2": a2,
-            "gm_ab": gm_ab, "p1": p1, "poles": poles, "gain_db": budgets.gain_db(a1, a2),
+            "gm_ab": gm_ab, "gm_p1": gm_p1, "gm_n2": gm_n2, "g_out": g_out, "node1": node,
+            "p1": p1, "poles": poles, "gain_db": budgets.gain_db(a1, a2),
         }
 
     # class-B path
@@ -509,7 +564,7 @@ class ColumnBuffer:
 
         def device(name, vds):
             part = parts[name]
-            return Device(self.dev.table(name), part.width, part.l, vds)
+            return Device(self.dev.table(name), part.width, part.l, vds, bin_width=part.w)
 
         branch = rest.currents["MB7"] + rest.currents["MB8"]
         return class_ab_current_literal(self.vdd, device("MN2", level), device("MP1", self.vdd - level),

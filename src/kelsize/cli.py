@@ -63,6 +63,7 @@ def lut(args):
 
     grid = lut_run.Grid(
         lengths=numbers(args.lengths) if args.lengths else lut_run.LENGTHS,
+        widths=numbers(args.widths) if args.widths else lut_run.WIDTHS,
         vsb=numbers(args.vsb) if args.vsb else lut_run.VSB,
         step=args.step,
     )
@@ -136,6 +137,7 @@ def parser():
     command.add_argument("--corners", help="comma-separated subset of tt,ss,ff,sf,fs")
     command.add_argument("--temps", help="comma-separated, in C (default -10,27,85)")
     command.add_argument("--lengths", help="comma-separated, in um (default 0.35,0.5,1,2,4,8)")
+    command.add_argument("--widths", help="comma-separated, in um (default 0.42,0.7,1,2,5,10,20)")
     command.add_argument("--vsb", help="comma-separated, in V (default -0.45,...,1.35)")
     command.add_argument("--step", type=float, default=0.05, help="VGS and VDS step in V")
     command.add_argument("--ngspice", default="ngspice", help=argparse.SUPPRESS)

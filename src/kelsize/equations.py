@@ -17,6 +17,8 @@ class Device(NamedTuple):
     l: float
     vds: float
     vsb: float = 0.0
+    # width of one instance, which picks the kit's width bin in the table (None: the table's own)
+    bin_width: float = None
 
 
 def _positive(**values):
@@ -29,12 +31,13 @@ def _positive(**values):
 def gate_voltage(device, current):
     """VGS (VSG for a pfet) of the device carrying current (A), from its table."""
     _positive(current=current)
-    return device.table.vgs(vds=device.vds, vsb=device.vsb, l=device.l, id_w=current / device.w)
+    return device.table.vgs(vds=device.vds, vsb=device.vsb, l=device.l, id_w=current / device.w,
+                            w=device.bin_width)
 
 
 def drain_current(device, vgs):
     """Drain current (A) of the device at VGS (VSG for a pfet), from its table."""
-    return device.w * device.table.id_w(vds=device.vds, vsb=device.vsb, l=device.l, vgs=vgs)
+    return device.w * device.table.id_w(vds=device.vds, vsb=device.vsb, l=device.l, vgs=vgs, w=device.bin_width)
 
 
 def current_range(device):

@@ -3,7 +3,6 @@
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd")
 AXES = ("l", "vsb", "vds", "vgs")
@@ -11,6 +10,9 @@ AXIS_LABELS = {"l": ("L", "um"), "vsb": ("VSB", "V"), "vds": ("VDS", "V"), "vgs"
 
 # Floor for ID before taking logs, far below any leakage the kit models
 CURRENT_FLOOR = 1e-30
+
+# Width that a look-up without w reads, where the table has it
+REFERENCE_WIDTH = 5.0
 
 # Tolerance on the grid edges, so that 1.8 read back from a float sweep stays inside
 EDGE = 1e-9
@@ -33,27 +35,29 @@ class Table:
         self.device = str(self.data["device"])
         self.corner = str(self.data["corner"])
         self.temp = float(self.data["temp"])
-        self.width = float(self.data["width"])
 
-        current = np.maximum(self.data["id"], CURRENT_FLOOR)
-        gm = self.data["gm"]
-        gds = np.maximum(self.data["gds"], CURRENT_FLOOR)
-        # Interpolate in log L because the lengths span more than a decade
-        points = (np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
-        self._log_current = RegularGridInterpolator(points, np.log(current))
-        self._gm_id = RegularGridInterpolator(points, gm / current)
-        self._log_gain = RegularGridInterpolator(points, np.log(np.maximum(gm, CURRENT_FLOOR) / gds))
-        self._linear = {
-            name: RegularGridInterpolator(points, self.data[name]) for name in QUANTITIES
-        }
-        # The same values for the fast path along VGS, which interpolates the other three axes by hand
+        # A table of one width keeps 4-D arrays; a table over widths adds a leading width axis
+        if "widths" in self.data:
+            self.widths = np.array(self.data["widths"], dtype=float)
+            arrays = {name: self.data[name].astype(float) for name in QUANTITIES}
+        else:
+            self.widths = np.array([float(self.data["width"])])
+            arrays = {name: self.data[name][None].astype(float) for name in QUANTITIES}
+        self.width = float(REFERENCE_WIDTH if REFERENCE_WIDTH in self.widths else self.widths[-1])
+
+        current = np.maximum(arrays["id"], CURRENT_FLOOR)
+        gm = arrays["gm"]
+        gds = np.maximum(arrays["gds"], CURRENT_FLOOR)
         self._grids = {
-            id(self._log_current): np.log(current),
-            id(self._gm_id): gm / current,
-            id(self._log_gain): np.log(np.maximum(gm, CURRENT_FLOOR) / gds),
+            "log_current": np.log(current),
+            "gm_id": gm / current,
+            "log_gain": np.log(np.maximum(gm, CURRENT_FLOOR) / gds),
         }
-        self._grids.update({id(self._linear[name]): self.data[name] for name in QUANTITIES})
+        self._grids.update(arrays)
+        # Interpolate in log L because the lengths span more than a decade, and in 1/W as the
+        # kit's binning does
         self._log_l = np.log(self.axes["l"])
+        self._inverse_w = 1.0 / self.widths
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temp:g} C)"
@@ -69,39 +73,49 @@ class Table:
             )
         return min(max(float(value), float(axis[0])), float(axis[-1]))
 
+    def check_width(self, w):
+        if w is None:
+            return self.width
+        low, high = self.widths[0], self.widths[-1]
+        if not np.isfinite(w) or w < low * (1 - EDGE) or w > high * (1 + EDGE):
+            raise LookupError(f"W = {w:g} um is outside the characterised {low:g}..{high:g} um of {self.path}")
+        return min(max(float(w), float(low)), float(high))
+
     def _point(self, vgs, vds, vsb, l):
         values = [self.check(name, value) for name, value in zip(AXES, (l, vsb, vds, vgs))]
         values[0] = np.log(values[0])
         return np.array(values)
 
-    def _bias(self, vgs, gm_id, vds, vsb, l):
+    def _bias(self, vgs, gm_id, vds, vsb, l, w):
         if (vgs is None) == (gm_id is None):
             raise TypeError("give exactly one of vgs and gm_id")
         if vgs is None:
-            vgs = self.vgs(vds=vds, vsb=vsb, l=l, gm_id=gm_id)
+            vgs = self.vgs(vds=vds, vsb=vsb, l=l, gm_id=gm_id, w=w)
         return self._point(vgs, vds, vsb, l)
 
     # ratios and per-width current
-    def gm_id(self, vds, vsb, l, vgs):
-        return self._at(self._gm_id, self._point(vgs, vds, vsb, l))
+    def gm_id(self, vds, vsb, l, vgs, w=None):
+        return self._at("gm_id", self._point(vgs, vds, vsb, l), w)
 
-    def gm_gds(self, vds, vsb, l, vgs=None, gm_id=None):
-        return float(np.exp(self._at(self._log_gain, self._bias(vgs, gm_id, vds, vsb, l))))
+    def gm_gds(self, vds, vsb, l, vgs=None, gm_id=None, w=None):
+        return float(np.exp(self._at("log_gain", self._bias(vgs, gm_id, vds, vsb, l, w), w)))
 
-    def id_w(self, vds, vsb, l, vgs=None, gm_id=None):
-        return float(np.exp(self._at(self._log_current, self._bias(vgs, gm_id, vds, vsb, l))))
+    def id_w(self, vds, vsb, l, vgs=None, gm_id=None, w=None):
+        return float(np.exp(self._at("log_current", self._bias(vgs, gm_id, vds, vsb, l, w), w)))
 
-    def lookup(self, name, vds, vsb, l, vgs=None, gm_id=None):
+    def lookup(self, name, vds, vsb, l, vgs=None, gm_id=None, w=None):
         if name not in QUANTITIES:
             raise KeyError(f"{name} is not one of {', '.join(QUANTITIES)}")
-        return self._at(self._linear[name], self._bias(vgs, gm_id, vds, vsb, l))
+        return self._at(name, self._bias(vgs, gm_id, vds, vsb, l, w), w)
 
     # inversion along VGS
-    def _curve(self, interpolator, vds, vsb, l):
-        # Multilinear in log L, VSB and VDS as RegularGridInterpolator does, but for a whole VGS row
+    def _curve(self, name, vds, vsb, l, w=None):
+        # Multilinear in 1/W, log L, VSB and VDS, for a whole VGS row at once
+        width = self.check_width(w)
         base = self._point(self.axes["vgs"][0], vds, vsb, l)
         slices, weights = [], []
-        for grid, value in zip((self._log_l, self.axes["vsb"], self.axes["vds"]), base[:3]):
+        for grid, value in zip((self._inverse_w[::-1], self._log_l, self.axes["vsb"], self.axes["vds"]),
+                               (1.0 / width, *base[:3])):
             if len(grid) == 1:
                 slices.append(slice(0, 1))
                 weights.append(np.ones(1))
@@ -110,24 +124,29 @@ class Table:
             weight = (value - grid[index]) / (grid[index + 1] - grid[index])
             slices.append(slice(index, index + 2))
             weights.append(np.array([1 - weight, weight]))
-        block = self._grids[id(interpolator)][tuple(slices)]
-        values = np.einsum("i,j,k,ijkv->v", *weights, block)
+        # the width axis is stored rising in W, so it was searched in rising 1/W from its far end
+        count = len(self.widths)
+        first = slices[0]
+        slices[0] = slice(count - first.stop, count - first.start)
+        weights[0] = weights[0][::-1]
+        block = self._grids[name][tuple(slices)]
+        values = np.einsum("h,i,j,k,hijkv->v", *weights, block)
         return self.axes["vgs"], values
 
-    def _at(self, interpolator, point):
-        grid, curve = self._curve(interpolator, point[2], point[1], float(np.exp(point[0])))
+    def _at(self, name, point, w):
+        grid, curve = self._curve(name, point[2], point[1], float(np.exp(point[0])), w)
         return float(np.interp(point[3], grid, curve))
 
-    def gm_id_curve(self, vds, vsb, l):
-        return self._curve(self._gm_id, vds, vsb, l)
+    def gm_id_curve(self, vds, vsb, l, w=None):
+        return self._curve("gm_id", vds, vsb, l, w)
 
-    def vgs(self, vds, vsb, l, gm_id=None, id_w=None):
+    def vgs(self, vds, vsb, l, gm_id=None, id_w=None, w=None):
         if (gm_id is None) == (id_w is None):
             raise TypeError("give exactly one of gm_id and id_w")
         where = f"at VDS = {vds:g} V, VSB = {vsb:g} V, L = {l:g} um in {self.path}"
 
         if gm_id is not None:
-            grid, curve = self._curve(self._gm_id, vds, vsb, l)
+            grid, curve = self._curve("gm_id", vds, vsb, l, w)
             # Keep the falling branch from the weak-inversion peak up to the first rise
             start = int(np.argmax(curve))
             stop = start + 1
@@ -141,7 +160,7 @@ class Table:
                 )
             return float(np.interp(gm_id, curve[::-1], grid[::-1]))
 
-        grid, curve = self._curve(self._log_current, vds, vsb, l)
+        grid, curve = self._curve("log_current", vds, vsb, l, w)
         target = np.log(id_w)
         rising = np.all(np.diff(curve) > 0)
         if not rising or not curve[0] <= target <= curve[-1]:

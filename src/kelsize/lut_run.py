@@ -23,7 +23,11 @@ LENGTHS = (0.35, 0.5, 1, 2, 4, 8)
 VSB = (-0.45, -0.3, -0.15, 0, 0.3, 0.6, 0.9, 1.35)
 VMAX = 1.8
 STEP = 0.05
-WIDTH = 5.0
+# Widths span the kit's narrow bins, where a device does not scale from a wide one
+WIDTHS = (0.42, 0.7, 1, 2, 5, 10, 20)
+SUMMARY_W = 5.0
+# Changes with the layout of the stored arrays, so that older tables are rebuilt
+TABLE_FORMAT = "float32, width axis first"
 SWEEP_TIMEOUT = 900
 
 # Operating-point parameters of the BSIM4 instance saved by the deck
@@ -58,6 +62,7 @@ class SweepFailure(Exception):
 class Grid:
     lengths: tuple = LENGTHS
     vsb: tuple = VSB
+    widths: tuple = WIDTHS
     step: float = STEP
 
     @property
@@ -83,7 +88,7 @@ class Sweep:
 
     @property
     def digest(self):
-        return hashlib.sha256(self.deck.encode()).hexdigest()
+        return hashlib.sha256((self.deck + TABLE_FORMAT).encode()).hexdigest()
 
 
 # inputs
@@ -126,9 +131,8 @@ def render(device, corner, temp, lib, grid):
         polarity=device[0],
         corner=corner,
         temp=f"{temp:g}",
-        width=f"{WIDTH:g}",
         lib=lib,
-        lengths=[f"{length:g}" for length in grid.lengths],
+        sizes=[(f"{width:g}", f"{length:g}") for width in grid.widths for length in grid.lengths],
         vsb=[f"{value:g}" for value in grid.vsb],
         vds=(0, f"{VMAX:g}", f"{grid.step:g}"),
         vgs=(0, f"{VMAX:g}", f"{grid.step:g}"),
@@ -180,13 +184,14 @@ def simulate(sweep, ngspice):
         raise SweepFailure("ngspice stopped before the end of the deck")
 
 
-def read_raw(path, device, lengths, volts, vsb, polarity):
+def read_raw(path, device, sizes, volts, vsb, polarity):
     from spicelib import RawRead
 
     if not path.is_file():
         raise SweepFailure(f"{path.name} is missing")
     try:
-        raw = RawRead(str(path), verbose=False)
+        # Read every trace in one pass; trace by trace, spicelib keeps a copy of the file for each
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         count = len(volts)
         sign = -1.0 if polarity == "p" else 1.0
 
@@ -204,7 +209,7 @@ def read_raw(path, device, lengths, volts, vsb, polarity):
             raise SweepFailure(f"{path.name} does not hold the expected sweep")
 
         values = {}
-        for index in range(len(lengths)):
+        for index in range(sizes):
             instance = f"@m.xdut{index}.m{PREFIX}{device}"
             for quantity in SAVED:
                 name = f"{instance}[{quantity}]"
@@ -223,16 +228,18 @@ def read_raw(path, device, lengths, volts, vsb, polarity):
 
 def collect(sweep, lib, grid):
     volts = grid.volts
-    shape = (len(grid.lengths), len(grid.vsb), len(volts), len(volts))
+    shape = (len(grid.widths), len(grid.lengths), len(grid.vsb), len(volts), len(volts))
     arrays = {name: np.zeros(shape) for name in lut.QUANTITIES}
     versions = set()
 
     for column, vsb in enumerate(grid.vsb):
         path = sweep.folder / f"vsb{column}.raw"
-        values, version = read_raw(path, sweep.device, grid.lengths, volts, vsb, sweep.device[0])
+        values, version = read_raw(path, sweep.device, len(grid.widths) * len(grid.lengths), volts, vsb,
+                                   sweep.device[0])
         versions.add(version)
-        for row in range(len(grid.lengths)):
-            get = lambda quantity: values[row, quantity]
+        for index in range(len(grid.widths) * len(grid.lengths)):
+            row, length = divmod(index, len(grid.lengths))
+            get = lambda quantity: values[index, quantity]
             # The BSIM4 op capacitances are intrinsic, so add overlap and drain junction
             total = {
                 "id": get("id"),
@@ -244,7 +251,7 @@ def collect(sweep, lib, grid):
                 "cdd": get("cdd") + get("cgdo") + get("capbd"),
             }
             for name in lut.QUANTITIES:
-                arrays[name][row, column] = total[name] / WIDTH
+                arrays[name][row, length, column] = total[name] / grid.widths[row]
 
     if len(versions) != 1:
         raise SweepFailure(f"raw files name different simulators: {sorted(versions)}")
@@ -254,7 +261,7 @@ def collect(sweep, lib, grid):
         "vsb": np.array(grid.vsb, dtype=float),
         "vds": volts,
         "vgs": volts,
-        "width": np.array(WIDTH),
+        "widths": np.array(grid.widths, dtype=float),
         "device": np.array(sweep.device),
         "corner": np.array(sweep.corner),
         "temp": np.array(float(sweep.temp)),
@@ -263,12 +270,13 @@ def collect(sweep, lib, grid):
         "ngspice": np.array(versions.pop()),
         "deck_sha256": np.array(sweep.digest),
         "units": np.array(UNITS),
-        "binning": np.array(f"characterised at w = {WIDTH:g} um only; the kit bins its models by width"),
+        "binning": np.array("characterised at the widths given; the kit bins its models by width"),
     }
     sweep.table.parent.mkdir(parents=True, exist_ok=True)
     partial = sweep.table.with_suffix(".partial")
     with open(partial, "wb") as handle:
-        np.savez(handle, **arrays, **metadata)
+        # single precision halves the tables, far finer than the models themselves
+        np.savez(handle, **{name: array.astype(np.float32) for name, array in arrays.items()}, **metadata)
     os.replace(partial, sweep.table)
 
 
@@ -290,7 +298,7 @@ def summary(root, devices, corners, temps, vdd):
     vds = vdd / 2
     header = (
         f"# bias: VDS = {vds:g} V (vdd/2), VSB = {SUMMARY_VSB:g} V, L = {SUMMARY_L:g} um, "
-        f"per um of width at w = {WIDTH:g} um; gain taken at gm/ID = {SUMMARY_GM_ID:g} S/A\n"
+        f"per um of width at w = {SUMMARY_W:g} um; gain taken at gm/ID = {SUMMARY_GM_ID:g} S/A\n"
         "device,corner,temp_C,vgs_at_100nA_per_um_V,gm_id_max_S_per_A,vgs_at_gm_id_max_V,"
         "gm_gds_at_gm_id_15\n"
     )
@@ -365,8 +373,12 @@ def build(devices, vdd, jobs=None, out="build/lut", kit="sky130A", corners=CORNE
     for length in grid.lengths:
         if length <= 0:
             raise LutError(f"length {length:g} um must be positive")
-    if list(grid.lengths) != sorted(set(grid.lengths)) or list(grid.vsb) != sorted(set(grid.vsb)):
-        raise LutError("lengths and VSB values must be given in rising order without repeats")
+    for width in grid.widths:
+        if width <= 0:
+            raise LutError(f"width {width:g} um must be positive")
+    if (list(grid.lengths) != sorted(set(grid.lengths)) or list(grid.vsb) != sorted(set(grid.vsb))
+            or list(grid.widths) != sorted(set(grid.widths))):
+        raise LutError("widths, lengths and VSB values must be given in rising order without repeats")
     if len(grid.volts) < 2:
         raise LutError(f"step {grid.step:g} V leaves fewer than two points")
     command = shutil.which(ngspice)

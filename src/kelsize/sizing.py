@@ -15,8 +15,8 @@ from kelsize.spec import SpecError
 
 STACK_FORMS = ("rail", "literal")
 TARGET_KEYS = {"limits", "tables", "stack", "settling_load_pf", "step", "band_mv", "loop_levels",
-               "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing_ff"}
-ROUTING_KEYS = {"node1", "mirror"}
+               "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing"}
+ROUTING_NETS = ("g1p", "g1n", "ny", "nz", "nw")
 
 # Locked rows that the budgets predict, with the figure of predictions.json that each reads
 ROWS = {
@@ -94,13 +94,10 @@ def load_targets(path):
     stack = table["stack"]
     if stack not in STACK_FORMS:
         raise SpecError(f"{where}.stack = {stack!r} must be one of {', '.join(STACK_FORMS)}")
-    routing = table["routing_ff"]
-    if not isinstance(routing, dict) or set(routing) != ROUTING_KEYS:
-        raise SpecError(f"{where}.routing_ff must give exactly {', '.join(sorted(ROUTING_KEYS))}")
     step = _numbers(table["step"], f"{where}.step", 2)
     if not step[0] < step[1]:
         raise SpecError(f"{where}.step must rise, low level first")
-    for key in ("limits", "tables"):
+    for key in ("limits", "tables", "routing"):
         if not isinstance(table[key], str) or not table[key]:
             raise SpecError(f"{where}.{key} must be a path")
 
@@ -116,9 +113,27 @@ def load_targets(path):
         offset_sigmas=_number(table["offset_sigmas"], f"{where}.offset_sigmas"),
         systematic_offset=_number(table["systematic_offset_mv"], f"{where}.systematic_offset_mv",
                                   positive=False) * 1e-3,
-        routing={key: _number(value, f"{where}.routing_ff.{key}", positive=False) * 1e-15
-                 for key, value in routing.items()},
+        routing=load_routing(Path(table["routing"])),
     )
+
+
+def load_routing(path):
+    """Wiring capacitance (F) of the nets the budgets place poles on, from a routing file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"routing file {path} not found")
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SpecError(f"routing file {path}: {exc}")
+    table = data.get("routing_ff")
+    if not isinstance(table, dict):
+        raise SpecError(f"routing file {path} has no [routing_ff] table")
+    missing = [net for net in ROUTING_NETS if net not in table]
+    if missing:
+        raise SpecError(f"routing file {path} gives no capacitance for {', '.join(missing)}")
+    return {net: _number(table[net], f"{path}: routing_ff.{net}", positive=False) * 1e-15
+            for net in ROUTING_NETS}
 
 
 def _farads(text):
@@ -200,7 +215,7 @@ def evaluate(model, targets, loads):
     low, high = targets.step
     rest = model.bias(sum(targets.step) / 2)
     edges = model.edges(rest, targets.step, targets.settling_load, targets.band,
-                        {level: loops[level, targets.settling_load]["ugb"] for level in targets.loop_levels})
+                        {level: loops[level, targets.settling_load]["settle"] for level in targets.loop_levels})
     for edge, result in edges.items():
         figures[f"ts_{edge}_us"] = result["settling"].total * 1e6
         figures[f"sr_{edge}_vus"] = result["slew_rate"] / 1e6

@@ -12,6 +12,6 @@ supply_levels = [0.15, 0.75, 1.35]
 # 40 samples all inside the limit need about three sigma
 offset_sigmas = 3
 systematic_offset_mv = 1.2
-# routing capacitance of the high-impedance nets, until the layout reports its own
-routing_ff = {node1 = 0, mirror = 0}
+# wiring capacitance of the high-impedance nets, from the last extraction
+routing = "specs/column_buffer.routing.toml"
 

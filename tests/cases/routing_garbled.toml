@@ -1,0 +1,7 @@
+# routing file whose ny is text
+[routing_ff]
+g1p = 18.5
+g1n = 24.8
+ny = "33.5 fF"
+nz = 42.6
+nw = 39.7
