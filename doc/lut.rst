@@ -35,12 +35,15 @@ drain, gate and bulk sources. For each VSB it runs a nested DC sweep of VDS (inn
    * - L
      - 0.35, 0.5, 1, 2, 4 and 8 um
    * - W
-     - 5 um for every sweep, stored per um of width
+     - 0.42, 0.7, 1, 2, 5, 10 and 20 um, stored per um of width
 
 The pfet sources are connected the other way round, so a pfet table is read with magnitudes
-(VSG, VSD and VBS) on the same axes as an nfet table. Note that the kit bins its models by
-width and length, and 5 um is the lower edge of one width bin (5 to 7 um). A device drawn in
-another width bin will not scale exactly from these tables.
+(VSG, VSD and VBS) on the same axes as an nfet table. Every width and length is its own
+instance in the deck, so one library load serves all 42 of them. The width axis is there
+because the kit's models do not scale with width. At tt, 27 C, VGS = 0.45 V and L = 0.5 um
+an nfet of 0.42 um carries 210 nA/um and one of 5 um only 148 nA/um, so a table taken at a
+single width of 5 um put the predicted phase margin of the extracted v2 block at 54 degrees
+where sign-off measured 30 (ff, -10 C, 1.5 V, 50 pF).
 
 In this kit the ``sf`` section makes the nfet fast and the pfet slow, and ``fs`` the other way
 round, which is the opposite of the comment at the top of ``sky130.lib.spice``. The parameter
@@ -50,7 +53,8 @@ the tables are named after the library sections and the reader must keep this in
 Table contents
 --------------
 
-Every quantity is an array shaped ``[L, VSB, VDS, VGS]``, per um of width.
+Every quantity is an array shaped ``[W, L, VSB, VDS, VGS]``, per um of width, stored in single
+precision.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +80,9 @@ Every quantity is an array shaped ``[L, VSB, VDS, VGS]``, per um of width.
    * - ``l``, ``vsb``, ``vds``, ``vgs``
      - um, V
      - the axes
-   * - ``width``, ``device``, ``corner``, ``temp``
+   * - ``widths``, ``device``, ``corner``, ``temp``
      -
-     - reference width and what was simulated
+     - the width axis and what was simulated
    * - ``kit``, ``kit_mtime``, ``ngspice``, ``deck_sha256``
      -
      - library file, its modification time, simulator version and a hash of the deck
@@ -96,9 +100,10 @@ is left alone, so a second ``make`` costs about 3 s.
 Reading the tables
 ------------------
 
-``kelsize.lut`` loads a table and interpolates it. Interpolation is linear in VGS, VDS, VSB
-and log L, and is done on log ID, gm/ID and log(gm/gds), because ID spans many decades over
-50 mV in weak inversion::
+``kelsize.lut`` loads a table and interpolates it. Interpolation is linear in VGS, VDS, VSB,
+log L and 1/W (the kit's binning is linear in 1/W), and is done on log ID, gm/ID and
+log(gm/gds), because ID spans many decades over 50 mV in weak inversion. Every look-up takes
+the width of one instance as ``w``, and without it reads the 5 um row::
 
     from kelsize import lut
 
@@ -108,6 +113,7 @@ and log L, and is done on log ID, gm/ID and log(gm/gds), because ID spans many d
     table.gm_gds(gm_id=15, vds=0.75, vsb=0, l=0.5)      # intrinsic gain
     table.vgs(gm_id=15, vds=0.75, vsb=0, l=0.5)         # VGS for that gm/ID
     table.lookup("cgg", vgs=0.5, vds=0.75, vsb=0, l=0.5)
+    table.id_w(vgs=0.45, vds=0.75, vsb=0, l=0.5, w=0.84)  # in the 0.84 um bin
 
 A look-up by gm/ID is inverted along VGS on the falling branch right of the weak-inversion
 peak. A target above the peak or below the strong-inversion end raises ``LookupError``, and so
@@ -119,7 +125,22 @@ The tables were checked against a direct ngspice operating point (a separate dec
 ``op``) of the same device at nfet, tt, 27 C, VDS = 0.75 V, VSB = 0 and L = 0.5 um. On the
 grid the table equals the operating point. Between grid points the error stays within about
 2 % for VGS, VDS and VSB, but interpolation between two lengths is poor (up to 8.5 % in ID/W
-at L = 0.7 um), so sizing should use the tabulated lengths.
+at L = 0.7 um), so sizing should use the tabulated lengths. Between widths the table holds
+better. Against direct operating points at tt, 27 C, VGS = 0.45 V and VDS = 0.75 V, an nfet of
+0.84/0.5 um reads 102.46 nA in the table and 102.40 nA in ngspice, and gds 26.65 nS against
+26.43 nS. An nfet of 1.5/2 um reads 168.82 nA in both. A width outside 0.42 um to 20 um raises
+``LookupError``.
+
+Resistor tables
+---------------
+
+``--resistors res_xhigh_po_0p35`` adds ``build/lut/res_xhigh_po_0p35/{nom,high,low}.npz``, the
+resistance of 10, 50 and 200 um long instances at -10, 27 and 85 C in the library sections tt,
+hh and ll (typical transistors with nominal, high and low resistors). Sign-off pairs ss with
+high and ff with low resistors, and the budgets read them the same way. The kit's resistor is
+a behavioural resistor whose value depends on its own voltage, and ngspice applies no
+temperature coefficient to it, so the three temperatures give the same value (368.6 kOhm for
+50 um at nom, 423.9 kOhm at high and 313.3 kOhm at low). That is what every bench simulates.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +179,14 @@ read, holds the wrong sweep or holds NaN. The failed sweep is reported with the 
 deck and log and writes no table, the other sweeps go on, and the command then exits with
 code 3. Raw files are deleted once their table is written, and a failed sweep keeps its own.
 
-Most of the time of a sweep goes into loading the combined library (about 5 s of the 5 to 9 s
-that each sweep took in the runs below). The full build of 30 tables was timed with ``time kelsize lut
---devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5`` on this 8-core machine on 2026-12-23, while
-other work kept its load average near 5:
+Most of the time of a sweep goes into loading the combined library. With one width (the
+tables before 2026-12-24) the 30 tables took 34 s on this 8-core machine with ``-j 8`` and 79 s
+with ``-j 2``. With seven widths (42 instances a deck) ``make lut`` took 103 s of wall time and
+11.4 minutes of CPU on 8 cores on 2026-12-24, so about 6 minutes on a 2-core machine. The
+raw files are read in one pass (``traces_to_read="*"``), because spicelib keeps a copy of the
+whole file for every trace read on its own, which took 800 MB per raw file and ran the
+machine out of memory. The tables take 371 MB in ``build/lut``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Jobs
-     - Wall time
-   * - ``-j 2``
-     - 79 s
-   * - ``-j 8`` (default, all cores)
-     - 34 s
-
-The options ``--corners``, ``--temps``, ``--lengths``, ``--vsb`` and ``--step`` shrink the grid,
+The options ``--corners``, ``--temps``, ``--lengths``, ``--widths``, ``--vsb`` and ``--step`` shrink the grid,
 which the tests use to build two small tables in a few seconds. A list that starts with a
 minus sign must be joined to its option (``--vsb=-0.45,0,1.35``).

@@ -1,8 +1,11 @@
-Column buffer sizes (v2, by hand)
-=================================
+Column buffer sizing
+====================
 
-The sizes in specs/column_buffer.toml (v1 sizes plus the class-B lockout of v2) were chosen by hand calculation and then corrected
-with short ngspice runs of the schematic. They stand until sizing as code replaces them.
+The sizes in specs/column_buffer.toml (v1 sizes plus the class-B lockout of v2) were chosen by
+hand calculation and then corrected with short ngspice runs of the schematic. ``kelsize size``
+now also works out every budget of the block from the device tables at all 45 points and
+writes ``predictions.json`` and ``sizing.md`` beside the netlist. It does not search for sizes
+yet, so a budget that misses is reported rather than closed.
 This page gives the reasoning for each group, in the order of the budgets: stability,
 headroom, offset, class-B rest current, speed, current, body bias and area. Operating-point
 numbers below are from an ngspice operating point of the rendered schematic at tt, 27 C,
@@ -53,6 +56,148 @@ groups of the template (templates/column_buffer.spice.j2).
 Mirror ratios are set by repeating one unit instance (`count`), because the kit's models
 are binned by width. A 6.6 um device next to a 2 um reference gave 1.8 times the current
 instead of 3.3 times.
+
+Budgets from the tables
+-----------------------
+
+The budgets are the topology written as code (``src/kelsize/buffer_model.py``). At each
+corner, supply and temperature the reference current is solved from the beta multiplier with
+the resistor table, every branch is copied through its mirrors with the device tables at the
+width of each instance, and the floating class-AB control is balanced so that MP1 and MN2
+carry the same current. The stage figures then follow:
+
+* quiescent current as the sum of the branches drawn from VDD, the largest over the supply
+  bench's input levels,
+* the loop gain as a function of frequency, with node 1 as its two real nodes (g1p, g1n)
+  joined by the floating pair, the mirror poles ny, nw and nz on their half paths, and the
+  output stage into the load. The unity-gain frequency and phase margin are read off it at
+  50, 100 and 200 pF and at 0.2, 0.75 and 1.3 V,
+* settling of each edge as the class-B turn-on, the slew of the class-B device from the
+  tables (so the triode tail near the rail is counted), and the class-AB loop taking the dead
+  zone down to the 11 mV band,
+* offset sigma at 0.15, 0.75 and 1.35 V from the Pelgrom coefficients in the kit's
+  ``models_global.spice`` (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt),
+  every matched pair referred to the input by its gm,
+* class-B rest current as the leakage of MN1 and MP2 with their gates at the rail.
+
+The wiring capacitance of g1p, g1n, ny, nz and nw comes from ``specs/column_buffer.routing.toml``,
+which ``tools/routing_caps.py`` writes from the last extracted netlist (43 fF on node 1 and 34 fF
+to 43 fF on the mirror gates for the v2 layout). The targets table of the specification names
+the limits file, the tables, the stack form, the step, the settling band, the input levels and
+the number of sigmas that the 40 mismatch samples need.
+
+The table compares the predictions with the sign-off of commit a134dbb (v2, extracted), which
+ran on a clean clone on 2026-12-24. The same sizes were predicted by commit bbdfc7f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Measured worst (extracted)
+     - Predicted at that point
+     - Predicted worst
+   * - quiescent_current
+     - 5.14 uA at ff, 85 C, 1.65 V
+     - 4.88 uA
+     - 4.88 uA at the same point
+   * - phase_margin
+     - 29.6 deg at ff, -10 C, 1.5 V, 50 pF
+     - 32.7 deg
+     - 32.2 deg at ff, -10 C, 1.65 V
+   * - dc_loop_gain
+     - 24.2 dB at fs, 85 C, 1.35 V
+     - 19.9 dB
+     - 19.9 dB at the same point
+   * - classb_n_quiescent
+     - 0.033 nA at sf, 85 C
+     - 0.033 nA
+     - 0.033 nA at the same point
+   * - classb_p_quiescent
+     - 7.3 nA at fs, 85 C
+     - 7.35 nA
+     - 7.35 nA at the same point
+   * - settling_rise
+     - 9.66 us at ss, -10 C, 1.65 V
+     - 2.35 us
+     - 15.0 us at fs, 85 C, 1.35 V (2.43 us measured there)
+   * - settling_fall
+     - 5.16 us at ss, 27 C, 1.65 V
+     - 7.85 us
+     - 73.8 us at fs, 85 C, 1.35 V (3.40 us measured there)
+   * - tracking_mc
+     - 405 mV worst, 35 mV median, 76 mV at the 90th percentile of 120 samples
+     - sigma 46 mV at 1.35 V
+     - 139 mV (3 sigma plus 1.2 mV)
+
+Current, phase margin, DC gain and class-B rest current are predicted within 5% or 4 dB or
+3 degrees at the measured worst point. The settling budget is wrong in both directions, and
+the table says which part of it fails. At ss, -10 C it leaves out the late turn-off of the
+on/off class-B drive and the overshoot that the class-AB loop then has to remove, so it is
+four times optimistic. At fs, 85 C, 1.35 V the operating point is right (MP1 rests at a VSG
+of 0.17 V, which leaves M13 with 0.17 V and a gm/gds of 2.7, and node 1 collapses to a gain of
+1.4), but the block still settles in 3.4 us, so the large-signal path does something that the
+small-signal residue model does not describe. The settling budget must model the class-B
+turn-off before it can size anything.
+
+``tests/test_op.py`` holds the budgets against ngspice on the schematic at tt, 27 C, 1.5 V:
+quiescent current within 20% (3.36 uA predicted), class-AB current within 40% (43 nA against
+53 nA), and at 0.75 V and 50 pF the unity-gain frequency within 25% (212 kHz against 214 kHz)
+and the phase margin within 10 degrees (76.9 against 73.8 degrees).
+
+With 45 points spread over one process for each corner and temperature, the budgets take
+3.9 s on 8 cores and about 21 s of CPU in all.
+
+Eq. 1 study
+-----------
+
+``sizing.md`` lists the class-AB current of both stack forms at every point with OUT at
+mid-step. For the v2 devices the rail-referenced stacks give 26 nA to 83 nA over the 45
+points (a ratio of 3.2), while the literal stack of the reference paper (MB7 and MB8 as
+diodes in series across the supply, same devices) gives 0.0014 nA at ss, -10 C, 1.35 V and
+1060 nA at fs, 85 C, 1.65 V (a ratio of 7.8e5). This is the spread that made the plan choose
+the rail-referenced form.
+
+v3 candidates on the schematic
+------------------------------
+
+Four changes were tried on the schematic at tt, ss and ff (all supplies and temperatures) and
+at fs for the loop, before any of them goes through a design review. Figures are worst
+values on the schematic, with no mismatch and no extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Settling rise / fall
+     - Phase margin, 50 pF
+     - DC gain
+   * - v2
+     - 4.67 / 2.33 us
+     - 47.9 deg (ff, -10 C, 1.5 V)
+     - 24.8 dB (fs, 85 C, 1.35 V)
+   * - A: class-AB current four times, M13 and M14 doubled, M14 at L = 0.35 um, R0 65 um
+     - 3.55 / 3.58 us
+     - 51.3 deg
+     - 32.3 dB
+   * - B: lockout and inverters removed, the comparator excess mirrored to the class-B gate
+     - 2.89 / 1.65 us
+     - 24.7 deg (fs, 85 C, 1.65 V)
+     - 10.2 dB
+   * - A and B, with stronger rest holders on the class-B gates
+     - 2.71 / 2.16 us
+     - 31.1 deg (fs, 85 C, 1.65 V)
+     - 32.3 dB
+
+The proportional drive of B turns the class-B devices off without firing the other side and
+keeps the body forward bias near 65 mV, but it holds the class-B gates partly on at fs, 85 C
+and costs phase margin there. None of the candidates reaches 2 us on the schematic, where v2
+already settles three times faster than after extraction, and none changes the DC gain at
+1.3 V from a 1.35 V supply. There MP1 has 50 mV of VSD, so the output stage gives
+(1 - exp(-VSD/UT)) / (n exp(-VSD/UT)), about 4.5 at 27 C and 3 at 85 C, and 60 dB needs about
+50 dB before the output. With node 1 near 60 fF after extraction and its pole above 1 MHz, R1
+must stay under about 2.7 MOhm, and 50 dB would then need a gm1 near 120 uS, which the
+current budget cannot give. The DC gain row therefore needs a topology with a slow high-gain
+path (such as a low-bandwidth integrator that trims node 1), and v3 is not adopted yet.
 
 Stability
 ---------

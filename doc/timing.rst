@@ -65,7 +65,11 @@ Sign-off and CI
      - 470 s
      -
 
-A whole CI run of the same commit on a clean clone, pinned to two cores of this machine
+The CI run of commit a134dbb (set-up moved into make) on a clean clone, with 8 cores shared
+by other simulations, took 74 s for make (with the environment), 70 s for make test and
+1888 s for sign-off, about three times its time alone because other runs shared the cores.
+
+A whole CI run of the v1 commit on a clean clone, pinned to two cores of this machine
 with taskset while other work shared the machine, took 1211 s (about 20 minutes) and
 passed. Two later additions lengthen it: the large-step rows add 90 transient runs of
 about 12 s each (about 9 minutes on two cores, estimated from their time in
@@ -81,8 +85,17 @@ install 26 s, make 35 s (netlist, layout and the 30 tables), make test 68 s and 
 Look-up tables
 --------------
 
-`kelsize lut --devices nfet_01v8_lvt,pfet_01v8_lvt --vdd 1.5` builds 30 tables, one ngspice
-process each. On this machine, with a load average near 5 from other runs, the whole build
-took 79 s with `-j 2` and 34 s on all 8 cores. Most of each 5 s to 9 s sweep is ngspice
-reading the combined model library. A second call with every table up to date takes
-about 3 s. The tests build two small tables of their own and take 25 s to 40 s.
+`kelsize lut --devices nfet_01v8_lvt,pfet_01v8_lvt --resistors res_xhigh_po_0p35 --vdd 1.5`
+builds 30 device tables, one ngspice process each, and three resistor tables. Since the
+tables hold seven widths (42 instances a deck) the whole build took 103 s of wall time and
+11.4 minutes of CPU on this 8-core machine on 2026-12-24, so about 6 minutes on 2 cores. A
+second call with every table up to date takes about 3 s. The tests build two small tables of
+their own and take 25 s to 40 s.
+
+Sizing budgets
+--------------
+
+`kelsize size specs/column_buffer.toml` evaluates the budgets at 45 points with no simulator,
+one process for each corner and temperature. On 2026-12-24 with 8 cores the evaluation took
+3.9 s and the whole command 4.8 s of wall time. Pinned to two cores with taskset, the
+evaluation took 9.4 s and the whole command 10.5 s, just over the aim of 10 s.

@@ -28,10 +28,7 @@ class Point:
     corner: str
     temp: float
     vdd: float
-
-    @property
-    def resistor_corner(self):
-        return {"ss": "high", "ff": "low"}.get(self.corner, "nom")
+    resistor_corner: str = "nom"
 
     def __str__(self):
         return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"

@@ -153,9 +153,10 @@ def load_limits(path):
         raise SpecError(f"limits file {path} not found")
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise SpecError(f"limits file {path}: {exc}")
-    corners = [entry.get("process") for entry in data.get("corner", [])]
-    if not corners or not all(isinstance(name, str) for name in corners):
-        raise SpecError(f"limits file {path} lists no corners")
+    corners = [(entry.get("process"), entry.get("res", "nom")) for entry in data.get("corner", [])]
+    if not corners or not all(isinstance(name, str) and res in ("nom", "high", "low") for name, res in corners):
+        raise SpecError(f"limits file {path} lists no corners, or a corner with a resistor corner other "
+                        "than high or low")
     limits = {}
     for row in data.get("spec", []):
         name = row.get("name")
@@ -182,7 +183,7 @@ def points(corners, limits):
         temps = [float(value) for value in _as_list(at["temp"])]
     except (KeyError, TypeError, ValueError):
         raise SpecError("row settling_rise must sweep vdd and temp in its 'at'")
-    return [Point(corner, temp, vdd) for corner in corners for temp in temps for vdd in vdds]
+    return [Point(corner, temp, vdd, res) for corner, res in corners for temp in temps for vdd in vdds]
 
 
 # figures at one point
@@ -281,18 +282,28 @@ def _evaluate_group(sizes, group, targets, loads):
     return found, None
 
 
+def _covers(limit, point):
+    """True when the row's own supply and temperature sweep holds the point."""
+    for key, value in (("vdd", point.vdd), ("temp", point.temp)):
+        if key in limit.at and not any(abs(float(item) - value) < 1e-9 for item in _as_list(limit.at[key])):
+            return False
+    return True
+
+
 def worst_points(results, limits, area):
     rows = {}
     for name, figure in ROWS.items():
         limit = limits[name]
-        values = {point: figures[figure] for point, figures in results.items()}
+        values = {point: figures[figure] for point, figures in results.items() if _covers(limit, point)}
+        if not values:
+            raise SpecError(f"row {name} covers none of the points of the budgets")
         point, value = budgets.worst(values, limit.sense)
         misses = sum(not budgets.meets(item, limit.value, limit.sense) for item in values.values())
-        rows[name] = dict(figure=figure, limit=limit, point=point, value=value, misses=misses,
+        rows[name] = dict(figure=figure, limit=limit, point=point, value=value, misses=misses, count=len(values),
                           meets=budgets.meets(value, limit.value, limit.sense))
     if "area" in limits:
         limit = limits["area"]
-        rows["gate_area"] = dict(figure="gate_area_um2", limit=limit, point=None, value=area, misses=0,
+        rows["gate_area"] = dict(figure="gate_area_um2", limit=limit, point=None, value=area, misses=0, count=1,
                                  meets=budgets.meets(area, limit.value, limit.sense))
     return rows
 
@@ -333,7 +344,7 @@ def report(results, rows, seconds, targets, gate_area):
         bound = "<=" if limit.sense == "max" else ">="
         verdict = "meets" if row["meets"] else "misses"
         lines.append(f"| {name} | {_format(row['value'])} {limit.unit} | {bound} {limit.value:g} | "
-                     f"{row['point'] or 'whole block'} | {row['misses']} of {len(results)} | {verdict} |")
+                     f"{row['point'] or 'whole block'} | {row['misses']} of {row['count']} | {verdict} |")
     lines += [
         "",
         f"The gate area is the sum of W L over every device ({gate_area:.0f} um2); the layout",

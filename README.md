@@ -1,6 +1,6 @@
 # kelsize
 
-kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer for a column driver, on the SKY130 PDK (kit `sky130A`). The circuit lives in a Jinja2 netlist template (`templates/column_buffer.spice.j2`) and the device sizes in a specification (`specs/column_buffer.toml`). `kelsize size` puts the two together into a SPICE netlist and a `sizes.json` that the layout step reads.
+kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer for a column driver, on the SKY130 PDK (kit `sky130A`). The circuit lives in a Jinja2 netlist template (`templates/column_buffer.spice.j2`) and the device sizes and budget targets in a specification (`specs/column_buffer.toml`). `kelsize size` puts the two together into a SPICE netlist and a `sizes.json` that the layout step reads, and works out the block's budgets at every corner, supply and temperature from the device tables (`predictions.json` and `sizing.md`, see doc/sizing.rst).
 
 ## Setting up
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first `make` creates a Python virtual environment in `.venv` with `python3` (3.11 or newer), installs the package there with its dependencies from `pyproject.toml`, and then renders the netlist into `build/column_buffer/`, draws the layout into `build/layout/` and builds the look-up tables into `build/lut/`. Later runs reuse the environment and install again only when `pyproject.toml` changes. `make test` makes the same environment when it is missing and runs the tests. `make signoff` runs the signoff configuration and `make clean` removes `build/` (the environment stays).
+The first `make` creates a Python virtual environment in `.venv` with `python3` (3.11 or newer), installs the package there with its dependencies from `pyproject.toml`, and then builds the look-up tables into `build/lut/` (about 2 minutes on 8 cores), renders the netlist and the budgets into `build/column_buffer/` and draws the layout into `build/layout/`. Later runs reuse the environment and install again only when `pyproject.toml` changes. `make test` makes the same environment when it is missing and runs the tests. `make signoff` runs the signoff configuration and `make clean` removes `build/` (the environment stays).
 
 After the first `make`, `kelsize` is called from the environment, either directly as `.venv/bin/kelsize size specs/column_buffer.toml` or after `source .venv/bin/activate` as plain `kelsize`.
 
@@ -35,8 +35,8 @@ The other tools are also taken from the machine:
 
 | Command | Does | State |
 |---|---|---|
-| `kelsize lut --devices LIST --vdd V [-j N]` | lookup tables of device characteristics | built (see doc/lut.rst) |
-| `kelsize size SPEC [--out DIR]` | netlist and `sizes.json` from a specification | built |
+| `kelsize lut --devices LIST [--resistors LIST] --vdd V [-j N]` | lookup tables of device and resistor characteristics | built (see doc/lut.rst) |
+| `kelsize size SPEC [--out DIR]` | netlist, `sizes.json`, and with a `[targets]` table `predictions.json` and `sizing.md` | built; sizes are given, not searched (see doc/sizing.rst) |
 | `kelsize bench` | testbench runs | not built |
 | `kelsize mc` | Monte Carlo runs | not built |
 | `kelsize layout [--sizes FILE] [--out DIR]` | Magic layout from `sizes.json` | built (plain rows, see doc/layout.rst) |
@@ -45,7 +45,7 @@ The other tools are also taken from the machine:
 
 A command that is not built yet says so and exits with code 2. Its item stands on `signoff/pending`. An error in the input is reported on a single line beginning with `kelsize: error:`, and the exit code is 1. Nothing is written unless the whole run succeeds. `kelsize signoff` returns the exit code of `signoff` unchanged.
 
-`kelsize lut` characterises the core devices with ngspice at the five process corners and at -10, 27 and 85 C, and writes one table for each device, corner and temperature to `build/lut/`, with `summary.csv` beside them. Unlike the other commands it keeps the tables of the sweeps that finished when another fails, and it exits with code 3 after listing the deck and log of each failed sweep. A second call builds only the tables that are missing or out of date. `make` runs it, and doc/lut.rst describes the tables and how to read them.
+`kelsize lut` characterises the core devices with ngspice at the five process corners and at -10, 27 and 85 C, at seven widths from 0.42 um to 20 um because the kit's models do not scale with width, and writes one table for each device, corner and temperature to `build/lut/`, with `summary.csv` beside them. `--resistors` adds the resistance of each named kit resistor at its nominal, high and low corner. Unlike the other commands it keeps the tables of the sweeps that finished when another fails, and it exits with code 3 after listing the deck and log of each failed sweep. A second call builds only the tables that are missing or out of date. `make` runs it, and doc/lut.rst describes the tables and how to read them.
 
 ## Writing a specification
 
@@ -67,6 +67,8 @@ model = "res_xhigh_po_0p35"
 l = 80.0
 group = "bias"
 ```
+
+A `[targets]` table turns the locked limits into budgets. It names the limits file, the tables and a routing file with the wiring capacitance of the high-impedance nets (`specs/column_buffer.routing.toml`, written by `tools/routing_caps.py` from the last extraction), and gives the stack form, the step and settling band, the input levels of the loop and supply benches, and the number of offset sigmas that the mismatch samples need. A bad entry stops `kelsize size` with a one-line error.
 
 Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` prefix and must be a subcircuit of the kit. A resistor takes its width from the model name (`0p35` is 0.35 um), so it has no `w`. The optional `count` (default 1) repeats the instance in parallel (`XM1`, `XM1_2`, ...), which is how mirror ratios are set, because the kit's models are binned by width and a scaled width does not scale the current exactly. The optional `fingers` (default 1) only splits the drawn device and does not appear in the netlist. A device belongs to group `core` unless it is marked `group = "bias"`.
 
