@@ -144,6 +144,12 @@ quiescent current within 20% (3.36 uA predicted), class-AB current within 40% (4
 53 nA), and at 0.75 V and 50 pF the unity-gain frequency within 25% (212 kHz against 214 kHz)
 and the phase margin within 10 degrees (76.9 against 73.8 degrees).
 
+``sizing.md`` also splits the offset sigma by matched pair. For v2 at tt, 27 C, 1.35 V the
+mirrors M9/M11 and M10/M14 (three 0.7/0.5 um units in weak inversion) give 28 mV each at
+0.15 V, where only the p pair works, against 3.4 mV from the p input pair itself. The total is
+45 mV at 0.15 V, 19 mV at 0.75 V and 27 mV at 1.35 V, so the mirrors, not the input devices,
+are the ones to enlarge.
+
 With 45 points spread over one process for each corner and temperature, the budgets take
 3.9 s on 8 cores and about 21 s of CPU in all.
 
@@ -187,6 +193,15 @@ values on the schematic, with no mismatch and no extraction.
      - 2.71 / 2.16 us
      - 31.1 deg (fs, 85 C, 1.65 V)
      - 32.3 dB
+
+A fifth attempt changed sizes only. With MP1 at 0.42/4 um and MN2 at 0.42/2 um (one instance
+each, stacks scaled to match) node 1 loses three quarters of its gate capacitance and MP1 rests
+at a higher VSG, which leaves M13 more VSD at fs, 85 C. The budgets predicted 49 degrees of
+phase margin after extraction (32 for v2) and 29 dB of DC gain (20 for v2). On the schematic
+the phase margin rose to 72 degrees at ff (47.9 for v2) and the DC gain to 31.7 dB, but at
+ss, 1.35 V the rise took 7.99 us (4.67 us for v2) and the fall 7.53 us, because the small MP1
+cannot finish the edge in triode. The settling budget did not see this, since it counts only
+the class-B device in the slew.
 
 The proportional drive of B turns the class-B devices off without firing the other side and
 keeps the body forward bias near 65 mV, but it holds the class-B gates partly on at fs, 85 C

@@ -19,6 +19,11 @@ UT_FLOOR = 0.05
 VDS_FLOOR = 0.05
 
 
+# matched pairs whose mismatch reaches node 1, with the VDS their gm is read at
+OFFSET_PAIRS = (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2), ("MG1", "MG2", 0.2),
+                ("M9", "M11", 0.45), ("M12", "M13", 0.5), ("M10", "M14", 0.45))
+
+
 class ModelError(Exception):
     pass
 
@@ -522,35 +527,34 @@ class ColumnBuffer:
     # offset
     def offset_sigmas(self, levels):
         """Input-referred offset sigma (V) at each level, from the kit's Pelgrom coefficients."""
+        return {level: math.sqrt(sum(value ** 2 for value in self.offset_terms(level).values()))
+                for level in levels}
+
+    def offset_terms(self, level):
+        """Input-referred offset sigma (V) of each matched pair at one level."""
         from kelsize.mismatch import a_vt
 
-        sigmas = {}
-        for level in levels:
-            bias = self.bias(level)
-            loop_bias = bias
-            gm = {}
-            for name, vds in (("M1", 0.5), ("M3", 0.5)):
-                vsb = min(bias.drains["tn" if name == "M1" else "tp"], 1.35)
-                gm[name] = self.gm(name, loop_bias, vds, vsb) if bias.currents[name] > 2e-9 else 0.0
-            gm_input = gm["M1"] + gm["M3"]
-            if gm_input <= 0:
-                raise ModelError(f"no input pair conducts at {self.point}, level {level:g} V")
-            terms = []
-            for first, second, vds in (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2),
-                                       ("MG1", "MG2", 0.2), ("M9", "M11", 0.45), ("M12", "M13", 0.5),
-                                       ("M10", "M14", 0.45)):
-                if first in ("M1", "M3"):
-                    transconductance = gm[first]
-                    if transconductance <= 0:
-                        continue
-                else:
-                    transconductance = self.gm(first, bias, vds)
-                sigma = math.hypot(*(budgets.pelgrom_sigma(a_vt(self.parts[name].model), self.parts[name].w,
-                                                           self.parts[name].l, self.parts[name].count)
-                                     for name in (first, second)))
-                terms.append((sigma, transconductance, gm_input))
-            sigmas[level] = budgets.referred_sigma(terms)
-        return sigmas
+        bias = self.bias(level)
+        gm = {}
+        for name, vds in (("M1", 0.5), ("M3", 0.5)):
+            vsb = min(bias.drains["tn" if name == "M1" else "tp"], 1.35)
+            gm[name] = self.gm(name, bias, vds, vsb) if bias.currents[name] > 2e-9 else 0.0
+        gm_input = gm["M1"] + gm["M3"]
+        if gm_input <= 0:
+            raise ModelError(f"no input pair conducts at {self.point}, level {level:g} V")
+        terms = {}
+        for first, second, vds in OFFSET_PAIRS:
+            if first in ("M1", "M3"):
+                transconductance = gm[first]
+                if transconductance <= 0:
+                    continue
+            else:
+                transconductance = self.gm(first, bias, vds)
+            sigma = math.hypot(*(budgets.pelgrom_sigma(a_vt(self.parts[name].model), self.parts[name].w,
+                                                       self.parts[name].l, self.parts[name].count)
+                                 for name in (first, second)))
+            terms[f"{first}/{second}"] = budgets.referred_sigma([(sigma, transconductance, gm_input)])
+        return terms
 
     # eq. 1 study
     def class_ab_literal(self, rest):

@@ -393,6 +393,28 @@ def report(results, rows, seconds, targets, gate_area):
     return "\n".join(lines) + "\n"
 
 
+def offset_table(sizes, targets, corner="tt", temp=27.0, vdd=1.35, levels=(0.15, 0.75, 1.35)):
+    """Markdown table of each pair's input-referred offset sigma at one point."""
+    model = ColumnBuffer(sizes, Point(corner, temp, vdd), root=targets.tables, routing=targets.routing)
+    terms = {level: model.offset_terms(level) for level in levels}
+    pairs = sorted({name for found in terms.values() for name in found},
+                   key=lambda name: -max(found.get(name, 0.0) for found in terms.values()))
+    lines = [
+        "## Offset by pair",
+        "",
+        f"Input-referred sigma (mV) of each matched pair at {corner}, {temp:g} C, {vdd:g} V, largest first.",
+        "",
+        "| Pair | " + " | ".join(f"{level:g} V" for level in levels) + " |",
+        "| --- " * (len(levels) + 1) + "|",
+    ]
+    for name in pairs:
+        lines.append(f"| {name} | " + " | ".join(
+            _format(terms[level][name] * 1e3) if name in terms[level] else "off" for level in levels) + " |")
+    totals = [math.sqrt(sum(value ** 2 for value in terms[level].values())) * 1e3 for level in levels]
+    lines.append("| total | " + " | ".join(_format(total) for total in totals) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def size(sizes, targets):
     """predictions.json and sizing.md for a rendered block."""
     results, limits, seconds = run(sizes, targets)
@@ -402,5 +424,5 @@ def size(sizes, targets):
     rows = worst_points(results, limits, gate_area)
     return {
         "predictions.json": json.dumps(predictions(results, rows, seconds), indent=1) + "\n",
-        "sizing.md": report(results, rows, seconds, targets, gate_area),
+        "sizing.md": report(results, rows, seconds, targets, gate_area) + "\n" + offset_table(sizes, targets),
     }
