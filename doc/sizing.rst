@@ -150,6 +150,15 @@ mirrors M9/M11 and M10/M14 (three 0.7/0.5 um units in weak inversion) give 28 mV
 45 mV at 0.15 V, 19 mV at 0.75 V and 27 mV at 1.35 V, so the mirrors, not the input devices,
 are the ones to enlarge.
 
+The report also lists the quiescent current by branch at the worst point (4.88 uA at ff,
+85 C, 1.65 V, of which 1.58 uA in the folding sources and 0.97 uA in the comparators), and the
+Delta of each comparator against 4.5 sigma of its copies' mismatch. For v2 the copies are
+small weak-inversion devices, so 4.5 sigma is 130% of the current, and Delta (37% and 29%)
+covers only a quarter of it. The comparators can therefore flip at rest in a mismatch sample,
+and the class-B rest rows still pass only because the current-gain stage (MA against MU) holds
+the class-B gate with a threshold of its own. The margin figures have not yet been compared
+with a Monte Carlo run of the comparators.
+
 With 45 points spread over one process for each corner and temperature, the budgets take
 3.9 s on 8 cores and about 21 s of CPU in all.
 

@@ -12,6 +12,7 @@ import numpy
 from scipy.optimize import brentq
 
 from kelsize import budgets, lut, res_table
+from kelsize.equations import required_margin
 from kelsize.spec import PREFIX
 
 UT_FLOOR = 0.05
@@ -520,9 +521,22 @@ class ColumnBuffer:
         leak_p = max(self.dev.current("MP2", 0.0, vdd - out) for out in (low, top))
         rest = self.bias((low + high) / 2)
         currents = rest.currents
-        margin_n = 1 - currents["MC1"] / currents["MC2"] * currents["M10"] / currents["M12"]
-        margin_p = 1 - currents["MC4"] / currents["MC3"] * currents["M12"] / currents["M10"]
-        return {"n": leak_n, "p": leak_p, "margin_n": margin_n, "margin_p": margin_p}
+        # The holding copy must out-pull the other at saturation; the node then rests at the rail
+        margin_n = 1 - currents["MC1"] / currents["MC2"]
+        margin_p = 1 - currents["MC4"] / currents["MC3"]
+        sigma_n = math.hypot(self._copy_sigma("MC1", "M12", rest, 0.5), self._copy_sigma("MC2", "M10", rest, 0.5))
+        sigma_p = math.hypot(self._copy_sigma("MC4", "M10", rest, 0.5), self._copy_sigma("MC3", "M12", rest, 0.5))
+        return {"n": leak_n, "p": leak_p, "margin_n": margin_n, "margin_p": margin_p,
+                "required_n": required_margin(0.0, sigma_n), "required_p": required_margin(0.0, sigma_p)}
+
+    def _copy_sigma(self, copy, reference, bias, vds):
+        """Relative current sigma of a mirror copy against its reference."""
+        from kelsize.mismatch import a_vt
+
+        part, base = self.parts[copy], self.parts[reference]
+        gm_id = self.gm(copy, bias, vds) / bias.currents[copy]
+        return gm_id * math.hypot(budgets.pelgrom_sigma(a_vt(part.model), part.w, part.l, part.count),
+                                  budgets.pelgrom_sigma(a_vt(base.model), base.w, base.l, base.count))
 
     # offset
     def offset_sigmas(self, levels):

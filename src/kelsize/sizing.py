@@ -232,8 +232,14 @@ def evaluate(model, targets, loads):
     leak = model.classb_rest(0.15, 1.35)
     figures["classb_n_na"] = leak["n"] * 1e9
     figures["classb_p_na"] = leak["p"] * 1e9
-    figures["classb_margin_n"] = leak["margin_n"]
-    figures["classb_margin_p"] = leak["margin_p"]
+    for side in ("n", "p"):
+        figures[f"classb_margin_{side}"] = leak[f"margin_{side}"]
+        figures[f"classb_required_{side}"] = leak[f"required_{side}"]
+
+    # quiescent current by branch at the supply level that draws most
+    worst_level = max(supply, key=supply.get)
+    figures["branches_na"] = {name: value * 1e9 for name, value in
+                              model.supply_branches(model.bias(worst_level)).items()}
 
     # eq. 1 study: the class-AB current of both stack forms at mid supply
     figures["iab_rail_na"] = rest.currents["MP1"] * 1e9
@@ -365,6 +371,34 @@ def report(results, rows, seconds, targets, gate_area):
             _format(figures[key]) for key in ("iq_ua", "pm_deg", "gain_db", "ugb_khz", "p1_khz", "ts_rise_us",
                                               "ts_fall_us", "sr_rise_vus", "sr_fall_vus", "dead_zone_mv",
                                               "offset_sigma_mv")]) + " |")
+    point, figures = max(results.items(), key=lambda item: item[1]["iq_ua"])
+    lines += [
+        "",
+        "## Quiescent current by branch",
+        "",
+        f"At the worst point ({point}), {figures['iq_ua']:.3g} uA in all.",
+        "",
+        "| Branch | Current (nA) |",
+        "| --- | --- |",
+    ]
+    lines += [f"| {name} | {value:.0f} |" for name, value in figures["branches_na"].items()]
+    lines += [
+        "",
+        "## Class-B margins",
+        "",
+        "Delta of each comparator at saturation against 4.5 sigma of its copies' mismatch, the",
+        "smallest ratio over the points. A ratio under 1 means that a mismatch sample can flip the",
+        "comparator at rest. In v2 the current-gain stage (MA against MU) then still holds the",
+        "class-B gate, which is also why Delta = 0 on the MN1 side goes uncaught.",
+        "",
+        "| Side | Delta | Needed | Ratio | Point |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for side in ("n", "p"):
+        point, figures = min(results.items(),
+                             key=lambda item: item[1][f"classb_margin_{side}"] / item[1][f"classb_required_{side}"])
+        margin, needed = figures[f"classb_margin_{side}"], figures[f"classb_required_{side}"]
+        lines.append(f"| {side} | {margin:.3g} | {needed:.3g} | {margin / needed:.3g} | {point} |")
     lines += [
         "",
         "## Eq. 1 study",
