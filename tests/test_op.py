@@ -40,16 +40,20 @@ echo "iab_na = $&iab_na"
 def operating_point(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("op")
+    return run_deck(tmp_path_factory.mktemp("op"), DECK, {"error_mv", "classb_n_na", "iq_ua", "iab_na"})
+
+
+def run_deck(folder, deck, names):
+    """Run a deck on the rendered schematic and return the figures it echoes."""
     spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
     netlist.write(folder, netlist.build(spec))
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    (folder / "op.sp").write_text(DECK.format(lib=lib))
+    (folder / "run.sp").write_text(deck.format(lib=lib))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     values = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    if done.returncode != 0 or set(values) != {"error_mv", "classb_n_na", "iq_ua", "iab_na"}:
-        pytest.fail(f"ngspice operating point failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    if done.returncode != 0 or set(values) != names:
+        pytest.fail(f"ngspice run failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return {name: float(value) for name, value in values.items()}
 
 
@@ -118,15 +122,7 @@ echo "pm_deg = $&pm_deg"
 # The loop budget is held against an AC run of the schematic, so the model has no routing
 def test_predicted_loop_at_50_pf(tmp_path, model):
     buffer, bias = model
-    spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
-    netlist.write(tmp_path, netlist.build(spec))
-    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    (tmp_path / "loop.sp").write_text(LOOP_DECK.format(lib=lib))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    if done.returncode != 0 or set(values) != {"ugbw_hz", "pm_deg"}:
-        pytest.fail(f"ngspice loop run failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    values = run_deck(tmp_path, LOOP_DECK, {"ugbw_hz", "pm_deg"})
     predicted = buffer.loop(bias, 50e-12)
     assert predicted["ugb"] == pytest.approx(values["ugbw_hz"], rel=0.25)
     assert predicted["pm"] == pytest.approx(values["pm_deg"], abs=10)

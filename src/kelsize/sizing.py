@@ -117,15 +117,19 @@ def load_targets(path):
     )
 
 
-def load_routing(path):
-    """Wiring capacitance (F) of the nets the budgets place poles on, from a routing file."""
+def _read(path, what):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise SpecError(f"routing file {path} not found")
+        raise SpecError(f"{what} {path} not found")
     except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise SpecError(f"routing file {path}: {exc}")
+        raise SpecError(f"{what} {path}: {exc}")
+
+
+def load_routing(path):
+    """Wiring capacitance (F) of the nets the budgets place poles on, from a routing file."""
+    data = _read(path, "routing file")
     table = data.get("routing_ff")
     if not isinstance(table, dict):
         raise SpecError(f"routing file {path} has no [routing_ff] table")
@@ -146,13 +150,7 @@ def _farads(text):
 
 def load_limits(path):
     """Corners and the rows that the budgets predict, from the locked limits file."""
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"limits file {path} not found")
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise SpecError(f"limits file {path}: {exc}")
+    data = _read(path, "limits file")
     corners = [(entry.get("process"), entry.get("res", "nom")) for entry in data.get("corner", [])]
     if not corners or not all(isinstance(name, str) and res in ("nom", "high", "low") for name, res in corners):
         raise SpecError(f"limits file {path} lists no corners, or a corner with a resistor corner other "
