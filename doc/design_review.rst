@@ -212,3 +212,102 @@ that review and were checked only by the runs named there, not by a second revie
      - None yet. The recovery must stay near 1 us at the slow corners. No bench covers
        back-to-back edges yet.
      - Not covered. Stands on signoff/pending as kelsize:back_to_back_edges.
+
+Review of the v3 proposal
+-------------------------
+
+The proposal in doc/v3_plan.rst changes the class-B path, the output stage and the mirrors, so
+it went to a reviewer who had no part in it, with the requirements, the original plan, the
+locked limits and the proposal. The reviewer built a copy of the v2 netlist with every size
+that the proposal states (and chose the few it leaves open), and ran the schematic only:
+operating points, the loop bench, the step bench, and the track bench with 40 mismatch
+samples of the kit's tt_mm models at 27 C and 1.35 V. The same mismatch method gave 110 mV
+worst for v2, against 405 mV in sign-off, so it is a lower bound. v3 is not adopted. The
+proposal is kept as written, and each fault below must be fixed in it before it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - tracking_mc at tt, 27 C, 1.35 V, 0.15 V: with M10/M14 and M12/M13 at 16 times the area,
+       the folding sources MF1/MF2 (about 18 mV by hand), MG1/MG2 (8 mV) and the p input pair
+       (4.1 mV) remain. The reviewer's copy gave 40.9 mV worst and 14.6 mV median, with 30 of
+       40 samples over 10 mV.
+     - serious
+     - Lower the ratio of folding-source current to input-pair current and enlarge MF, MG and
+       the p pair, or trim. No fix is known yet that fits the area.
+     - The offset-by-pair table of sizing.md, which already names the folding sources; row
+       tracking_mc (open on signoff/pending).
+   * - V2
+     - classb_n_quiescent at fs, 85 C, 1.35 V, 0.15 V: with the proportional drive the n-side
+       comparator has no Delta of its own (MC1:M12 = MC2:M10 = 2:3), so only the holder
+       (about 12 nA of comparator excess after the gain of ten) keeps MN1 off. 1.05 uA of rest
+       current with no mismatch, and 10 of 40 mismatch samples over 50 nA (1.34 uA worst).
+     - serious
+     - Give the n side a Delta of its own, sized as the systematic term plus 4.5 sigma of the
+       copies, and check the dead zone against settling.
+     - The class-B margin table of sizing.md (Delta against 4.5 sigma); rows
+       classb_n_quiescent and classb_n_quiescent_mc.
+   * - V3
+     - phase_margin at ff, -10 C, 1.65 V, 50 pF: the 16-times mirrors put about 1 pF on nw
+       (eleven 1.68/8 um units), 50 times its allowance. 36.8 deg at 0.75 V and 19.4 deg at
+       1.3 V with the class-B path removed, against 65.2 and 50.1 deg with v2 mirror units.
+     - serious
+     - Do not scale devices in the signal path by area. Budget every mirror pole with its
+       gate capacitance, which the budgets of kelsize size already do for ny, nz and nw.
+     - Row phase_margin; the loop budget of kelsize size.
+   * - V4
+     - phase_margin at fs, 85 C, 1.65 V, 50 pF: 31.1 deg in the proposal's own runs, and
+       -5.7 deg at 0.75 V on the reviewer's copy with the mirror chain conducting at rest
+       (41.1 deg with the class-B path removed). The proposal gives no fix.
+     - serious
+     - As V2: the chain must be off at rest at every corner.
+     - Row phase_margin at fs, 85 C.
+   * - V5
+     - settling at ss, -10 C, 1.35 V, 100 pF: changes 1 and 2 were never run together. On the
+       copy the class-AB unity-gain frequency is 103, 40 and 77 kHz at 0.75, 0.2 and 1.3 V
+       (target 150 kHz), the phase margin at 1.3 V is 34.4 deg, and the step gives 6.33 us
+       rise and 3.88 us fall.
+     - moderate
+     - Run the changes together before committing to them, and budget the unity-gain
+       frequency at both ends of the input range.
+     - Rows settling_rise and settling_fall.
+   * - V6
+     - quiescent_current at fs, 85 C, 1.65 V, 0.15 V: 6.35 uA with the chain on at rest,
+       while the proposal checks only ff, 85 C, 1.65 V (4.63 uA there).
+     - moderate
+     - As V2, and check fs and sf at 85 C too. The budgets of kelsize size already take the
+       largest current over all 45 points.
+     - Row quiescent_current.
+   * - V7
+     - Area: change 3 takes the gate area of those mirrors from 12.7 um2 to 204 um2, the
+       holders add 13.4 um2, and the lockout and the smaller output pair free about 50 um2,
+       about 154 um2 more against 101 um2 of margin in the present floorplan.
+     - moderate
+     - Estimate the floorplan before sizing.
+     - Row area.
+   * - V8
+     - tracking_mc: three sigma with 1.2 mV of systematic offset lets one of 40 samples fall
+       outside 10 mV about 13% of the time at each temperature.
+     - minor
+     - Aim for about 2.2 mV of sigma.
+     - targets.offset_sigmas of the specification (3 today).
+   * - V9
+     - The proposal calls MN2 at 0.42/2 um about W/L = 0.1 (it is 0.21) and counts 18 lockout
+       devices and two inverters (v2 has 20 ML devices and the four MF inverter devices).
+     - minor
+     - Corrected in the next version of the proposal.
+     - None needed.
+
+The reviewer found the headroom of change 2 sound (MP1 at 0.42/4 um rests at a VSG of 0.319 V
+at fs, 85 C, and MN2 at 0.42/2 um at a VGS of 0.387 V at sf, 85 C, both above 4 UT plus
+0.15 V), agreed with the DC-gain arithmetic of change 5 (4.6 at 27 C and 3.1 at 85 C from the
+output stage, R1 under 2.65 MOhm, gm1 of 119 uS for 50 dB), and got the 28 mV of M10/M14 by
+hand. It did not check extracted netlists, start-up, overshoot at ff, -10 C, mismatch at
+other temperatures and corners, the area of a real layout, or the FOM.

@@ -1,8 +1,9 @@
 Column buffer v3: proposed changes
 ==================================
 
-This is the proposal for the third version of the column buffer, written before any of it is
-built so that it can be reviewed. v2 is the block described in doc/sizing.rst. Every figure
+This is the proposal for the third version of the column buffer, written before any of it was
+built. Its review (doc/design_review.rst, items V1 to V9) found four serious faults, so it is
+not adopted, and the text below is kept as it was reviewed. v2 is the block described in doc/sizing.rst. Every figure
 below names where it comes from: the budgets of ``kelsize size`` (tables only), the sign-off of
 commit a134dbb (v2, extracted), or schematic runs of ``signoff sim`` on candidate netlists.
 
