@@ -73,8 +73,11 @@ carry the same current. The stage figures then follow:
   output stage into the load. The unity-gain frequency and phase margin are read off it at
   50, 100 and 200 pF and at 0.2, 0.75 and 1.3 V,
 * settling of each edge as the class-B turn-on, the slew of the class-B device from the
-  tables (so the triode tail near the rail is counted), and the class-AB loop taking the dead
-  zone down to the 11 mV band,
+  tables (so the triode tail near the rail is counted) down to the dead zone, the turn-off of
+  the comparator, current-gain and driver chain while the device keeps slewing, and the
+  class-AB loop taking the overshoot that this leaves down to the 11 mV band. The comparator
+  node turns back in sqrt(2 C swing / (slope SR)), because its pull-back current grows with
+  the overshoot, and the next two nodes take C (VDD/2) / I each,
 * offset sigma at 0.15, 0.75 and 1.35 V from the Pelgrom coefficients in the kit's
   ``models_global.spice`` (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt),
   every matched pair referred to the input by its gm,
@@ -118,26 +121,29 @@ ran on a clean clone on 2026-12-24. The same sizes were predicted by commit bbdf
      - 7.35 nA at the same point
    * - settling_rise
      - 9.66 us at ss, -10 C, 1.65 V
-     - 2.35 us
-     - 15.0 us at fs, 85 C, 1.35 V (2.43 us measured there)
+     - 4.95 us (125 mV of overshoot)
+     - 24 us at fs, 85 C, 1.65 V (3.23 us measured there)
    * - settling_fall
      - 5.16 us at ss, 27 C, 1.65 V
-     - 7.85 us
-     - 73.8 us at fs, 85 C, 1.35 V (3.40 us measured there)
+     - 11.5 us (111 mV of overshoot)
+     - 59 us at fs, 85 C, 1.5 V (3.44 us measured there)
    * - tracking_mc
      - 405 mV worst, 35 mV median, 76 mV at the 90th percentile of 120 samples
      - sigma 46 mV at 1.35 V
      - 139 mV (3 sigma plus 1.2 mV)
 
 Current, phase margin, DC gain and class-B rest current are predicted within 5% or 4 dB or
-3 degrees at the measured worst point. The settling budget is wrong in both directions, and
-the table says which part of it fails. At ss, -10 C it leaves out the late turn-off of the
-on/off class-B drive and the overshoot that the class-AB loop then has to remove, so it is
-four times optimistic. At fs, 85 C, 1.35 V the operating point is right (MP1 rests at a VSG
-of 0.17 V, which leaves M13 with 0.17 V and a gm/gds of 2.7, and node 1 collapses to a gain of
-1.4), but the block still settles in 3.4 us, so the large-signal path does something that the
-small-signal residue model does not describe. The settling budget must model the class-B
-turn-off before it can size anything.
+3 degrees at the measured worst point. The settling budget is still wrong by a factor of two
+to seven, in both directions. The turn-off term gives 110 mV to 140 mV of overshoot at
+100 pF and 226 mV to 263 mV at 50 pF (ff, -10 C, 1.65 V), close to the 145 mV seen on the
+schematic and the 223 mV of ringing that sign-off measured at that point, so the chain delay
+is about right. What follows is not. The budget lets the small-signal loop remove the
+overshoot (32 kHz to 65 kHz at 100 pF at the worst points), while the block removes it in
+large signal, with the class-AB pair driven well past its rest current. At fs, 85 C the
+operating point is right (MP1 rests at a VSG of 0.17 V, which leaves M13 with 0.17 V and a
+gm/gds of 2.7, and node 1 collapses to a gain of 1.4), but the block still settles in about
+3.4 us. Before the settling budget can size anything it needs the large-signal recovery of
+the class-AB stage.
 
 ``tests/test_op.py`` holds the budgets against ngspice on the schematic at tt, 27 C, 1.5 V:
 quiescent current within 20% (3.36 uA predicted), class-AB current within 40% (43 nA against
@@ -160,7 +166,7 @@ the class-B gate with a threshold of its own. The margin figures have not yet be
 with a Monte Carlo run of the comparators.
 
 With 45 points spread over one process for each corner and temperature, the budgets take
-3.9 s on 8 cores and about 21 s of CPU in all.
+4 s to 7 s on 8 cores (doc/timing.rst).
 
 Eq. 1 study
 -----------

@@ -138,3 +138,18 @@ def test_crossing_three_poles_goes_past_180_degrees_of_phase():
 def test_crossing_refuses_what_has_no_crossing(transfer):
     with pytest.raises(budgets.BudgetError):
         budgets.crossing(transfer, 1.0, 1e6)
+
+
+def test_comparator_turn_off_by_hand():
+    # 50 fF moved by 66 mV, with 2.5 uA/V of pull-back per volt of overshoot at 2 V/us:
+    # sqrt(2 * 50f * 0.066 / (2.5u * 2e6)) = 36.3 ns, so about 73 mV of overshoot
+    t_off = budgets.comparator_turn_off(50e-15, 0.066, 2.5e-6, 2e6)
+    assert t_off == pytest.approx(36.33e-9, rel=1e-3)
+    assert t_off * 2e6 == pytest.approx(0.0727, rel=1e-3)
+    # four times the node capacitance doubles the time
+    assert budgets.comparator_turn_off(200e-15, 0.066, 2.5e-6, 2e6) == pytest.approx(2 * t_off)
+
+
+def test_comparator_turn_off_refuses_no_pull_back():
+    with pytest.raises(budgets.BudgetError):
+        budgets.comparator_turn_off(50e-15, 0.066, 0.0, 2e6)

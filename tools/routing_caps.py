@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 OUT = Path(__file__).resolve().parents[1] / "specs" / "column_buffer.routing.toml"
-NETS = ("g1p", "g1n", "ny", "nz", "nw", "xm", "na", "nbx", "pa", "pbx", "OUT")
+NETS = ("g1p", "g1n", "ny", "nz", "nw", "xm", "na", "nbx", "pa", "pbx", "gn", "gp", "kn", "kp", "dn", "dp", "OUT")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 VALUE = re.compile(r"^([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 

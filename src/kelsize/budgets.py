@@ -139,14 +139,26 @@ def gate_charge_time(capacitance, swing, current):
     return capacitance * swing / current
 
 
+def comparator_turn_off(capacitance, swing, slope, slew_rate):
+    """Time (s) for a comparator node to swing back once the error has crossed its threshold.
+
+    Past the threshold the pull-back current grows with the overshoot, slope (A/V) times
+    slew_rate (V/s) times t, so the node of capacitance (F) has moved by swing (V) after
+    sqrt(2 C swing / (slope slew_rate)).
+    """
+    _positive(capacitance=capacitance, swing=swing, slope=slope, slew_rate=slew_rate)
+    return math.sqrt(2 * capacitance * swing / (slope * slew_rate))
+
+
 class Edge(NamedTuple):
     turn_on: float
     slew: float
     linear: float
+    turn_off: float = 0.0
 
     @property
     def total(self):
-        return self.turn_on + self.slew + self.linear
+        return self.turn_on + self.slew + self.turn_off + self.linear
 
 
 def edge_settling(step, band, dead_zone, slew_current, load, gate_capacitance, gate_swing,

@@ -25,6 +25,24 @@ OFFSET_PAIRS = (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2), ("MG1
                 ("M9", "M11", 0.45), ("M12", "M13", 0.5), ("M10", "M14", 0.45))
 
 
+# the class-B chain of each side: comparator node, current-gain diode and copy, the bias source
+# that holds the next node, and the driver of the class-B gate
+FALL_CHAIN = {
+    "comparator": {"net": "gn", "gates": ("MD1", "MA1"), "drains": ("MC1C", "MC2C", "MD1")},
+    "diode": "MD1", "gain": "MA1", "source": "MU1", "source_gate": "pb",
+    "gain_node": {"net": "kn", "gates": ("MI1P", "MI1N", "MF1N", "MF1P", "MN1A", "ML7"), "drains": ("MA1", "MU1", "ML5")},
+    "driver": "MI1N",
+    "gate": {"net": "dn", "gates": ("MN1", "ML2"), "drains": ("MI1P", "MI1N")},
+}
+RISE_CHAIN = {
+    "comparator": {"net": "gp", "gates": ("MD2", "MA2"), "drains": ("MC3C", "MC4C", "MD2")},
+    "diode": "MD2", "gain": "MA2", "source": "MU2", "source_gate": "nb",
+    "gain_node": {"net": "kp", "gates": ("MI2P", "MI2N", "MF2N", "MF2P", "MP2A", "ML1"), "drains": ("MA2", "MU2", "ML11")},
+    "driver": "MI2P",
+    "gate": {"net": "dp", "gates": ("MP2", "ML8"), "drains": ("MI2P", "MI2N")},
+}
+
+
 class ModelError(Exception):
     pass
 
@@ -483,35 +501,78 @@ class ColumnBuffer:
         return total
 
     def edges(self, rest, step, load, band, unity_gain):
-        """Settling of both edges of the step into load, each as class-B turn-on, slew and the loop."""
+        """Settling of both edges of the step into load.
+
+        Each edge is the class-B turn-on, its slew to the dead zone, the turn-off of the
+        comparator, current-gain and driver chain while the class-B device keeps slewing, and
+        the class-AB loop taking what is left down to the band.
+        """
         low, high = step
         vdd = self.vdd
         results = {}
-        for edge, device, pull, hold, final, drain_of in (
-            ("fall", "MN1", "MC1", "MC2", low, lambda out: out),
-            ("rise", "MP2", "MC4", "MC3", high, lambda out: vdd - out),
+        for edge, device, pull, hold, final, drain_of, chain in (
+            ("fall", "MN1", "MC1", "MC2", low, lambda out: out, FALL_CHAIN),
+            ("rise", "MP2", "MC4", "MC3", high, lambda out: vdd - out, RISE_CHAIN),
         ):
             end = self.bias(final)
             loop = self.loop(end, load)
             dead_zone = self._dead_zone(loop["gm1"], pull, hold, end)
-            residue = max(dead_zone, band * 1.0001)
             start = high if edge == "fall" else low
-            stop = final + residue if edge == "fall" else final - residue
-            slew = self._slew(device, vdd, drain_of, start, stop, load) if abs(stop - start) > 0 else 0.0
-            # the comparator node charges the current-gain diode with the copy's rest current
-            gate = {"fall": ("MD1", "MA1"), "rise": ("MD2", "MA2")}[edge]
-            node = sum(self.dev.quantity(name, "cgg", 0.3, 0.3) for name in gate)
+            stop = final + dead_zone if edge == "fall" else final - dead_zone
+            slew = self._slew(device, vdd, drain_of, start, stop, load) if abs(stop - start) > 1e-6 else 0.0
+
+            # turn-on: the comparator excess charges the current-gain diode
+            node = self._node_capacitance(chain["comparator"], 0.3)
             turn_on = budgets.gate_charge_time(node, 0.3, rest.currents[pull])
+
+            # turn-off: the class-B device keeps its end-of-slew current until the chain is back
+            current = self.dev.current(device, vdd, drain_of(stop))
+            rate = current / load
+            turn_off = self._turn_off(chain, rest, loop["gm1"], pull, hold, end, rate)
+            overshoot = rate * turn_off - dead_zone
+            residue = max(abs(overshoot), band * 1.0001)
             linear = budgets.linear_settling(residue, band, unity_gain[final])
-            middle = (low + high) / 2
-            current = self.dev.current(device, vdd, drain_of(middle))
+            middle_current = self.dev.current(device, vdd, drain_of((low + high) / 2))
             results[edge] = {
-                "settling": budgets.Edge(turn_on, slew, linear),
+                "settling": budgets.Edge(turn_on, slew, linear, turn_off),
                 "dead_zone": dead_zone,
-                "current": current,
-                "slew_rate": current / load,
+                "overshoot": overshoot,
+                "current": middle_current,
+                "slew_rate": middle_current / load,
             }
         return results
+
+    def _node_capacitance(self, node, vds):
+        """Gate, drain and wiring capacitance (F) of one node of the class-B chain."""
+        total = self.routing.get(node["net"], 0.0)
+        for name in node.get("gates", ()):
+            total += self.dev.quantity(name, "cgg", 0.4, vds)
+        for name in node.get("drains", ()):
+            total += self.dev.quantity(name, "cdd", 0.4, vds)
+        return total
+
+    def _turn_off(self, chain, rest, gm1, pull, hold, end, rate):
+        """Time (s) from the comparator threshold to the class-B gate back at its rail."""
+        dev, vdd = self.dev, self.vdd
+        currents = end.currents
+        diode, gain, source = chain["diode"], chain["gain"], chain["source"]
+        # the chain flips once the gain copy sinks less than the source holding the next node
+        ratio = self.parts[gain].width / self.parts[diode].width
+        hold_current = dev.current(source, self.vpb if chain["source_gate"] == "pb" else self.vnb, vdd / 2)
+        threshold = hold_current / ratio
+        on = max(rest.currents[pull], threshold * 1.0001)
+        swing = dev.vgs(diode, on, 0.4) - dev.vgs(diode, threshold, 0.4)
+        slope = gm1 / 2 * (currents[pull] / currents["M12" if pull in ("MC1", "MC3") else "M10"]
+                           + currents[hold] / currents["M12" if hold in ("MC1", "MC3") else "M10"])
+        comparator = budgets.comparator_turn_off(self._node_capacitance(chain["comparator"], 0.3),
+                                                 swing, slope, rate)
+        # the source then slews the current-gain node through half the supply, and the driver the gate
+        gain_node = budgets.gate_charge_time(self._node_capacitance(chain["gain_node"], vdd / 2), vdd / 2,
+                                             hold_current)
+        driver = chain["driver"]
+        drive = dev.current(driver, vdd, vdd / 2)
+        gate = budgets.gate_charge_time(self._node_capacitance(chain["gate"], vdd / 2), vdd / 2, drive)
+        return comparator + gain_node + gate
 
     def classb_rest(self, low, high):
         """Rest current of both class-B devices over the tracking range, and their comparator margins."""

@@ -16,7 +16,7 @@ from kelsize.spec import SpecError
 STACK_FORMS = ("rail", "literal")
 TARGET_KEYS = {"limits", "tables", "stack", "settling_load_pf", "step", "band_mv", "loop_levels",
                "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing"}
-ROUTING_NETS = ("g1p", "g1n", "ny", "nz", "nw")
+ROUTING_NETS = ("g1p", "g1n", "ny", "nz", "nw", "gn", "gp", "kn", "kp", "dn", "dp")
 
 # Locked rows that the budgets predict, with the figure of predictions.json that each reads
 ROWS = {
@@ -217,9 +217,19 @@ def evaluate(model, targets, loads):
                         {level: loops[level, targets.settling_load]["settle"] for level in targets.loop_levels})
     for edge, result in edges.items():
         figures[f"ts_{edge}_us"] = result["settling"].total * 1e6
+        figures[f"turn_off_{edge}_us"] = result["settling"].turn_off * 1e6
+        figures[f"overshoot_{edge}_mv"] = result["overshoot"] * 1e3
         figures[f"sr_{edge}_vus"] = result["slew_rate"] / 1e6
         figures[f"ipeak_{edge}_ua"] = result["current"] * 1e6
     figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
+    # the turn-off residue at every load, since the lightest one slews fastest
+    for load in loads:
+        if load == targets.settling_load:
+            continue
+        others = model.edges(rest, targets.step, load, targets.band,
+                             {level: loops[level, load]["settle"] for level in targets.loop_levels})
+        for edge, result in others.items():
+            figures[f"overshoot_{edge}_{load * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
 
     # offset at the ends and the middle of the tracking range
     sigmas = model.offset_sigmas((0.15, 0.75, 1.35))
@@ -361,14 +371,17 @@ def report(results, rows, seconds, targets, gate_area):
         "",
         "| Corner | Temp (C) | VDD (V) | Iq (uA) | PM (deg) | Gain (dB) | UGB at 100 pF (kHz) | "
         "Node 1 (kHz) | ts rise (us) | ts fall (us) | SR rise (V/us) | SR fall (V/us) | "
-        "Dead zone (mV) | Offset sigma (mV) |",
-        "| --- " * 14 + "|",
+        "Dead zone (mV) | Overshoot rise / fall, 100 pF (mV) | Overshoot rise / fall, 50 pF (mV) | "
+        "Offset sigma (mV) |",
+        "| --- " * 16 + "|",
     ]
     for point, figures in results.items():
         lines.append("| " + " | ".join([point.corner, f"{point.temp:g}", f"{point.vdd:g}"] + [
             _format(figures[key]) for key in ("iq_ua", "pm_deg", "gain_db", "ugb_khz", "p1_khz", "ts_rise_us",
-                                              "ts_fall_us", "sr_rise_vus", "sr_fall_vus", "dead_zone_mv",
-                                              "offset_sigma_mv")]) + " |")
+                                              "ts_fall_us", "sr_rise_vus", "sr_fall_vus", "dead_zone_mv")]
+            + [f"{_format(figures['overshoot_rise_mv'])} / {_format(figures['overshoot_fall_mv'])}",
+               f"{_format(figures.get('overshoot_rise_50pf_mv'))} / {_format(figures.get('overshoot_fall_50pf_mv'))}",
+               _format(figures["offset_sigma_mv"])]) + " |")
     point, figures = max(results.items(), key=lambda item: item[1]["iq_ua"])
     lines += [
         "",

@@ -12,4 +12,10 @@ Cw8 nbx VDD 1f
 Cw9 pa VSS 1f
 Cw10 pbx VSS 1f
 Cw11 OUT VSS 0.03p
+Cw12 gn VSS 1f
+Cw13 gp VSS 1f
+Cw14 kn VSS 1f
+Cw15 kp VSS 1f
+Cw16 dn VSS 1f
+Cw17 dp VSS 1f
 .ends
