@@ -45,6 +45,7 @@ BAD = {
     "targets_unknown_key": "unknown key 'speed'",
     "targets_missing_key": "missing key 'band_mv'",
     "targets_bad_stack": "must be one of rail, literal",
+    "targets_literal_stack": "rail-referenced stacks only",
     "targets_step_falls": "step must rise",
     "targets_text_number": "is not a number",
     "targets_no_tables": "run kelsize lut",

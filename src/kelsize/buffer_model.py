@@ -12,7 +12,8 @@ import numpy
 from scipy.optimize import brentq
 
 from kelsize import budgets, lut, res_table
-from kelsize.equations import required_margin
+from kelsize.equations import Device, class_ab_current_literal, required_margin
+from kelsize.mismatch import a_vt
 from kelsize.spec import PREFIX
 
 UT_FLOOR = 0.05
@@ -592,8 +593,6 @@ class ColumnBuffer:
 
     def _copy_sigma(self, copy, reference, bias, vds):
         """Relative current sigma of a mirror copy against its reference."""
-        from kelsize.mismatch import a_vt
-
         part, base = self.parts[copy], self.parts[reference]
         gm_id = self.gm(copy, bias, vds) / bias.currents[copy]
         return gm_id * math.hypot(budgets.pelgrom_sigma(a_vt(part.model), part.w, part.l, part.count),
@@ -607,8 +606,6 @@ class ColumnBuffer:
 
     def offset_terms(self, level):
         """Input-referred offset sigma (V) of each matched pair at one level."""
-        from kelsize.mismatch import a_vt
-
         bias = self.bias(level)
         gm = {}
         for name, vds in (("M1", 0.5), ("M3", 0.5)):
@@ -634,8 +631,6 @@ class ColumnBuffer:
     # eq. 1 study
     def class_ab_literal(self, rest):
         """Class-AB current (A) that the literal stack of eq. 1 would give at this point and level."""
-        from kelsize.equations import Device, class_ab_current_literal
-
         parts, level = self.parts, rest.level
 
         def device(name, vds):

@@ -9,8 +9,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kelsize import budgets, equations
+from kelsize import budgets
 from kelsize.buffer_model import ColumnBuffer, ModelError, Point
+from kelsize.mismatch import MismatchError
 from kelsize.spec import SpecError
 
 STACK_FORMS = ("rail", "literal")
@@ -94,6 +95,9 @@ def load_targets(path):
     stack = table["stack"]
     if stack not in STACK_FORMS:
         raise SpecError(f"{where}.stack = {stack!r} must be one of {', '.join(STACK_FORMS)}")
+    # the literal stack is evaluated in the eq. 1 study, but no template builds it
+    if stack != "rail":
+        raise SpecError(f"{where}.stack = {stack!r}: the column buffer is built with rail-referenced stacks only")
     step = _numbers(table["step"], f"{where}.step", 2)
     if not step[0] < step[1]:
         raise SpecError(f"{where}.step must rise, low level first")
@@ -142,10 +146,13 @@ def load_routing(path):
 
 def _farads(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    text = str(text).strip().lower()
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
+    value = str(text).strip().lower()
+    try:
+        if value and value[-1] in scale:
+            return float(value[:-1]) * scale[value[-1]]
+        return float(value)
+    except ValueError:
+        raise SpecError(f"load {text!r} is not a capacitance")
 
 
 def load_limits(path):
@@ -188,7 +195,6 @@ def points(corners, limits):
 def evaluate(model, targets, loads):
     """Every predicted figure of the block at the model's point."""
     figures = {}
-    point = model.point
 
     # quiescent current, the largest over the supply bench's input levels
     supply = {}
@@ -211,7 +217,6 @@ def evaluate(model, targets, loads):
     figures["a1_db"] = min(20 * math.log10(loop["a1"]) for loop in loops.values())
 
     # class-B path
-    low, high = targets.step
     rest = model.bias(sum(targets.step) / 2)
     edges = model.edges(rest, targets.step, targets.settling_load, targets.band,
                         {level: loops[level, targets.settling_load]["settle"] for level in targets.loop_levels})
@@ -291,7 +296,7 @@ def _evaluate_group(sizes, group, targets, loads):
         try:
             model = ColumnBuffer(sizes, point, root=targets.tables, routing=targets.routing)
             found[point] = evaluate(model, targets, loads)
-        except (ModelError, budgets.BudgetError, LookupError) as exc:
+        except (ModelError, budgets.BudgetError, LookupError, MismatchError) as exc:
             return found, f"budgets at {point}: {exc}"
     return found, None
 
@@ -345,7 +350,7 @@ def report(results, rows, seconds, targets, gate_area):
         "# Sizing report: column_buffer",
         "",
         "Written by `kelsize size` from the device and resistor tables, with no simulator in the loop.",
-        f"The sizes are those of the specification, so a budget that misses is reported here and not",
+        "The sizes are those of the specification, so a budget that misses is reported here and not",
         f"searched. {len(results)} points evaluated in {seconds:.1f} s.",
         "",
         "## Budgets at their worst point",
