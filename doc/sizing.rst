@@ -218,6 +218,16 @@ ss, 1.35 V the rise took 7.99 us (4.67 us for v2) and the fall 7.53 us, because 
 cannot finish the edge in triode. The settling budget did not see this, since it counts only
 the class-B device in the slew.
 
+The same sizes were then laid out (150 devices, 51.7 x 68.7 um, 3553 um2) and run extracted
+with ``signoff sim`` at all five corners. The phase margin met 40 degrees at all 405 loop points
+(worst 50.7 degrees at ff, -10 C, 1.5 V, 50 pF, where the budgets had predicted 49.4 degrees
+at ff, -10 C, 1.65 V), the DC gain rose to 31.7 dB at worst (114 failing points down to 78),
+the large-signal ringing fell from 223 mV to 14.4 mV at worst, and the rise settled in 7.05 us
+at worst against 9.66 us. The fall took 6.62 us against 5.16 us, the turn-on count missed at
+64 of 90 points against 19, and at ff, -10 C, 1.5 V the block did not come to rest after the
+1 ms supply ramp (OUT 1.67 V away from INP, and a supply current of -175 uA during the rest).
+So the sizes break the quiescent_current row, which v2 meets, and were not adopted.
+
 The proportional drive of B turns the class-B devices off without firing the other side and
 keeps the body forward bias near 65 mV, but it holds the class-B gates partly on at fs, 85 C
 and costs phase margin there. None of the candidates reaches 2 us on the schematic, where v2
