@@ -69,6 +69,14 @@ The CI run of commit a134dbb (set-up moved into make) on a clean clone, with 8 c
 by other simulations, took 74 s for make (with the environment), 70 s for make test and
 1888 s for sign-off, about three times its time alone because other runs shared the cores.
 
+The CI run of commit fa4a0bf (budgets, tables over seven widths) on a clean clone with 8 cores
+and nothing else running took 145 s for make (environment, 33 tables, budgets and layout),
+110 s for make test and 1266 s for sign-off, 25 minutes in all. The sign-off took more than
+twice the 539 s of the same block in the CI of 44aa163, with the same benches and no other
+load on the machine, so the host itself was slower that day. On a 2-core machine the new
+tables add about 5 minutes to make (doc/lut.rst), which brings the earlier estimate of about
+40 minutes to about 47.
+
 A whole CI run of the v1 commit on a clean clone, pinned to two cores of this machine
 with taskset while other work shared the machine, took 1211 s (about 20 minutes) and
 passed. Two later additions lengthen it: the large-step rows add 90 transient runs of
