@@ -90,7 +90,7 @@ the limits file, the tables, the stack form, the step, the settling band, the in
 the number of sigmas that the 40 mismatch samples need.
 
 The table compares the predictions with the sign-off of commit a134dbb (v2, extracted), which
-ran on a clean clone on 2026-12-24. The same sizes were predicted by commit bbdfc7f.
+ran on a clean clone on 2026-12-24. The same sizes were predicted by ``kelsize size`` at commit fa4a0bf.
 
 .. list-table::
    :header-rows: 1
