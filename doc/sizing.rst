@@ -83,9 +83,10 @@ carry the same current. The stage figures then follow:
   every matched pair referred to the input by its gm,
 * class-B rest current as the leakage of MN1 and MP2 with their gates at the rail.
 
-The wiring capacitance of g1p, g1n, ny, nz and nw comes from ``specs/column_buffer.routing.toml``,
-which ``tools/routing_caps.py`` writes from the last extracted netlist (43 fF on node 1 and 34 fF
-to 43 fF on the mirror gates for the v2 layout). The targets table of the specification names
+The wiring capacitance of g1p, g1n, ny, nz and nw and of the class-B chain nodes (gn, gp, kn,
+kp, dn and dp) comes from ``specs/column_buffer.routing.toml``, which ``tools/routing_caps.py``
+writes from the last extracted netlist (for the v2 layout 43 fF on node 1, 34 fF to 43 fF on
+the mirror gates, and 22 fF to 70 fF on the chain nodes). The targets table of the specification names
 the limits file, the tables, the stack form, the step, the settling band, the input levels and
 the number of sigmas that the 40 mismatch samples need.
 
