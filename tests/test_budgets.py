@@ -14,53 +14,27 @@ def test_unity_gain_of_one_pole_loop():
     assert budgets.unity_gain_hz(30, 10e-6, 100e-12) == pytest.approx(477_465, rel=1e-4)
 
 
-def test_loop_response_far_from_its_poles_is_the_gain_bandwidth():
-    ugb, pm = budgets.loop_response(100e3, [1e9], doublets=[1e9])
-    assert ugb == pytest.approx(100e3, rel=1e-3)
-    assert pm == pytest.approx(90, abs=0.1)
-
-
-def test_second_pole_at_unity_gain_leaves_45_degrees():
-    # |T| = gbw / f / sqrt(1 + (f/p)^2) = 1 at f = p when gbw = sqrt(2) p
-    ugb, pm = budgets.loop_response(math.sqrt(2) * 1e6, [1e6])
-    assert ugb == pytest.approx(1e6, rel=1e-4)
-    assert pm == pytest.approx(45, abs=1e-3)
+def two_pole(margin_ratio):
+    # unity gain at margin_ratio * tan(50 deg) times the second pole, so 40 deg at a ratio of 1
+    second = 1e6
+    unity = margin_ratio * math.tan(math.radians(50)) * second
+    gain = unity * math.hypot(1, unity / second)
+    return lambda f: gain / ((1 + 1j * f) * (1 + 1j * f / second))
 
 
 def test_phase_margin_just_past_40_degrees():
-    # 90 - atan(ratio): a ratio of tan(50 deg) is 40 deg, a hair more misses
-    assert budgets.phase_margin(math.tan(math.radians(50)) * 0.999, [1.0]) > 40
-    assert budgets.phase_margin(math.tan(math.radians(50)) * 1.001, [1.0]) < 40
-
-
-def test_doublet_costs_less_than_a_pole():
-    pole = budgets.phase_margin(1e6, [1e6])
-    doublet = budgets.phase_margin(1e6, [], doublets=[1e6])
-    assert pole == pytest.approx(45)
-    assert doublet == pytest.approx(90 - 45 + math.degrees(math.atan(0.5)))
+    assert budgets.crossing(two_pole(0.99), 1e-3, 1e9)[1] > 40
+    assert budgets.crossing(two_pole(1.01), 1e-3, 1e9)[1] < 40
 
 
 def test_gain_of_two_stages():
     assert budgets.gain_db(10, 100) == pytest.approx(60)
 
 
-def test_slew_of_one_volt_into_100_pf_at_100_ua():
-    assert budgets.slew_time(1.0, 100e-6, 100e-12) == pytest.approx(1e-6)
-
-
 def test_linear_settling_by_hand():
     # e-folds from 110 mV to 11 mV: ln(10) / (2 pi 1 MHz) = 366 ns
     assert budgets.linear_settling(0.11, 0.011, 1e6) == pytest.approx(366.5e-9, rel=1e-3)
     assert budgets.linear_settling(0.010, 0.011, 1e6) == 0.0
-
-
-def test_edge_adds_its_parts():
-    edge = budgets.edge_settling(step=1.1, band=0.011, dead_zone=0.03, slew_current=110e-6, load=100e-12,
-                                 gate_capacitance=20e-15, gate_swing=0.5, gate_current=100e-9, unity_gain=1e6)
-    assert edge.turn_on == pytest.approx(100e-9)
-    assert edge.slew == pytest.approx(1.07 * 100e-12 / 110e-6)
-    assert edge.linear == pytest.approx(math.log(0.03 / 0.011) / (2 * math.pi * 1e6))
-    assert edge.total == pytest.approx(edge.turn_on + edge.slew + edge.linear)
 
 
 def test_pelgrom_and_referred_sigma_by_hand():
@@ -97,11 +71,9 @@ def test_worst_refuses_what_is_no_figure(values):
     lambda: budgets.pole_hz(0, 1e-12),
     lambda: budgets.pole_hz(1e-6, -1e-12),
     lambda: budgets.unity_gain_hz(float("inf"), 1e-6, 1e-12),
-    lambda: budgets.slew_time(1.0, 0, 1e-12),
     lambda: budgets.linear_settling(0.1, 0.0, 1e6),
     lambda: budgets.referred_sigma([(-1e-3, 1e-6, 1e-6)]),
     lambda: budgets.meets(1, 1, "most"),
-    lambda: budgets.loop_response(1e6, [0.0]),
 ])
 def test_garbled_input_fails(call):
     with pytest.raises(budgets.BudgetError):

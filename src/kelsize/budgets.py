@@ -3,11 +3,6 @@
 import math
 from typing import NamedTuple
 
-from scipy.optimize import brentq
-
-# Pelgrom sigma of a pair is sqrt(2) times that of one device
-PAIR = math.sqrt(2.0)
-
 
 class BudgetError(ValueError):
     pass
@@ -32,30 +27,6 @@ def unity_gain_hz(a1, gm_out, load):
     """Unity-gain frequency (Hz) of a loop with its dominant pole at the output."""
     _positive(a1=a1, gm_out=gm_out, load=load)
     return a1 * gm_out / (2 * math.pi * load)
-
-
-def loop_response(gbw, poles, doublets=()):
-    """Unity-gain frequency (Hz) and phase margin (deg) of a loop with gain-bandwidth gbw (Hz).
-
-    The output pole is dominant, so the loop falls as gbw / f, with further poles and doublets
-    as in phase_margin.
-    """
-    _positive(gbw=gbw)
-    for pole in (*poles, *doublets):
-        _positive(pole=pole)
-
-    def excess(log_f):
-        f = math.exp(log_f)
-        magnitude = gbw / f
-        for pole in poles:
-            magnitude /= math.hypot(1, f / pole)
-        for pole in doublets:
-            magnitude *= math.hypot(1, f / (2 * pole)) / math.hypot(1, f / pole)
-        return math.log(magnitude)
-
-    low, high = math.log(gbw) - math.log(1e4), math.log(gbw) + math.log(10)
-    unity = math.exp(brentq(excess, low, high, xtol=1e-9))
-    return unity, phase_margin(unity, poles, doublets)
 
 
 def crossing(transfer, low, high, per_decade=100):
@@ -93,23 +64,6 @@ def crossing(transfer, low, high, per_decade=100):
     return unity, 180.0 + angle
 
 
-def phase_margin(unity_gain, poles, doublets=()):
-    """Phase margin (deg) at unity_gain (Hz) of a loop dominated by the output pole.
-
-    poles are further poles in the whole signal path (Hz). doublets are mirror poles that only
-    half the signal passes, each giving a pole at p and a zero at 2p.
-    """
-    _positive(unity_gain=unity_gain)
-    lag = 0.0
-    for pole in poles:
-        _positive(pole=pole)
-        lag += math.degrees(math.atan(unity_gain / pole))
-    for pole in doublets:
-        _positive(doublet=pole)
-        lag += math.degrees(math.atan(unity_gain / pole) - math.atan(unity_gain / (2 * pole)))
-    return 90.0 - lag
-
-
 # gain
 def gain_db(*stages):
     """Product of stage gains in dB."""
@@ -119,12 +73,6 @@ def gain_db(*stages):
 
 
 # speed
-def slew_time(swing, current, load):
-    """Time (s) to slew swing (V) into load (F) at current (A)."""
-    _positive(swing=swing, current=current, load=load)
-    return swing * load / current
-
-
 def linear_settling(residue, band, unity_gain):
     """Time (s) for a one-pole loop to bring residue (V) inside band (V); zero if already inside."""
     _positive(residue=residue, band=band, unity_gain=unity_gain)
@@ -159,21 +107,6 @@ class Edge(NamedTuple):
     @property
     def total(self):
         return self.turn_on + self.slew + self.turn_off + self.linear
-
-
-def edge_settling(step, band, dead_zone, slew_current, load, gate_capacitance, gate_swing,
-                  gate_current, unity_gain):
-    """Settling of one edge: class-B turn-on, slew to the dead zone, then the class-AB loop.
-
-    The class-B device stops once the error is inside dead_zone, so the class-AB loop takes the
-    last dead_zone (V) down to band (V) with its unity-gain frequency at this load.
-    """
-    _positive(step=step, band=band, dead_zone=dead_zone)
-    turn_on = gate_charge_time(gate_capacitance, gate_swing, gate_current)
-    slewed = max(step - dead_zone, 0.0)
-    slew = slew_time(slewed, slew_current, load) if slewed > 0 else 0.0
-    linear = linear_settling(dead_zone, band, unity_gain)
-    return Edge(turn_on, slew, linear)
 
 
 # offset

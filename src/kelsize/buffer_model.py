@@ -383,7 +383,7 @@ class ColumnBuffer:
         # gain-bandwidth where the loop gain is high and more where the output stage is in triode
         output_pole = stage["g_out"] / (2 * math.pi * load)
         settle = output_pole * (1 + abs(complex(transfer(0.0))))
-        stage.update(ugb=ugb, pm=pm, settle=settle, gbw=stage["a1"] * stage["gm_ab"] / (2 * math.pi * load))
+        stage.update(ugb=ugb, pm=pm, settle=settle, gbw=budgets.unity_gain_hz(stage["a1"], stage["gm_ab"], load))
         return stage
 
     @staticmethod
