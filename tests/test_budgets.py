@@ -125,3 +125,32 @@ def test_comparator_turn_off_by_hand():
 def test_comparator_turn_off_refuses_no_pull_back():
     with pytest.raises(budgets.BudgetError):
         budgets.comparator_turn_off(50e-15, 0.066, 0.0, 2e6)
+
+
+# settling read off a trajectory
+def test_settling_time_just_past_the_band_from_either_side():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert budgets.settling_time(times, [1.3, 0.2111, 0.2, 0.2], 0.2, 0.011) == pytest.approx(1.0 + 0.0001 / 0.0111)
+    assert budgets.settling_time(times, [0.2, 1.3 - 0.0111, 1.3, 1.3], 1.3, 0.011) == pytest.approx(
+        1.0 + 0.0001 / 0.0111)
+    # an overshoot past the band counts as well, whatever its sense
+    assert budgets.settling_time(times, [1.3, 0.2, 0.1889, 0.2], 0.2, 0.011) == pytest.approx(2.0 + 0.0001 / 0.0111)
+    assert budgets.settling_time(times, [0.205, 0.2, 0.2, 0.2], 0.2, 0.011) == 0.0
+
+
+def test_settling_time_of_a_trace_that_never_settles_is_none():
+    assert budgets.settling_time([0.0, 1.0, 2.0], [1.3, 0.5, 0.25], 0.2, 0.011) is None
+
+
+@pytest.mark.parametrize("times, values, band", [([0.0], [0.2], 0.011), ([0.0, 1.0], [0.2], 0.011),
+                                                 ([0.0, 1.0], [0.2, 0.2], 0.0)])
+def test_settling_time_refuses_garbled_input(times, values, band):
+    with pytest.raises(budgets.BudgetError):
+        budgets.settling_time(times, values, 0.2, band)
+
+
+def test_turn_ons_count_each_rise_through_the_threshold():
+    assert budgets.turn_ons([0, 1, 2, 3, 4], [0.0, 2e-6, 0.5e-6, 1.01e-6, 0.0], 1e-6) == 2
+    assert budgets.turn_ons([0, 1, 2], [0.0, 1e-6, 0.0], 1e-6) == 0
+    with pytest.raises(budgets.BudgetError):
+        budgets.turn_ons([0, 1], [0.0, float("nan")], 1e-6)

@@ -109,6 +109,39 @@ class Edge(NamedTuple):
         return self.turn_on + self.slew + self.turn_off + self.linear
 
 
+def settling_time(times, values, final, band):
+    """Time (s) after which values stay inside final +- band, or None if the last value is outside.
+
+    times rise; values are sampled at times.
+    """
+    _positive(band=band)
+    if len(times) != len(values) or len(times) < 2:
+        raise BudgetError("settling needs at least two samples, as many times as values")
+    outside = [index for index, value in enumerate(values) if not abs(value - final) <= band]
+    if not outside:
+        return float(times[0])
+    last = outside[-1]
+    if last == len(values) - 1:
+        return None
+    # interpolate the last crossing into the band
+    before, after = abs(values[last] - final), abs(values[last + 1] - final)
+    share = (before - band) / (before - after) if before != after else 0.0
+    return float(times[last] + share * (times[last + 1] - times[last]))
+
+
+def turn_ons(times, currents, threshold):
+    """Number of times currents rise through threshold (A)."""
+    _positive(threshold=threshold)
+    count, above = 0, False
+    for value in currents:
+        if not math.isfinite(value):
+            raise BudgetError(f"current {value!r} is not finite")
+        if value > threshold and not above:
+            count += 1
+        above = value > threshold
+    return count
+
+
 # offset
 def pelgrom_sigma(a_vt, w, l, count=1):
     """VT sigma (V) of one device of area w * l * count (um2) with A_VT in V um."""

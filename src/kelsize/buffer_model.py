@@ -6,7 +6,9 @@ the stages around them, as a designer would on paper.
 """
 
 import math
+import os
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 import numpy
 from scipy.optimize import brentq
@@ -42,6 +44,24 @@ RISE_CHAIN = {
     "driver": "MI2P",
     "gate": {"net": "dp", "gates": ("MP2", "ML8"), "drains": ("MI2P", "MI2N")},
 }
+
+
+# proportional class-B drive: each side is a chain of diode-loaded mirrors from the comparator
+# node to the class-B gate, (net, copy that drives the net, its diode, holder, holder gate)
+PROPORTIONAL = {
+    "fall": {"device": "MN1", "pull": ("MC1", "M12"), "hold": ("MC2", "M10"),
+             "stages": (("gn", None, "MD1", None, None), ("kn", "MA1", "MU1", "MH1", "pb"),
+                        ("dn", "MI1P", "MI1N", "MH3", "nb"))},
+    "rise": {"device": "MP2", "pull": ("MC4", "M10"), "hold": ("MC3", "M12"),
+             "stages": (("gp", None, "MD2", None, None), ("kp", "MA2", "MU2", "MH2", "nb"),
+                        ("dp", "MI2N", "MI2P", "MH4", "pb"))},
+}
+# class-B current that counts as a turn-on
+TURN_ON_CURRENT = 1e-6
+# simulated span of each edge, and the samples read back
+EDGE_SPAN = 30e-6
+EDGE_SAMPLES = 3000
+BOLTZMANN_Q = 8.617333e-5
 
 
 class ModelError(Exception):
@@ -93,6 +113,18 @@ def parts_from_sizes(sizes):
     return parts
 
 
+@lru_cache(maxsize=8)
+def _table(model, corner, temp, root, stamp):
+    return lut.load(model, corner, temp, root)
+
+
+def load_table(model, corner, temp, root):
+    """A device table, kept in memory for the next block at the same point (a search sizes many)."""
+    path = lut.table_path(root, model, corner, temp)
+    stat = os.stat(path)
+    return _table(model, corner, temp, str(root), (stat.st_mtime_ns, stat.st_size))
+
+
 class Devices:
     """Table look-ups for the devices of one block at one point (pfet values are magnitudes)."""
 
@@ -112,7 +144,7 @@ class Devices:
         model = self.part(name).model
         if model not in self.tables:
             try:
-                self.tables[model] = lut.load(model, self.point.corner, self.point.temp, self.root)
+                self.tables[model] = load_table(model, self.point.corner, self.point.temp, self.root)
             except FileNotFoundError:
                 raise ModelError(
                     f"no table for {model} at {self.point.corner}, {self.point.temp:g} C under {self.root}; "
@@ -159,6 +191,14 @@ class Bias:
     drains: dict = field(default_factory=dict)
 
 
+def _on_grid(values, spacing, x):
+    """Linear interpolation of values (a list) sampled every spacing (V) from 0, at x."""
+    position = x / spacing
+    index = min(max(int(position), 0), len(values) - 2)
+    share = min(max(position - index, 0.0), 1.0)
+    return values[index] + share * (values[index + 1] - values[index])
+
+
 def _solve_log(function, low, high, what):
     try:
         return math.exp(brentq(lambda x: function(math.exp(x)), math.log(low), math.log(high), xtol=1e-6))
@@ -180,6 +220,8 @@ class ColumnBuffer:
         self._stages = {}
         self._reference()
         self._stacks()
+        diode = self.parts.get("MU1")
+        self.drive = "proportional" if diode is not None and diode.pins.get("g") == diode.pins.get("d") else "on/off"
 
     # reference and bias lines
     def _reference(self):
@@ -534,8 +576,11 @@ class ColumnBuffer:
             residue = max(abs(overshoot), band * 1.0001)
             linear = budgets.linear_settling(residue, band, unity_gain[final])
             middle_current = self.dev.current(device, vdd, drain_of((low + high) / 2))
+            settling = budgets.Edge(turn_on, slew, linear, turn_off)
             results[edge] = {
-                "settling": budgets.Edge(turn_on, slew, linear, turn_off),
+                "ts": settling.total,
+                "turn_off": turn_off,
+                "settling": settling,
                 "dead_zone": dead_zone,
                 "overshoot": overshoot,
                 "current": middle_current,
@@ -574,6 +619,217 @@ class ColumnBuffer:
         drive = dev.current(driver, vdd, vdd / 2)
         gate = budgets.gate_charge_time(self._node_capacitance(chain["gate"], vdd / 2), vdd / 2, drive)
         return comparator + gain_node + gate
+
+    # proportional class-B drive
+    def net_capacitance(self, net, vds):
+        """Gate and drain capacitance (F) of every device on net, plus its wiring."""
+        total = self.routing.get(net, 0.0)
+        for name, part in self.parts.items():
+            if part.model.startswith("res_"):
+                continue
+            if part.pins.get("g") == net:
+                total += self.dev.quantity(name, "cgg", 0.4, vds)
+            if part.pins.get("d") == net:
+                total += self.dev.quantity(name, "cdd", 0.4, vds)
+        return total
+
+    def _diode_curve(self, name, grid):
+        return numpy.array([self.dev.current(name, x, x, floor=1e-3) if x > 0 else 0.0 for x in grid])
+
+    def _copy_curve(self, name, grid, vds):
+        return numpy.array([self.dev.current(name, x, vds) for x in grid])
+
+    def _holder_curve(self, name, gate, grid):
+        if name not in self.parts:
+            return numpy.zeros(len(grid))
+        return numpy.array([self.dev.current(name, gate, x, floor=1e-3) if x > 0 else 0.0 for x in grid])
+
+    def summing_currents(self, inp, inn, tails, scales):
+        """Currents (A) of the cross-mirror diode M12 and of M10 with the inputs at inp and inn (V).
+
+        Each pair splits its tail as a differential pair in weak inversion, with scale (V) its
+        half-tail current over its gm, and a folding cascode that its pair starves carries nothing.
+        """
+        currents = self.bias(self.vdd / 2).currents
+        tail_n, tail_p = tails
+        scale_n, scale_p = scales
+
+        def share(difference, scale):
+            return 1 / (1 + math.exp(max(min(-difference / scale, 60.0), -60.0)))
+
+        m1 = tail_n * share(inp - inn, scale_n)
+        m3 = tail_p * share(inn - inp, scale_p)
+        m2, m4 = tail_n - m1, tail_p - m3
+        ny = max(currents["MF1"] - m1, 0.0) - max(currents["MG1"] - m3, 0.0)
+        nz = max(currents["MF2"] - m2, 0.0) - max(currents["MG2"] - m4, 0.0)
+        return max(ny, 0.0) * currents["M11"] / currents["M9"], max(nz, 0.0)
+
+    def _pair_scale(self, bias, name, tail):
+        """Differential scale (V) of a pair: half its tail over the gm of one device."""
+        half = bias.currents[tail] / 2
+        if half <= 2e-9:
+            return 1.3 * BOLTZMANN_Q * (self.point.temp + 273.15)
+        vsb = min(bias.drains["tn" if name == "M1" else "tp"], 1.35)
+        return half / self.gm(name, bias, 0.5, vsb)
+
+    def proportional_edges(self, step, load, band, settle_rate):
+        """Both edges of the step into load, integrated in time with both class-B chains.
+
+        The state is OUT, the gate drive of the diode on each chain node and the node-1 drive of
+        the class-AB pair. Each chain node charges with what its copy delivers less what its
+        holder and its diode take; the comparator node takes the excess of its pull copy over
+        its hold copy, which follow the folded currents of both pairs at the actual inputs.
+        The class-AB pair follows the error through node 1 (its pole) and, being in weak
+        inversion, gives a current that grows as sinh of its gate swing, with the small-signal
+        slope that closes the loop at settle_rate (Hz).
+        """
+        from scipy.integrate import solve_ivp
+
+        vdd = self.vdd
+        low, high = step
+        ut = BOLTZMANN_Q * (self.point.temp + 273.15)
+        grid = numpy.linspace(0.0, vdd, 67)
+        out_grid = numpy.array([0.05, 0.1, 0.2, 0.35, 0.6, 0.9, 1.2, vdd - 0.05])
+        sides = []
+        for name in ("fall", "rise"):
+            chain = PROPORTIONAL[name]
+            stages = []
+            for net, copy, diode, holder, holder_gate in chain["stages"]:
+                stages.append(dict(
+                    capacitance=self.net_capacitance(net, vdd / 2),
+                    diode=self._diode_curve(diode, grid),
+                    holder=self._holder_curve(holder, self.vpb if holder_gate == "pb" else self.vnb, grid)
+                    if holder else numpy.zeros(len(grid)),
+                    copy=self._copy_curve(copy, grid, vdd / 2) if copy else None))
+            device = chain["device"]
+            # the class-B device in triode near its rail, one curve per drain voltage
+            drive = numpy.array([[self.dev.current(device, x, vds, floor=1e-3) for x in grid] for vds in out_grid])
+            sides.append(dict(name=name, stages=stages, drive=drive, pull=chain["pull"], hold=chain["hold"]))
+
+        spacing = float(grid[1] - grid[0])
+        for side in sides:
+            side["rows"] = [list(map(float, row)) for row in side["drive"]]
+            for stage in side["stages"]:
+                for key in ("diode", "holder", "copy"):
+                    stage[key + "_list"] = None if stage[key] is None else list(map(float, stage[key]))
+        drains = list(map(float, out_grid))
+
+        def class_b_now(side, x_gate, out):
+            vds = out if side["name"] == "fall" else vdd - out
+            vds = min(max(vds, drains[0]), drains[-1])
+            index = 0
+            while index < len(drains) - 2 and vds > drains[index + 1]:
+                index += 1
+            share = (vds - drains[index]) / (drains[index + 1] - drains[index])
+            lower = _on_grid(side["rows"][index], spacing, x_gate)
+            upper = _on_grid(side["rows"][index + 1], spacing, x_gate)
+            return lower + share * (upper - lower)
+
+        def class_b(side, x_gate, out):
+            """Class-B current (A) at arrays of gate drive x_gate and output out."""
+            x_gate, out = numpy.asarray(x_gate, dtype=float), numpy.asarray(out, dtype=float)
+            vds = out if side["name"] == "fall" else vdd - out
+            vds = numpy.clip(vds, out_grid[0], out_grid[-1])
+            index = numpy.clip(numpy.searchsorted(out_grid, vds, side="right") - 1, 0, len(out_grid) - 2)
+            share = (vds - out_grid[index]) / (out_grid[index + 1] - out_grid[index])
+            rows = numpy.array([numpy.interp(x_gate, grid, row) for row in side["drive"]])
+            columns = numpy.arange(rows.shape[1])
+            return rows[index, columns] * (1 - share) + rows[index + 1, columns] * share
+
+        results = {}
+        for edge, start, final in (("fall", high, low), ("rise", low, high)):
+            end = self.bias(final)
+            currents = end.currents
+            loop = self.loop(end, load)
+            scales = (self._pair_scale(end, "M1", "MB6"), self._pair_scale(end, "M3", "MB5"))
+            # tails follow the common mode, the n tail the higher input and the p tail the lower
+            levels = numpy.linspace(min(low, high), max(low, high), 12)
+            tail_n = numpy.array([self._tail("MB6", "M1", self.vnb, max(level, final))[0] for level in levels])
+            tail_p = numpy.array([self._tail("MB5", "M3", self.vpb, vdd - min(level, final))[0] for level in levels])
+            level_step = float(levels[1] - levels[0])
+            tail_n_list, tail_p_list = list(map(float, tail_n)), list(map(float, tail_p))
+            ratios = {side["name"]: (currents[side["pull"][0]] / currents[side["pull"][1]],
+                                     currents[side["hold"][0]] / currents[side["hold"][1]]) for side in sides}
+            quiescent = currents["MP1"]
+            transconductance = 2 * math.pi * settle_rate[final] * load
+            node1 = 1 / (2 * math.pi * loop["p1"])
+            ab_down = self.dev.current("MN2", vdd - 0.2, max(final, VDS_FLOOR))
+            ab_up = self.dev.current("MP1", vdd - 0.2, max(vdd - final, VDS_FLOOR))
+
+            def derivative(_, state):
+                out = state[0]
+                error = out - final
+                position = (out - levels[0]) / level_step
+                tails = (_on_grid(tail_n_list, 1.0, position), _on_grid(tail_p_list, 1.0, position))
+                w, z = self.summing_currents(final, out, tails, scales)
+                reference = {"M12": w, "M10": z}
+                slope = [0.0] * len(state)
+                push = 0.0
+                for index, side in enumerate(sides):
+                    base = 1 + 3 * index
+                    pull, hold = ratios[side["name"]]
+                    previous = None
+                    for offset, stage in enumerate(side["stages"]):
+                        x = min(max(state[base + offset], 0.0), vdd)
+                        if offset == 0:
+                            inflow = (pull * reference[side["pull"][1]]
+                                      - hold * reference[side["hold"][1]] * (1 - math.exp(-x / ut)))
+                        else:
+                            inflow = _on_grid(stage["copy_list"], spacing, previous)
+                        inflow -= _on_grid(stage["holder_list"], spacing, x) + _on_grid(stage["diode_list"], spacing, x)
+                        slope[base + offset] = inflow / stage["capacitance"]
+                        previous = x
+                    current = class_b_now(side, previous, out)
+                    push += -current if side["name"] == "fall" else current
+                # node 1 lags the error by its pole, and the pair answers as sinh of the swing
+                drive = state[7]
+                slope[7] = (error - drive) / node1
+                argument = max(min(transconductance * drive / (2 * quiescent), 50.0), -50.0)
+                push -= min(max(2 * quiescent * math.sinh(argument), -ab_up), ab_down)
+                slope[0] = push / load
+                return slope
+
+            first = [start] + [0.0] * 7
+            w, z = self.summing_currents(start, start, (float(numpy.interp(start, levels, tail_n)),
+                                                        float(numpy.interp(start, levels, tail_p))), scales)
+            reference = {"M12": w, "M10": z}
+            # the comparator node of each side rests where its hold copy balances the pull copy
+            for index, side in enumerate(sides):
+                pull, hold = ratios[side["name"]]
+                ratio = pull * reference[side["pull"][1]] / (hold * reference[side["hold"][1]])
+                if ratio < 1:
+                    first[1 + 3 * index] = -ut * math.log(1 - ratio)
+            times = numpy.linspace(0.0, EDGE_SPAN, EDGE_SAMPLES)
+            solution = solve_ivp(derivative, (0.0, EDGE_SPAN), first, method="LSODA", t_eval=times,
+                                 rtol=1e-5, atol=1e-7, max_step=EDGE_SPAN / 200)
+            if not solution.success:
+                raise ModelError(f"the {edge} edge at {self.point} did not integrate ({solution.message})")
+            out = solution.y[0]
+            settled = budgets.settling_time(times, out, out[-1], band)
+            if settled is None:
+                settled = EDGE_SPAN
+            own = 0 if edge == "fall" else 1
+            drives = [class_b(side, numpy.clip(solution.y[3 + 3 * index], 0.0, vdd), out)
+                      for index, side in enumerate(sides)]
+            peak_at = int(numpy.argmax(drives[own]))
+            after = numpy.nonzero(drives[own][peak_at:] < TURN_ON_CURRENT)[0]
+            turn_off = float(times[peak_at + after[0]] - times[peak_at]) if len(after) else EDGE_SPAN
+            overshoot = float(max(0.0, ((out - final) if edge == "rise" else (final - out)).max()))
+            middle = (low + high) / 2
+            passed = numpy.nonzero((out <= middle) if edge == "fall" else (out >= middle))[0]
+            rate = float(abs(numpy.gradient(out, times)[passed[0]])) if len(passed) else 0.0
+            results[edge] = {
+                "ts": settled,
+                "turn_off": turn_off,
+                "dead_zone": self._dead_zone(loop["gm1"], *(("MC1", "MC2") if edge == "fall" else ("MC4", "MC3")),
+                                            end),
+                "overshoot": overshoot,
+                "current": float(drives[own][peak_at]),
+                "slew_rate": rate,
+                "turn_ons": sum(budgets.turn_ons(times, drive, TURN_ON_CURRENT) for drive in drives),
+                "trace": (times, out),
+            }
+        return results
 
     def classb_rest(self, low, high):
         """Rest current of both class-B devices over the tracking range, and their comparator margins."""

@@ -1,5 +1,4 @@
 import argparse
-import json
 import importlib
 import shutil
 import subprocess
@@ -26,10 +25,8 @@ def size(args):
     from kelsize import sizing
 
     spec = load(args.spec)
-    files = netlist.build(spec)
     targets = sizing.load_targets(spec.path)
-    if targets is not None:
-        files.update(sizing.size(json.loads(files["sizes.json"]), targets))
+    files = netlist.build(spec) if targets is None else sizing.size(spec, targets)
     out_dir = Path(args.out) if args.out else Path("build") / spec.cell
     try:
         netlist.write(out_dir, files)

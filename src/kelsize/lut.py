@@ -1,5 +1,6 @@
 """Reading the device look-up tables written by `kelsize lut`."""
 
+from bisect import bisect_right
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +59,9 @@ class Table:
         # kit's binning does
         self._log_l = np.log(self.axes["l"])
         self._inverse_w = 1.0 / self.widths
+        # plain lists for the scalar searches of _curve, which numpy makes slow
+        self._search_grids = [list(map(float, grid)) for grid in
+                              (self._inverse_w[::-1], self._log_l, self.axes["vsb"], self.axes["vds"])]
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temp:g} C)"
@@ -114,13 +118,12 @@ class Table:
         width = self.check_width(w)
         base = self._point(self.axes["vgs"][0], vds, vsb, l)
         slices, weights = [], []
-        for grid, value in zip((self._inverse_w[::-1], self._log_l, self.axes["vsb"], self.axes["vds"]),
-                               (1.0 / width, *base[:3])):
+        for grid, value in zip(self._search_grids, (1.0 / width, *map(float, base[:3]))):
             if len(grid) == 1:
                 slices.append(slice(0, 1))
                 weights.append(np.ones(1))
                 continue
-            index = int(np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2))
+            index = min(max(bisect_right(grid, value) - 1, 0), len(grid) - 2)
             weight = (value - grid[index]) / (grid[index + 1] - grid[index])
             slices.append(slice(index, index + 2))
             weights.append(np.array([1 - weight, weight]))

@@ -17,6 +17,7 @@ from kelsize.spec import SpecError
 STACK_FORMS = ("rail", "literal")
 TARGET_KEYS = {"limits", "tables", "stack", "settling_load_pf", "step", "band_mv", "loop_levels",
                "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing"}
+OPTIONAL_KEYS = {"pending", "margins"}
 ROUTING_NETS = ("g1p", "g1n", "ny", "nz", "nw", "gn", "gp", "kn", "kp", "dn", "dp")
 
 # Locked rows that the budgets predict, with the figure of predictions.json that each reads
@@ -45,6 +46,8 @@ class Targets:
     offset_sigmas: float
     systematic_offset: float
     routing: dict
+    pending: Path = None
+    margins: dict = None
 
 
 @dataclass
@@ -85,7 +88,7 @@ def load_targets(path):
     where = f"{path}: targets"
     if not isinstance(table, dict):
         raise SpecError(f"{where} must be a table")
-    unknown = sorted(set(table) - TARGET_KEYS)
+    unknown = sorted(set(table) - TARGET_KEYS - OPTIONAL_KEYS)
     if unknown:
         raise SpecError(f"{where}: unknown key '{unknown[0]}'")
     missing = sorted(TARGET_KEYS - set(table))
@@ -101,9 +104,18 @@ def load_targets(path):
     step = _numbers(table["step"], f"{where}.step", 2)
     if not step[0] < step[1]:
         raise SpecError(f"{where}.step must rise, low level first")
-    for key in ("limits", "tables", "routing"):
-        if not isinstance(table[key], str) or not table[key]:
+    for key in ("limits", "tables", "routing", "pending"):
+        if key in table and (not isinstance(table[key], str) or not table[key]):
             raise SpecError(f"{where}.{key} must be a path")
+    margins = table.get("margins", {})
+    if not isinstance(margins, dict):
+        raise SpecError(f"{where}.margins must be a table of row = margin")
+    for name, value in margins.items():
+        if name not in ROWS:
+            raise SpecError(f"{where}.margins.{name} is not a row that the budgets predict")
+        _number(value, f"{where}.margins.{name}", positive=False)
+        if value < 0:
+            raise SpecError(f"{where}.margins.{name} = {value!r} must not be negative")
 
     return Targets(
         limits=Path(table["limits"]),
@@ -118,6 +130,8 @@ def load_targets(path):
         systematic_offset=_number(table["systematic_offset_mv"], f"{where}.systematic_offset_mv",
                                   positive=False) * 1e-3,
         routing=load_routing(Path(table["routing"])),
+        pending=Path(table["pending"]) if "pending" in table else None,
+        margins={name: float(value) for name, value in margins.items()},
     )
 
 
@@ -218,23 +232,29 @@ def evaluate(model, targets, loads):
 
     # class-B path
     rest = model.bias(sum(targets.step) / 2)
-    edges = model.edges(rest, targets.step, targets.settling_load, targets.band,
-                        {level: loops[level, targets.settling_load]["settle"] for level in targets.loop_levels})
+
+    def edges_at(load):
+        rates = {level: loops[level, load]["settle"] for level in targets.loop_levels}
+        if model.drive == "proportional":
+            return model.proportional_edges(targets.step, load, targets.band, rates)
+        return model.edges(rest, targets.step, load, targets.band, rates)
+
+    edges = edges_at(targets.settling_load)
     for edge, result in edges.items():
-        figures[f"ts_{edge}_us"] = result["settling"].total * 1e6
-        figures[f"turn_off_{edge}_us"] = result["settling"].turn_off * 1e6
+        figures[f"ts_{edge}_us"] = result["ts"] * 1e6
+        figures[f"turn_off_{edge}_us"] = result["turn_off"] * 1e6
         figures[f"overshoot_{edge}_mv"] = result["overshoot"] * 1e3
         figures[f"sr_{edge}_vus"] = result["slew_rate"] / 1e6
         figures[f"ipeak_{edge}_ua"] = result["current"] * 1e6
     figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
-    # the turn-off residue at every load, since the lightest one slews fastest
-    for load in loads:
+    # the turn-off residue at the lightest load too, since it slews fastest
+    for load in [min(loads)]:
         if load == targets.settling_load:
             continue
-        others = model.edges(rest, targets.step, load, targets.band,
-                             {level: loops[level, load]["settle"] for level in targets.loop_levels})
-        for edge, result in others.items():
+        for edge, result in edges_at(load).items():
             figures[f"overshoot_{edge}_{load * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
+            if "turn_ons" in result:
+                figures[f"turn_ons_{edge}_{load * 1e12:.0f}pf"] = result["turn_ons"]
 
     # offset at the ends and the middle of the tracking range
     sigmas = model.offset_sigmas((0.15, 0.75, 1.35))
@@ -264,13 +284,18 @@ def evaluate(model, targets, loads):
 
 
 # the whole run
-def run(sizes, targets, jobs=None):
-    corners, limits = load_limits(targets.limits)
+def loads_of(targets, limits):
     loads = sorted({_farads(value) for value in _as_list(limits["phase_margin"].at.get("cload", []))})
     if not loads:
         raise SpecError("row phase_margin gives no cload")
     if targets.settling_load not in loads:
         loads.append(targets.settling_load)
+    return loads
+
+
+def run(sizes, targets, jobs=None):
+    corners, limits = load_limits(targets.limits)
+    loads = loads_of(targets, limits)
     start = time.monotonic()
     every = points(corners, limits)
     # One worker per corner and temperature, so that each loads its two tables once
@@ -350,8 +375,8 @@ def report(results, rows, seconds, targets, gate_area):
         "# Sizing report: column_buffer",
         "",
         "Written by `kelsize size` from the device and resistor tables, with no simulator in the loop.",
-        "The sizes are those of the specification, so a budget that misses is reported here and not",
-        f"searched. {len(results)} points evaluated in {seconds:.1f} s.",
+        "The sizes are those of the specification after the search of its free sizes (below).",
+        f"{len(results)} points evaluated, search included, in {seconds:.1f} s.",
         "",
         "## Budgets at their worst point",
         "",
@@ -465,14 +490,93 @@ def offset_table(sizes, targets, corner="tt", temp=27.0, vdd=1.35, levels=(0.15,
     return "\n".join(lines) + "\n"
 
 
-def size(sizes, targets):
-    """predictions.json and sizing.md for a rendered block."""
-    results, limits, seconds = run(sizes, targets)
+def _gate_area(sizes):
     from kelsize.buffer_model import parts_from_sizes
 
-    gate_area = sum(part.area for part in parts_from_sizes(sizes).values() if not part.model.startswith("res_"))
-    rows = worst_points(results, limits, gate_area)
-    return {
-        "predictions.json": json.dumps(predictions(results, rows, seconds), indent=1) + "\n",
-        "sizing.md": report(results, rows, seconds, targets, gate_area) + "\n" + offset_table(sizes, targets),
-    }
+    return sum(part.area for part in parts_from_sizes(sizes).values() if not part.model.startswith("res_"))
+
+
+def unmet_rows(rows, pending):
+    """Rows whose predicted worst misses, as {row: reason}; a miss that is not pending is an error."""
+    unmet = {}
+    for name, row in rows.items():
+        if row["meets"]:
+            continue
+        key = "area" if name == "gate_area" else name
+        limit = row["limit"]
+        bound = "<=" if limit.sense == "max" else ">="
+        where = f" at {row['point']}" if row["point"] else ""
+        text = f"{_format(row['value'])} {limit.unit}{where} against {bound} {limit.value:g} {limit.unit}"
+        if key not in pending:
+            raise SpecError(f"budget {name} is not met: best {text}, and row {key} is not on the pending list")
+        unmet[name] = text
+    return unmet
+
+
+def size(spec, targets, jobs=None, progress=None):
+    """Searched sizes, netlist, predictions.json and sizing.md of a specification with targets."""
+    from kelsize import netlist, search
+
+    corners, limits = load_limits(targets.limits)
+    loads = loads_of(targets, limits)
+    every = points(corners, limits)
+    knobs = search.load_search(spec)
+    pending = search.load_pending(targets.pending, spec.cell) if targets.pending else {}
+    rows_to_score = {name: (figure, limits[name]) for name, figure in ROWS.items()}
+
+    start = time.monotonic()
+    evaluate = search.Evaluator(targets, loads, jobs)
+    try:
+        choice, results, history = search.search(spec, knobs, targets, rows_to_score, targets.margins, every,
+                                                 evaluate, progress)
+    finally:
+        evaluate.close()
+    seconds = time.monotonic() - start
+
+    files = netlist.build(search.apply(spec, choice))
+    sizes = json.loads(files["sizes.json"])
+    rows = worst_points(results, limits, _gate_area(sizes))
+    unmet = unmet_rows(rows, pending)
+    table = predictions(results, rows, seconds)
+    table["search"] = [dict(knob=f"{device}.{field}", start=getattr(spec.devices[device], field), chosen=value)
+                       for (device, field), value in choice.items()]
+    table["unmet"] = unmet
+    files["predictions.json"] = json.dumps(table, indent=1) + "\n"
+    files["sizing.md"] = (report(results, rows, seconds, targets, rows["gate_area"]["value"])
+                          + "\n" + search_report(spec, knobs, choice, history, unmet, targets)
+                          + "\n" + offset_table(sizes, targets))
+    return files
+
+
+def search_report(spec, knobs, choice, history, unmet, targets):
+    lines = ["## Searched sizes", ""]
+    if not knobs:
+        lines.append("The specification names no free sizes, so every size is its own.")
+    else:
+        lines += [
+            f"Each free size was tried at every value the specification allows, one at a time, at the",
+            "worst points of the block, keeping the value with the least shortfall against the limits",
+            "and their margins (then the least quiescent current), and the result was checked at every",
+            f"point. {len(history) - 2} steps.",
+            "",
+            "| Size | Specification | Chosen | Values tried |",
+            "| --- | --- | --- | --- |",
+        ]
+        for knob in knobs:
+            start = getattr(spec.devices[knob.device], knob.field)
+            values = ", ".join(f"{value:g}" for value in knob.values)
+            lines.append(f"| {knob.name} | {start:g} | {choice[(knob.device, knob.field)]:g} | {values} |")
+        first, last = history[0]["score"], history[-1]["score"]
+        lines += ["", f"Total shortfall {first[0]:.3g} at the start and {last[0]:.3g} after the search "
+                      f"(quiescent current {first[1]:.3g} uA and {last[1]:.3g} uA at their worst point)."]
+    if targets.margins:
+        lines += ["", "Margins kept beyond the limits: " + ", ".join(
+            f"{name} {value:g}" for name, value in targets.margins.items()) + "."]
+    lines += ["", "## Budgets not met", ""]
+    if unmet:
+        lines.append("Each stands on the pending list with its measured figure.")
+        lines.append("")
+        lines += [f"- {name}: {text}" for name, text in unmet.items()]
+    else:
+        lines.append("None.")
+    return "\n".join(lines) + "\n"
