@@ -3,9 +3,10 @@ Column buffer sizing
 
 The sizes in specs/column_buffer.toml (v1 sizes plus the class-B lockout of v2) were chosen by
 hand calculation and then corrected with short ngspice runs of the schematic. ``kelsize size``
-now also works out every budget of the block from the device tables at all 45 points and
-writes ``predictions.json`` and ``sizing.md`` beside the netlist. It does not search for sizes
-yet, so a budget that misses is reported rather than closed.
+also works out every budget of the block from the device tables at all 45 points, searches
+the sizes that the specification leaves free (see Search), and writes ``predictions.json`` and
+``sizing.md`` beside the netlist. A budget that no size meets stops the command unless its row
+stands on signoff/pending, where it is printed with its measured figure.
 This page gives the reasoning for each group, in the order of the budgets: stability,
 headroom, offset, class-B rest current, speed, current, body bias and area. Operating-point
 numbers below are from an ngspice operating point of the rendered schematic at tt, 27 C,
@@ -82,6 +83,18 @@ carry the same current. The stage figures then follow:
   ``models_global.spice`` (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt),
   every matched pair referred to the input by its gm,
 * class-B rest current as the leakage of MN1 and MP2 with their gates at the rail.
+
+For a proportional class-B drive (the current-gain source MU1 wired as a diode) the settling
+is integrated in time instead, with both class-B chains in one set of equations. The state is
+OUT, the gate drive of the diode on each chain node, and the node-1 drive of the class-AB pair.
+Each chain node charges with what its copy delivers, less what its holder and its diode take.
+The comparator node takes the excess of its pull copy over its hold copy, and both copies
+follow the folded currents of both pairs at the actual inputs (INP at its final level, INN at
+OUT, each tail at its common mode), so the full steering of the first microsecond is counted.
+The class-AB pair follows the error through the node-1 pole and, being in weak inversion,
+gives 2 I sinh(gm x / 2 I) for a gate swing x, which has the small-signal slope of the loop
+and grows far past the rest current in large signal. The settling time, overshoot, peak
+current and turn-ons are read off the trajectory (30 us, 3000 samples) at 100 pF and 50 pF.
 
 The wiring capacitance of g1p, g1n, ny, nz and nw and of the class-B chain nodes (gn, gp, kn,
 kp, dn and dp) comes from ``specs/column_buffer.routing.toml``, which ``tools/routing_caps.py``
@@ -168,6 +181,26 @@ with a Monte Carlo run of the comparators.
 
 With 45 points spread over one process for each corner and temperature, the budgets take
 4 s to 7 s on 8 cores (doc/timing.rst).
+
+Search
+------
+
+The specification names its free sizes in a ``[search]`` table, each with the values it may
+take, for example ``"MI2P.w" = [0.42, 1, 2]`` or ``"MN1.count" = [4, 6, 8]``. The search starts
+from the sizes of ``[devices]`` and evaluates the block at every point, takes the worst point
+of each row as the probe points, and then tries each value of each free size in turn with the
+others held, keeping the value with the least total shortfall against the limits. A row's
+shortfall is its worst value past the limit moved inward by the margin of the targets
+(``margins``), relative to that bound, and in log ratio for the current rows. Ties go to the
+least quiescent current, and the value already held wins a tie of both. Passes repeat until
+nothing changes (at most three), and the result is evaluated at every point. If a point outside
+the probes is then the worst and makes the shortfall larger, it joins the probes and the
+search runs again (at most three rounds). The steps are printed while the search runs, and
+``sizing.md`` lists each free size with its value in the specification, the value chosen and
+the values tried.
+
+A candidate that the budgets cannot evaluate (a bias with no solution, a size outside the
+tables) is skipped with its reason. A free size whose every value fails stops the command.
 
 Eq. 1 study
 -----------

@@ -2,10 +2,11 @@ Column buffer v3: proposed changes
 ==================================
 
 This is the proposal for the third version of the column buffer, written before any of it was
-built. Its review (doc/design_review.rst, items V1 to V9) found four serious faults, so it is
-not adopted, and the text below is kept as it was reviewed. v2 is the block described in doc/sizing.rst. Every figure
-below names where it comes from: the budgets of ``kelsize size`` (tables only), the sign-off of
-commit a134dbb (v2, extracted), or schematic runs of ``signoff sim`` on candidate netlists.
+built. Its review (doc/design_review.rst, items V1 to V9) found four serious faults, so it was
+not adopted, and the first proposal below is kept as it was reviewed. The second proposal at the
+end answers those items. v2 is the block described in doc/sizing.rst. Every figure below
+names where it comes from: the budgets of ``kelsize size`` (tables only), the sign-off of
+commit a134dbb (v2, extracted), or ``signoff sim`` runs of candidate netlists.
 
 Where v2 stands
 ---------------
@@ -106,3 +107,87 @@ Budgets to hold at the worst point
      - the bounding box of the present floorplan generator within 4000 um2, checked by a
        layout run before sign-off (v2: 3899 um2 with 152 devices)
      - whole block
+
+Second proposal
+---------------
+
+The second proposal answers review items V2 to V7 and was run as one netlist, on the schematic
+and extracted, before this text was written. It keeps the v2 input stage, summing mirrors and
+class-AB control, and changes three things.
+
+1. **Proportional class-B drive with holders.** The lockout (ML1 to ML14) and its four
+   inverter devices go. On the pull-down side the comparator excess flows into the diode MD1,
+   is copied ten times (MA1) into the pfet diode MU1 on kn, copied again (MI1P) into the nfet
+   diode MI1N on dn, and MN1 copies dn, so the class-B current is a fixed multiple (about 400)
+   of the comparator excess and falls as the error closes. The pull-up side is the mirror
+   image ending in MP2. The comparators keep a Delta of their own on both sides, 1/4 by counts
+   (MC1 three units against four of MC2, MC4 three against four of MC3), and four holders
+   (MH1 to MH4, bias copies of 0.42/2 um units) hold kn, dn, kp and dp at their rails until the
+   chain current beats them. The holders are a threshold after the comparator, so with
+   Delta = 0 on one side the holder alone keeps that side off at rest.
+2. **Headroom for the summing sources** (change 2 of the first proposal, unchanged): MP1 at
+   0.42/4 um and MN2 at 0.42/2 um, one instance each, with the stacks MP1R at 0.42/4 um and
+   MN2R at 0.84/2 um.
+3. **Chain devices against leakage.** MI1P is 2 um long and MD2 and MA2 4 um long, because at
+   fs, 85 C the shorter devices leak more than the holders take (MI1P as eight 1/1 um units
+   leaked 111 nA against a 29 nA holder).
+
+The signal-path mirrors keep their v2 units (review V3). MN1 is 8.4/0.5 um in six fingers and
+MP2 10/2 um in two.
+
+Figures of the candidate (schematic at tt, ss and ff, the loop also at fs, track and supply at
+all five corners, 30 mismatch samples at tt; extracted at the worst points found):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+     - v2, extracted
+   * - settling_rise
+     - 2.22 us (ss, 27 C, 1.65 V)
+     - 6.85 us (ss, 27 C, 1.5 V)
+     - 9.66 us
+   * - settling_fall
+     - 1.61 us (ss, -10 C, 1.35 V)
+     - 2.86 us (ss, -10 C, 1.5 V)
+     - 5.16 us
+   * - phase_margin
+     - 72.2 deg (ff, 27 C, 1.5 V, 50 pF)
+     - 51.6 deg (ff, -10 C, 1.5 V, 50 pF)
+     - 29.6 deg
+   * - dc_loop_gain
+     - 31.7 dB (ff, 85 C, 1.35 V)
+     - 31.8 dB
+     - 24.2 dB
+   * - quiescent_current
+     - 5.37 uA (ff, 85 C, 1.65 V)
+     - 29.6 uA (fs, 85 C, 1.65 V, 1 us ramp), both class-B devices near 19 uA
+     - 5.14 uA
+   * - tracking
+     - 6.76 mV (fs, 85 C, 1.35 V)
+     - not run
+     - 45.4 mV
+   * - classb_n_quiescent_mc, classb_p_quiescent_mc
+     - 461 nA and 4725 nA (tt, -10 C, 1.35 V, sample 21)
+     - not run
+     - 0.017 nA and 0.41 nA
+   * - tracking_mc
+     - 371 mV
+     - not run
+     - 405 mV
+   * - large_signal_turnons, large_signal_ringing
+     - 27 turn-ons, 212 mV (50 pF, 1.65 V)
+     - not run
+     - 7, 223 mV
+   * - area (layout)
+     -
+     - 3643 um2 with 138 devices
+     - 3899 um2
+
+So the second proposal fixes the phase margin, the systematic offset at fs, 85 C and the area,
+and halves the settling, but it breaks three rows that v2 meets: the quiescent current after a
+fast ramp at fs, 85 C (extracted) and the class-B rest current under mismatch on both sides
+(schematic). It also keeps a limit cycle at 50 pF and 1.65 V. It is not adopted until those are
+fixed and it has been through its review.

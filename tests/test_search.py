@@ -88,7 +88,7 @@ class Toy:
         self.reject = reject
         self.calls = 0
 
-    def __call__(self, candidates, points):
+    def __call__(self, candidates, points, rows_only=True):
         self.calls += 1
         found = {}
         for index, sizes in enumerate(candidates):
@@ -167,3 +167,19 @@ def test_unmet_budget_is_an_error_unless_pending():
     with pytest.raises(SpecError, match="budget settling_rise is not met: best 2 us at ss, -10 C, 1.35 V"):
         sizing.unmet_rows(rows, {})
     assert list(sizing.unmet_rows(rows, {"settling_rise": "9.66 us"})) == ["settling_rise"]
+
+
+def test_bad_search_table_stops_kelsize_size_on_one_line(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    spec = with_search(tmp_path, '"MN1.count" = [1, 0]')
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "kelsize", "size", str(spec.path), "--out", str(out)], cwd=ROOT,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 1
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("kelsize: error:") and "is not a count" in lines[0]
+    assert not out.exists()

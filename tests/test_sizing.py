@@ -53,6 +53,9 @@ BAD = {
     "targets_no_routing": "routing file specs/absent.routing.toml not found",
     "targets_routing_short": "gives no capacitance for nz, nw",
     "targets_routing_garbled": "routing_ff.ny = '33.5 fF' is not a number",
+    "targets_margin_unknown_row": "margins.settling_time is not a row that the budgets predict",
+    "targets_margin_negative": "margins.phase_margin = -5 must not be negative",
+    "targets_pending_missing": "pending list signoff/absent_pending",
 }
 
 

@@ -801,7 +801,7 @@ class ColumnBuffer:
                     first[1 + 3 * index] = -ut * math.log(1 - ratio)
             times = numpy.linspace(0.0, EDGE_SPAN, EDGE_SAMPLES)
             solution = solve_ivp(derivative, (0.0, EDGE_SPAN), first, method="LSODA", t_eval=times,
-                                 rtol=1e-5, atol=1e-7, max_step=EDGE_SPAN / 200)
+                                 rtol=1e-4, atol=1e-6, max_step=EDGE_SPAN / 100)
             if not solution.success:
                 raise ModelError(f"the {edge} edge at {self.point} did not integrate ({solution.message})")
             out = solution.y[0]

@@ -6,6 +6,7 @@ the starting block, keeps the one with the least shortfall against the limits (a
 margins), and checks the result at every point before it is accepted.
 """
 
+import json
 import math
 import os
 import sys
@@ -137,10 +138,10 @@ def _covers(limit, point):
     return covers(limit, point)
 
 
-def _evaluate(sizes, group, targets, loads):
+def _evaluate(sizes, group, targets, loads, rows_only):
     from kelsize.sizing import _evaluate_group
 
-    return _evaluate_group(sizes, group, targets, loads)
+    return _evaluate_group(sizes, group, targets, loads, rows_only)
 
 
 class Evaluator:
@@ -150,18 +151,24 @@ class Evaluator:
         self.targets = targets
         self.loads = loads
         self.pool = ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1)
+        self.known = {}
 
     def close(self):
         self.pool.shutdown()
 
-    def __call__(self, candidates, points):
-        """{index: results or error text} for each sizes dict of candidates, at points."""
+    def __call__(self, candidates, points, rows_only=True):
+        """{index: results or error text} for each sizes dict of candidates, at points.
+
+        A search sees the same candidate again with each knob, so results are kept by sizes.
+        """
         groups = {}
         for point in points:
             groups.setdefault((point.corner, point.temp), []).append(point)
-        futures = {(index, key): self.pool.submit(_evaluate, sizes, group, self.targets, self.loads)
-                   for index, sizes in enumerate(candidates) for key, group in groups.items()}
-        found = {index: {} for index in range(len(candidates))}
+        keys = [(json.dumps(sizes, sort_keys=True), tuple(points), rows_only) for sizes in candidates]
+        futures = {(index, group_key): self.pool.submit(_evaluate, sizes, group, self.targets, self.loads, rows_only)
+                   for index, sizes in enumerate(candidates) if keys[index] not in self.known
+                   for group_key, group in groups.items()}
+        found = {index: {} for index in range(len(candidates)) if keys[index] not in self.known}
         for (index, _), future in futures.items():
             results, error = future.result()
             if isinstance(found[index], str):
@@ -170,12 +177,12 @@ class Evaluator:
                 found[index] = error
             else:
                 found[index].update(results)
-        return found
+        for index, results in found.items():
+            self.known[keys[index]] = results
+        return {index: self.known[key] for index, key in enumerate(keys)}
 
 
 def _sizes(spec):
-    import json
-
     return json.loads(netlist.build(spec)["sizes.json"])
 
 
@@ -186,7 +193,7 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
     """
     say = progress or (lambda text: print(text, file=sys.stderr))
     choice = {(knob.device, knob.field): getattr(spec.devices[knob.device], knob.field) for knob in knobs}
-    base = evaluate([_sizes(spec)], every)[0]
+    base = evaluate([_sizes(spec)], every, rows_only=bool(knobs))[0]
     if isinstance(base, str):
         raise SpecError(base)
     history = [dict(step="start", choice=dict(choice), score=score(base, rows, margins))]
@@ -227,7 +234,7 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
                 break
 
         # the choice must hold at every point, not only where the start was worst
-        full = evaluate([_sizes(apply(spec, choice))], every)[0]
+        full = evaluate([_sizes(apply(spec, choice))], every, rows_only=False)[0]
         if isinstance(full, str):
             raise SpecError(full)
         worst = _worst_points(full, rows, every)

@@ -206,8 +206,8 @@ def points(corners, limits):
 
 
 # figures at one point
-def evaluate(model, targets, loads):
-    """Every predicted figure of the block at the model's point."""
+def evaluate(model, targets, loads, rows_only=False):
+    """Every predicted figure of the block at the model's point, or only those the rows read."""
     figures = {}
 
     # quiescent current, the largest over the supply bench's input levels
@@ -249,7 +249,7 @@ def evaluate(model, targets, loads):
     figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
     # the turn-off residue at the lightest load too, since it slews fastest
     for load in [min(loads)]:
-        if load == targets.settling_load:
+        if load == targets.settling_load or rows_only:
             continue
         for edge, result in edges_at(load).items():
             figures[f"overshoot_{edge}_{load * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
@@ -268,6 +268,9 @@ def evaluate(model, targets, loads):
     for side in ("n", "p"):
         figures[f"classb_margin_{side}"] = leak[f"margin_{side}"]
         figures[f"classb_required_{side}"] = leak[f"required_{side}"]
+
+    if rows_only:
+        return figures
 
     # quiescent current by branch at the supply level that draws most
     worst_level = max(supply, key=supply.get)
@@ -315,12 +318,12 @@ def run(sizes, targets, jobs=None):
     return {point: results[point] for point in every}, limits, seconds
 
 
-def _evaluate_group(sizes, group, targets, loads):
+def _evaluate_group(sizes, group, targets, loads, rows_only=False):
     found = {}
     for point in group:
         try:
             model = ColumnBuffer(sizes, point, root=targets.tables, routing=targets.routing)
-            found[point] = evaluate(model, targets, loads)
+            found[point] = evaluate(model, targets, loads, rows_only)
         except (ModelError, budgets.BudgetError, LookupError, MismatchError) as exc:
             return found, f"budgets at {point}: {exc}"
     return found, None

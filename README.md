@@ -36,7 +36,7 @@ The other tools are also taken from the machine:
 | Command | Does | State |
 |---|---|---|
 | `kelsize lut --devices LIST [--resistors LIST] --vdd V [-j N]` | lookup tables of device and resistor characteristics | built (see doc/lut.rst) |
-| `kelsize size SPEC [--out DIR]` | netlist, `sizes.json`, and with a `[targets]` table `predictions.json` and `sizing.md` | built; sizes are given, not searched (see doc/sizing.rst) |
+| `kelsize size SPEC [--out DIR]` | netlist, `sizes.json`, and with a `[targets]` table the searched free sizes, `predictions.json` and `sizing.md` | built (see doc/sizing.rst) |
 | `kelsize bench` | testbench runs | not built |
 | `kelsize mc` | Monte Carlo runs | not built |
 | `kelsize layout [--sizes FILE] [--out DIR]` | Magic layout from `sizes.json` | built (plain rows, see doc/layout.rst) |
@@ -68,7 +68,9 @@ l = 80.0
 group = "bias"
 ```
 
-A `[targets]` table turns the locked limits into budgets. It names the limits file, the tables and a routing file with the wiring capacitance of the high-impedance nets (`specs/column_buffer.routing.toml`, written by `tools/routing_caps.py` from the last extraction), and gives the stack form, the step and settling band, the input levels of the loop and supply benches, and the number of offset sigmas that the mismatch samples need. A bad entry stops `kelsize size` with a one-line error.
+A `[targets]` table turns the locked limits into budgets. It names the limits file, the tables and a routing file with the wiring capacitance of the high-impedance nets (`specs/column_buffer.routing.toml`, written by `tools/routing_caps.py` from the last extraction), and gives the stack form, the step and settling band, the input levels of the loop and supply benches, and the number of offset sigmas that the mismatch samples need. Two entries are optional: `pending`, the pending list (`signoff/pending`), and `margins`, the amount by which a row's budget must beat its limit (for example `margins = {quiescent_current = 0.6, phase_margin = 5}`, in the row's unit). A budget that misses its limit stops `kelsize size` with a one-line error that names the budget, the point and the best figure reached, unless its row stands on the pending list; it is then listed in `sizing.md`. A bad entry stops `kelsize size` with a one-line error.
+
+A `[search]` table names the free sizes and the values each may take, as `"DEVICE.w"`, `"DEVICE.l"` or `"DEVICE.count"` keys (`"MI2P.w" = [0.42, 1, 2]`). `kelsize size` tries each value in turn against the budgets, keeps the one with the least shortfall, prints each step, and renders the netlist with the chosen sizes; `sizing.md` lists them beside the values of `[devices]`.
 
 Sizes are in micrometres. The model name is given without the `sky130_fd_pr__` prefix and must be a subcircuit of the kit. A resistor takes its width from the model name (`0p35` is 0.35 um), so it has no `w`. The optional `count` (default 1) repeats the instance in parallel (`XM1`, `XM1_2`, ...), which is how mirror ratios are set, because the kit's models are binned by width and a scaled width does not scale the current exactly. The optional `fingers` (default 1) only splits the drawn device and does not appear in the netlist. A device belongs to group `core` unless it is marked `group = "bias"`.
 
