@@ -311,3 +311,121 @@ at fs, 85 C, and MN2 at 0.42/2 um at a VGS of 0.387 V at sf, 85 C, both above 4 
 output stage, R1 under 2.65 MOhm, gm1 of 119 uS for 50 dB), and got the 28 mV of M10/M14 by
 hand. It did not check extracted netlists, start-up, overshoot at ff, -10 C, mismatch at
 other temperatures and corners, the area of a real layout, or the FOM.
+
+Review of the second v3 proposal
+--------------------------------
+
+The second proposal (doc/v3_plan.rst, last section) went to a reviewer who had no part in it,
+with the requirements, the original plan, the locked limits, the proposal and the candidate
+netlist. The reviewer ran the schematic only (no layout, nothing extracted): the benches of
+``signoff sim`` at the corners named below, 30 mismatch samples at tt, -10 C, 1.35 V, and
+decks of its own for a slow input ramp, two edges in quick succession, a DC load sweep, the
+loop with the class-AB pair carrying current, and Delta = 0 on the MN1 side. The run folders
+were kept outside the project. The proposal is not adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - large_step at 50 pF, fs, 85 C, 1.65 V: a sustained 2.8 MHz oscillation with MN1 and
+       MP2 taking turns at 156 uA to 250 uA, 63 turn-ons and 252 mV peak-to-peak, still
+       running 10 us after the edges. At tt, 85 C and fs, -10 C (same supply and load) 27 and
+       26 turn-ons. The loop bench cannot see it: at that point the phase margin at 50 pF is
+       81 degrees at rest but 27.5 degrees with 0.5 uA and 15.4 degrees with 2 uA sourced by
+       MP1, class-B off in both.
+     - serious
+     - Keep the loop stable with the class-AB pair carrying current, for example the series
+       R-C from node 1 to a rail of the plan; lower the class-B chain gain near its threshold.
+     - Rows large_signal_turnons and large_signal_ringing (open on signoff/pending). No row
+       takes the loop with output current yet.
+   * - W2
+     - track, tt, -10 C, 1.35 V, sample 21 of 30: 461 nA in MN1 and 4725 nA in MP2 at rest
+       (limit 50 nA). Delta of 1/4 and holders of 9% to 12% of the branch current stand
+       against weak-inversion comparator copies (0.7/0.5 um nfet and 0.42/2 um pfet units).
+     - serious
+     - Longer comparator and mirror devices, or a larger Delta, and the dead zone checked
+       again afterwards.
+     - Rows classb_n_quiescent_mc and classb_p_quiescent_mc (met by v2).
+   * - W3
+     - tracking_mc in the same run: 370.6 mV in sample 18, 25 of 30 samples over 10 mV.
+       There M9 carries 111.6 nA while its copy M11 (the same three 0.7/0.5 um units) passes
+       55.6 nA into nw, so the loop rails. The reviewer also noted that sign-off runs ngspice
+       with ngbehavior=hsa, and that the same deck without it gives 4.48 mV, which was not
+       explained.
+     - serious
+     - Larger mirror area at the plan's lengths. Any Monte Carlo run outside sign-off must
+       use the same ngspice setting.
+     - Row tracking_mc (open on signoff/pending).
+   * - W4
+     - loop, 50 pF, INP = 1.3 V, 1.35 V supply: 31.7 dB at ff, 85 C (limit 60 dB), 31.7 dB to
+       34.8 dB at all six ff and fs points; at 0.2 V, 61.3 dB at fs, 85 C.
+     - serious
+     - Gain that survives 50 mV of headroom on MP1, as analysed in doc/sizing.rst.
+     - Row dc_loop_gain (open on signoff/pending).
+   * - W5
+     - step, ss: 2.22 us at 27 C, 1.65 V, 2.17 us at -10 C, 1.65 V, and 2.03 us at sf, 85 C,
+       1.65 V (limit 2 us); the rising edge is worst at the highest supply.
+     - serious
+     - With W1: the rising tail is left to the class-AB loop.
+     - Row settling_rise (open on signoff/pending).
+   * - W6
+     - Delta = 0 on the MN1 side, track at 1.35 V, 85 C: 54.9 nA at fs against 50 nA, so the
+       row catches the fault by 4.9 nA only; tt 15.5 nA, ss 25.6 nA, sf 10.8 nA, ff 2.4 nA, and
+       under 0.001 nA at -10 C. The holders are a threshold after the comparator.
+     - moderate
+     - Keep the mismatch row as the second detector, and list the fault as a miss where it
+       passes.
+     - Fault delta_zero_mn1_side of signoff/column_buffer.toml.
+   * - W7
+     - Two edges in quick succession, ff, -10 C, 1.65 V, 50 pF (1.3 V at 2.0 us, 0.2 V at
+       2.3 us): 12.8 uA through MN1 and MP2 at once, 137 mV of overshoot on the rising edges,
+       and the return to 0.75 V takes 1.76 us with four turn-ons of each device.
+     - moderate
+     - Make the turn-off of one side a condition for the turn-on of the other.
+     - Not covered. Stands on signoff/pending as kelsize:back_to_back_edges.
+   * - W8
+     - INP ramping from 0.15 V to 1.35 V in 12 us at fs, 85 C, 1.65 V, 50 pF: MP2 switches
+       on seven times (22 uA peak) instead of conducting steadily, and OUT lags by 31 mV. In a
+       DC load sweep MN1 starts at 21.6 mV of error and MP2 at about -18 mV; the class-AB pair
+       sinks about 14 uA but sources only about 5 uA.
+     - moderate
+     - As W1.
+     - Not covered; no bench ramps the input slowly.
+   * - W9
+     - The step and large-step benches count a turn-on when dn crosses VDD/2. With a
+       proportional drive dn is a diode node and peaks at 0.81 V to 0.88 V, so at 1.65 V
+       turnons_n reads 0 while MN1 peaks at 177 uA to 236 uA.
+     - moderate
+     - Count on the class-B currents with hysteresis (the reviewer used 2 uA on and 0.5 uA
+       off) before any proportional drive is adopted.
+     - Not covered; v2 keeps the on/off gates that the count was written for.
+   * - W10
+     - supply, sf, 85 C, 1.35 V, 1 us ramp, INP = 1.35 V: classb_p_na reads 349 nA while the
+       signed mean over the window is -2.5 nA, because the bench averages the absolute value
+       of a numerically ringing current. The proposal's extracted 19 uA per class-B device at
+       fs, 85 C, 1.65 V came from this bench.
+     - minor
+     - Use the signed mean, or drop the figures, which no row reads.
+     - Not covered.
+   * - W11
+     - quiescent_current on the schematic: 5.37 uA at ff, 85 C, 1.65 V against 6 uA, before
+       routing.
+     - minor
+     - Find the extracted state with both class-B devices on first.
+     - Row quiescent_current.
+
+The reviewer found sound on the schematic: class-B rest current without mismatch at every
+corner and both supplies (MN1 at most 0.35 nA, MP2 at most 10.5 nA), tracking 6.76 mV at fs,
+85 C, 1.35 V, the quiescent current after 1 us and 1 ms ramps at 85 C (at most 5.37 uA,
+startup_tracking at most 6.86 mV), the phase margin at rest at 50 pF at ff and fs (72.2 to
+88.1 degrees), settling_fall (at most 1.61 us) and body forward bias (at most 76.6 mV). It did
+not run anything extracted, start-up at ss, -10 C with a 1 ms ramp, the loop at 100 pF and
+200 pF or at tt, ss and sf, mismatch at other temperatures and corners, large_step at 200 pF,
+a step during a supply ramp, Delta = 0 on the MP2 side, the quarter-width MN1 fault, area, DRC
+or LVS.

@@ -107,3 +107,15 @@ Sizing budgets
 one process for each corner and temperature. On 2026-12-24 with 8 cores the evaluation took
 3.9 s and the whole command 4.8 s of wall time. Pinned to two cores with taskset, the
 evaluation took 9.4 s and the whole command 10.5 s, just over the aim of 10 s.
+
+The table look-ups were then made about three times faster (plain bisection instead of numpy
+on scalars), and the loop with 2 uA in the class-AB pair was added. With the v2 specification
+(no free sizes) the command took 6.9 s and 7.7 s on 8 cores that two simulation runs shared
+(load average near 7), 16 s to 20 s of CPU, and 8.1 s pinned to two cores.
+
+A proportional class-B drive is integrated in time (about 1 s for both edges at one load and
+point), so its budgets cost more. For the second v3 candidate with four free sizes of three or
+four values each, the search and the final check at 45 points took 63 s of wall time and
+3.8 min of CPU on the same shared 8 cores. That is over the aim of 10 s. The time goes mostly
+into the two evaluations at every point, not into the candidates, whose results are kept by
+size.

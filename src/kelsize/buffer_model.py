@@ -428,6 +428,27 @@ class ColumnBuffer:
         stage.update(ugb=ugb, pm=pm, settle=settle, gbw=budgets.unity_gain_hz(stage["a1"], stage["gm_ab"], load))
         return stage
 
+    def loop_loaded(self, bias, load, current):
+        """Loop figures with the class-AB pair carrying current (A) into OUT, sourced when positive.
+
+        The floating control holds the product of the two output currents (a translinear loop in
+        weak inversion), so I(MP1) I(MN2) stays the square of the rest current while their
+        difference feeds the load.
+        """
+        rest = bias.currents["MP1"]
+        source = current / 2 + math.sqrt(current ** 2 / 4 + rest ** 2)
+        loaded = Bias(bias.level, dict(bias.currents), dict(bias.gates), dict(bias.drains))
+        # the device that is turned down cannot carry less than its own leakage
+        out_p, out_n = max(self.vdd - bias.level, VDS_FLOOR), max(bias.level, VDS_FLOOR)
+        loaded.currents["MP1"] = max(source, 1.01 * self.dev.current("MP1", 0.0, out_p))
+        loaded.currents["MN2"] = max(source - current, 1.01 * self.dev.current("MN2", 0.0, out_n))
+        # node 1 moves with the output currents, which changes the headroom of M13 and M14
+        loaded.gates["g1p"] = self.dev.vgs("MP1", loaded.currents["MP1"], out_p)
+        loaded.gates["g1n"] = self.dev.vgs("MN2", loaded.currents["MN2"], out_n)
+        stage = self._stage(loaded)
+        ugb, pm = budgets.crossing(self._transfer(stage, load), 1e-3, 1e9)
+        return {"ugb": ugb, "pm": pm}
+
     @staticmethod
     def _transfer(stage, load):
         """Loop gain T(f): both input halves into the two nodes of node 1, and on into the load."""

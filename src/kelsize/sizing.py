@@ -17,7 +17,7 @@ from kelsize.spec import SpecError
 STACK_FORMS = ("rail", "literal")
 TARGET_KEYS = {"limits", "tables", "stack", "settling_load_pf", "step", "band_mv", "loop_levels",
                "supply_levels", "offset_sigmas", "systematic_offset_mv", "routing"}
-OPTIONAL_KEYS = {"pending", "margins"}
+OPTIONAL_KEYS = {"pending", "margins", "loaded_current_ua"}
 ROUTING_NETS = ("g1p", "g1n", "ny", "nz", "nw", "gn", "gp", "kn", "kp", "dn", "dp")
 
 # Locked rows that the budgets predict, with the figure of predictions.json that each reads
@@ -48,6 +48,7 @@ class Targets:
     routing: dict
     pending: Path = None
     margins: dict = None
+    loaded_current: float = None
 
 
 @dataclass
@@ -131,6 +132,8 @@ def load_targets(path):
                                   positive=False) * 1e-3,
         routing=load_routing(Path(table["routing"])),
         pending=Path(table["pending"]) if "pending" in table else None,
+        loaded_current=(_number(table["loaded_current_ua"], f"{where}.loaded_current_ua") * 1e-6
+                        if "loaded_current_ua" in table else None),
         margins={name: float(value) for name, value in margins.items()},
     )
 
@@ -225,6 +228,19 @@ def evaluate(model, targets, loads, rows_only=False):
             loops[level, load] = model.loop(bias, load)
     figures["pm_deg"] = min(loop["pm"] for loop in loops.values())
     figures["gain_db"] = min(loop["gain_db"] for loop in loops.values())
+    # the loop with the class-AB pair carrying current each way, at the lightest load
+    if targets.loaded_current and not rows_only:
+        margins, weak = [], 0
+        for level in targets.loop_levels:
+            for sign in (1, -1):
+                try:
+                    margins.append(model.loop_loaded(model.bias(level), min(loads),
+                                                     sign * targets.loaded_current)["pm"])
+                except budgets.BudgetError:
+                    # an output pair in triode near its rail leaves a loop gain under 1
+                    weak += 1
+        figures["pm_loaded_deg"] = min(margins) if margins else float("nan")
+        figures["loaded_without_gain"] = weak
     settling_loops = [loops[level, load] for level, load in loops if load == targets.settling_load]
     figures["ugb_khz"] = min(loop["ugb"] for loop in settling_loops) / 1e3
     figures["p1_khz"] = min(loop["p1"] for loop in loops.values()) / 1e3
@@ -396,6 +412,19 @@ def report(results, rows, seconds, targets, gate_area):
         "",
         f"The gate area is the sum of W L over every device ({gate_area:.0f} um2); the layout",
         "row judges the drawn bounding box, which the routing and the guard rings make larger.",
+    ]
+    loaded = {point: figures["pm_loaded_deg"] for point, figures in results.items()
+              if math.isfinite(figures.get("pm_loaded_deg", float("nan")))}
+    if loaded:
+        point, _ = budgets.worst(loaded, "min")
+        weak = sum(figures.get("loaded_without_gain", 0) for figures in results.values())
+        lines += [
+            f"With {targets.loaded_current * 1e6:g} uA sourced or sunk by the class-AB pair the phase margin at",
+            f"the lightest load falls to {loaded[point]:.3g} deg at {point} (the project's row",
+            f"phase_margin_loaded, at least 40 deg). In {weak} of the level and sign cases over all",
+            "points the loaded loop has no gain left (an output device in triode near its rail).",
+        ]
+    lines += [
         "tracking_mc is predicted as the systematic offset of the targets plus",
         f"{targets.offset_sigmas:g} times the largest input-referred sigma. Body bias and the",
         "large-signal rows are not predicted.",
