@@ -78,6 +78,20 @@ def test_loop_gain_margin_and_crossover(tmp_path):
         assert close(ugbw, crossing / 1e3, 0.02)
 
 
+@pytest.mark.parametrize("iout", ["2u", "-2u"])
+def test_loaded_loop_matches_the_loop_bench_on_a_stub_with_an_ideal_output(tmp_path, iout):
+    # the stub's ideal output takes the load current without a change of gain, so the loaded
+    # loop must read the margin and crossing of the two-pole hand figure, at each level
+    values, errors, _ = run_bench(tmp_path, "loop_loaded", "bench_stub_loop.spice", ["cload=50p", f"iout={iout}"])
+    assert not errors, errors
+    crossing = math.sqrt((-4e12 + math.sqrt(16e24 + 16e24)) / 2)
+    margin = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 2e6))
+    assert len(values["pm_loaded_deg"]) == 3
+    for phase, ugbw in zip(values["pm_loaded_deg"], values["ugbw_loaded_khz"]):
+        assert abs(phase - margin) < 1.0, (phase, margin)
+        assert close(ugbw, crossing / 1e3, 0.02)
+
+
 def test_track_picks_the_largest_of_each(tmp_path):
     values, errors, _ = run_bench(tmp_path, "track", "bench_stub_track.spice", ["vdd=1.35"])
     assert not errors, errors
