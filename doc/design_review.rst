@@ -429,3 +429,11 @@ not run anything extracted, start-up at ss, -10 C with a 1 ms ramp, the loop at 
 200 pF or at tt, ss and sf, mismatch at other temperatures and corners, large_step at 200 pF,
 a step during a supply ramp, Delta = 0 on the MP2 side, the quarter-width MN1 fault, area, DRC
 or LVS.
+
+A third candidate with the same circuit and new sizes (doc/v3_plan.rst) was run against W1 and
+W2 and the extracted limit cycle after a fast ramp. It removed the oscillation at tt, ss and ff
+on the schematic (6.7 mV of ringing at worst, fs not run) and the limit cycle after the ramp
+(4.93 uA extracted at fs, 85 C, 1.65 V), but one mismatch sample still gives 2158 nA in MP2,
+and its holders hide Delta = 0 on the MN1 side entirely. It has not been reviewed. The loss
+of phase margin under load (W1) was then measured on v2 as well: -4.77 degrees at worst with
+2 uA sourced, extracted, now the project's row phase_margin_loaded on signoff/pending.

@@ -182,6 +182,72 @@ with a Monte Carlo run of the comparators.
 With 45 points spread over one process for each corner and temperature, the budgets take
 4 s to 7 s on 8 cores (doc/timing.rst).
 
+The time-integrated settling of the proportional drive was held against the extracted step
+bench of the third v3 candidate (doc/v3_plan.rst), 27 points at tt, ss and ff, with the
+budgets of this commit and the routing of the v2 extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Rise, measured / predicted
+     - Fall, measured / predicted
+     - Peak MN1 / MP2 current, measured / predicted
+   * - tt, 27 C, 1.5 V
+     - 1.44 / 2.90 us
+     - 1.45 / 2.93 us
+     - 122 / 119 uA, 134 / 170 uA
+   * - tt, 27 C, 1.35 V
+     - 5.96 / 12.7 us
+     - 1.75 / 2.07 us
+     - 110 / 115 uA, 100 / 122 uA
+   * - ss, -10 C, 1.65 V
+     - 3.22 / 4.16 us
+     - 3.62 / 3.28 us
+     - 103 / 96 uA, 136 / 147 uA
+   * - ss, -10 C, 1.35 V
+     - 5.63 / 10.7 us
+     - 2.46 / 2.60 us
+     - 83 / 86 uA, 81 / 98 uA
+   * - ff, 85 C, 1.35 V
+     - 5.78 / 2.58 us
+     - 1.05 / 1.50 us
+     - 156 / 157 uA, 120 / 145 uA
+
+Over the 27 points the predicted peak currents are 0.90 to 1.27 times the measured ones, and
+the budget finds the slow rise at 1.35 V that the bench measures (5.6 us to 6.1 us at every
+such point), where the p chain stops short and MP1 closes the rest with 50 mV of headroom.
+The predicted rise is 0.45 to 2.8 times the measured one (2.8 at tt, 85 C, 1.5 V and 0.45 at
+ff, 85 C, 1.35 V), because the class-AB pair is modelled as one sinh with the small-signal
+slope, which is least true in triode near the rail. The predicted fall is 0.81 to 2.1 times
+the measured one, pessimistic at 23 of the 27 points.
+
+Loop with the class-AB pair carrying current
+--------------------------------------------
+
+The locked phase margin is taken at rest, where the class-AB pair carries 30 nA to 60 nA.
+Inside the dead zone the pair alone carries whatever current the load asks for, and in weak
+inversion its gm grows with that current while node 1 stays where it was. The loaded loop
+bench (``benches/loop_loaded.sp``) holds 2 uA sourced or sunk at OUT with 50 pF, and the
+project's row phase_margin_loaded asks for 40 degrees there. The v2 layout, extracted and run
+with ``signoff sim`` at all 90 points, gives -4.77 degrees at worst (sf, -10 C, 1.65 V, 2 uA
+sourced) and misses at every point, with the unity-gain frequency at 0.7 MHz to 1 MHz. The
+budgets (the translinear product of the two output currents held, node 1 moved with them)
+predict 8.1 degrees at worst, at ff, -10 C, 1.65 V. This is what rings in the large-step bench.
+
+A series R-C from each half of node 1 to a rail, as the plan allows, was tried on the
+schematic with the resistor table and the MOS capacitance of the kit. With 750 um of
+res_xhigh_po_0p35 (about 5.5 MOhm) and a 14/14 um MOS capacitor (about 1.46 pF) on each half,
+the loaded margin reached 44.4 degrees (ss, -10 C, 1.65 V) and the margin at rest stayed at
+43.2 degrees or more, but the window is narrow (650 um to 900 um of resistor) and closed to
+35.9 degrees once the wiring of the v2 extraction was added. The zero near 20 kHz also keeps a
+memory of each slew (the capacitor node drains through the resistor with a time constant of
+about 8 us), so the rise at ss, 1.35 V slowed from 4.67 us to 7.91 us. The two resistors and
+capacitors need about 2040 um2 of drawn cells against 101 um2 of headroom. So the passive R-C is
+not taken. A passive network cannot follow the 200-fold spread of output gm over load that the
+rest and loaded cases span; holding R1 at a few MOhm in the summing branch is the other lever
+of the plan and is not studied yet.
+
 Search
 ------
 

@@ -191,3 +191,87 @@ and halves the settling, but it breaks three rows that v2 meets: the quiescent c
 fast ramp at fs, 85 C (extracted) and the class-B rest current under mismatch on both sides
 (schematic). It also keeps a limit cycle at 50 pF and 1.65 V. It is not adopted until those are
 fixed and it has been through its review.
+
+Its review (doc/design_review.rst, items W1 to W11) found five serious faults on the schematic,
+among them a sustained large-signal oscillation at 50 pF, fs, 85 C, 1.65 V, which the loop
+bench at rest cannot see because the phase margin falls to 15 degrees once the class-AB pair
+carries 2 uA. The same loss is measured on v2 (row phase_margin_loaded), so it is a fault of the
+class-AB loop that both versions share, not of the proportional drive alone.
+
+Third candidate
+---------------
+
+The third candidate keeps the second proposal's circuit and changes sizes only, against the
+extracted state with both class-B devices on, W1 and W2. It has not been reviewed and is not
+adopted.
+
+The state at fs, 85 C, 1.65 V after the 1 us ramp turned out to be a large-signal limit cycle
+beside the normal rest point, not a static latch. The two chains fired in turn every 0.75 us,
+with OUT between 0.675 V and 0.85 V and 70 uA to 210 uA per device, which the supply bench's
+5 us average showed as 19 uA each. The chains turned off slowly: gp carried ten 0.42/4 um gates
+and only the comparator excess pulled it back, dp hung on the 0.42 um diode MI2P, and the
+holders were small, so each burst left more overshoot than the other side's dead zone. MI2P
+went from 0.42 to 1 um (final ratio from 24 to 10), MI1N from 0.84 to 1.2 um, MD2 and MA2 from
+4 um to 2 um long, and the holder units from 0.42 to 1.26 um wide. The holders sit in triode at
+rest, so they cost no quiescent current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Third candidate
+     - Netlist and points
+   * - quiescent_current
+     - 5.45 uA (ff, 85 C, 1.65 V, 1 ms); 4.93 uA at the point of the limit cycle
+     - extracted, ff, fs and sf at -10 C and 85 C, both ramps, three supplies (36 of 90)
+   * - startup_tracking
+     - 6.95 mV (ff, 85 C, 1.35 V, 1 ms)
+     - extracted, the same 36 points
+   * - settling_rise
+     - 6.08 us (tt, 85 C, 1.35 V); 5.6 us to 6.1 us at every 1.35 V point, 1.2 us to 2.3 us at
+       1.5 V
+     - extracted, tt, ss and ff (27 of 45)
+   * - settling_fall
+     - 3.62 us (ss, -10 C, 1.65 V)
+     - extracted, the same 27
+   * - phase_margin
+     - 46.3 deg (ff, -10 C, 1.5 V, 50 pF)
+     - extracted, ff and fs at 50 pF (18 points)
+   * - dc_loop_gain
+     - 31.8 dB (ff, 85 C, 1.35 V)
+     - extracted
+   * - classb_n_quiescent, classb_p_quiescent
+     - 0.35 nA (sf, 85 C), 10.0 nA (fs, 85 C)
+     - schematic, five corners
+   * - classb_n_quiescent_mc
+     - 0.17 nA
+     - schematic, 30 samples at tt, three temperatures
+   * - classb_p_quiescent_mc
+     - 2158 nA in sample 21 at tt, -10 C (855 nA at 27 C, 24 nA at 85 C), under 1 nA in every
+       other sample; limit 50 nA
+     - schematic, the same samples
+   * - tracking, tracking_mc
+     - 6.76 mV (fs, 85 C); 371 mV (sample 18)
+     - schematic
+   * - large_signal_ringing, large_signal_turnons
+     - 6.7 mV (ss, 85 C, 1.5 V, 200 pF); 3 turn-ons at 6 of 54 points, all one chain crossing
+       the count threshold three times within 20 ns at the start of an edge (checked at one point)
+     - schematic, tt, ss and ff
+   * - body_forward_bias
+     - 42 mV
+     - extracted
+   * - area (layout)
+     - 51.29 x 74.01 um = 3796 um2
+     -
+
+The rise at 1.35 V is slow because the p chain stops about 30 mV short and the small MP1
+(0.42/4 um) then closes the rest with about 50 mV of headroom; smaller p holders bring it to
+about 3.2 us but give up the mismatch margin. With the holders as a threshold after the
+comparator, Delta = 0 on the MN1 side no longer shows in classb_n_quiescent (0.28 nA or less at
+tt, ss and ff), as in v2. The holders and Delta together stand at about 2 sigma of the
+comparator excess at tt, -10 C, not 4.5; 4.5 sigma would take most of the class-B drive, so the
+comparator copies themselves need less mismatch. The candidate breaks classb_p_quiescent_mc,
+which v2 meets, and its loaded phase margin is not measured (the budgets predict 15.9 degrees at
+sf, 27 C, 1.65 V with 2 uA), so it is not adopted. Not run: the supply bench at tt, ss and
+27 C, the loop at tt and ss and at 100 pF and 200 pF, track and the mismatch rows extracted,
+40 samples, the large-step bench at fs and extracted, and the fault runner.

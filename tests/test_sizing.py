@@ -134,3 +134,27 @@ def test_resistor_against_its_sheet_resistance():
     assert value == pytest.approx(2000 * 50 / 0.35, rel=0.35)
     assert res_table.resistance("res_xhigh_po_0p35", "high", 27, 50, TABLES) > value
     assert res_table.resistance("res_xhigh_po_0p35", "low", 27, 50, TABLES) < value
+
+
+def test_loaded_loop_against_the_loop_at_rest(sizes):
+    model = ColumnBuffer(sizes, Point("tt", -10.0, 1.65), root=TABLES,
+                         routing=sizing.load_routing(ROOT / "specs" / "column_buffer.routing.toml"))
+    bias = model.bias(0.75)
+    rest = model.loop(bias, 50e-12)
+    unloaded = model.loop_loaded(bias, 50e-12, 0.0)
+    assert unloaded["pm"] == pytest.approx(rest["pm"], abs=0.5)
+    assert unloaded["ugb"] == pytest.approx(rest["ugb"], rel=0.02)
+    # 2 uA either way raises the output gm far more than node 1 moves, so the margin falls
+    for current in (2e-6, -2e-6):
+        loaded = model.loop_loaded(bias, 50e-12, current)
+        assert loaded["ugb"] > 2 * rest["ugb"]
+        assert loaded["pm"] < rest["pm"] - 10
+
+
+def test_loaded_loop_refuses_a_load_the_output_cannot_carry(sizes):
+    from kelsize import budgets
+
+    model = ColumnBuffer(sizes, Point("ss", -10.0, 1.35, "high"), root=TABLES,
+                         routing=sizing.load_routing(ROOT / "specs" / "column_buffer.routing.toml"))
+    with pytest.raises(budgets.BudgetError, match="MP1 carries at most"):
+        model.loop_loaded(model.bias(1.3), 50e-12, 1e-3)

@@ -438,14 +438,23 @@ class ColumnBuffer:
         rest = bias.currents["MP1"]
         source = current / 2 + math.sqrt(current ** 2 / 4 + rest ** 2)
         loaded = Bias(bias.level, dict(bias.currents), dict(bias.gates), dict(bias.drains))
-        # the device that is turned down cannot carry less than its own leakage
         out_p, out_n = max(self.vdd - bias.level, VDS_FLOOR), max(bias.level, VDS_FLOOR)
+        # near its rail the output device may not carry the load even with its gate fully on
+        for name, drain, needed in (("MP1", out_p, source), ("MN2", out_n, source - current)):
+            most = self.dev.current(name, self.vdd, drain)
+            if needed >= most:
+                raise budgets.BudgetError(f"{name} carries at most {most:.3g} A at {self.point}, "
+                                          f"level {bias.level:g} V, short of {needed:.3g} A")
+        # the device that is turned down cannot carry less than its own leakage
         loaded.currents["MP1"] = max(source, 1.01 * self.dev.current("MP1", 0.0, out_p))
         loaded.currents["MN2"] = max(source - current, 1.01 * self.dev.current("MN2", 0.0, out_n))
         # node 1 moves with the output currents, which changes the headroom of M13 and M14
         loaded.gates["g1p"] = self.dev.vgs("MP1", loaded.currents["MP1"], out_p)
         loaded.gates["g1n"] = self.dev.vgs("MN2", loaded.currents["MN2"], out_n)
-        stage = self._stage(loaded)
+        try:
+            stage = self._stage(loaded)
+        except ModelError as exc:
+            raise budgets.BudgetError(f"the loaded operating point leaves the tables ({exc})")
         ugb, pm = budgets.crossing(self._transfer(stage, load), 1e-3, 1e9)
         return {"ugb": ugb, "pm": pm}
 

@@ -237,7 +237,7 @@ def evaluate(model, targets, loads, rows_only=False):
                     margins.append(model.loop_loaded(model.bias(level), min(loads),
                                                      sign * targets.loaded_current)["pm"])
                 except budgets.BudgetError:
-                    # an output pair in triode near its rail leaves a loop gain under 1
+                    # near its rail the output pair may not carry the load, or not with gain
                     weak += 1
         figures["pm_loaded_deg"] = min(margins) if margins else float("nan")
         figures["loaded_without_gain"] = weak
@@ -422,7 +422,8 @@ def report(results, rows, seconds, targets, gate_area):
             f"With {targets.loaded_current * 1e6:g} uA sourced or sunk by the class-AB pair the phase margin at",
             f"the lightest load falls to {loaded[point]:.3g} deg at {point} (the project's row",
             f"phase_margin_loaded, at least 40 deg). In {weak} of the level and sign cases over all",
-            "points the loaded loop has no gain left (an output device in triode near its rail).",
+            "points the output pair cannot carry the load near its rail, or not with a loop gain",
+            "above 1, or needs a gate drive outside the tables; those cases give no margin.",
         ]
     lines += [
         "tracking_mc is predicted as the systematic offset of the targets plus",
