@@ -857,7 +857,6 @@ class ColumnBuffer:
                 "current": float(drives[own][peak_at]),
                 "slew_rate": rate,
                 "turn_ons": sum(budgets.turn_ons(times, drive, TURN_ON_CURRENT) for drive in drives),
-                "trace": (times, out),
             }
         return results
 

@@ -2,10 +2,8 @@
 
 import json
 import math
-import os
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -310,28 +308,6 @@ def loads_of(targets, limits):
     if targets.settling_load not in loads:
         loads.append(targets.settling_load)
     return loads
-
-
-def run(sizes, targets, jobs=None):
-    corners, limits = load_limits(targets.limits)
-    loads = loads_of(targets, limits)
-    start = time.monotonic()
-    every = points(corners, limits)
-    # One worker per corner and temperature, so that each loads its two tables once
-    groups = {}
-    for point in every:
-        groups.setdefault((point.corner, point.temp), []).append(point)
-    workers = min(len(groups), jobs or os.cpu_count() or 1)
-    results = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_evaluate_group, sizes, group, targets, loads) for group in groups.values()]
-        for future in futures:
-            found, error = future.result()
-            if error:
-                raise SpecError(error)
-            results.update(found)
-    seconds = time.monotonic() - start
-    return {point: results[point] for point in every}, limits, seconds
 
 
 def _evaluate_group(sizes, group, targets, loads, rows_only=False):
