@@ -77,6 +77,12 @@ load on the machine, so the host itself was slower that day. On a 2-core machine
 tables add about 5 minutes to make (doc/lut.rst), which brings the earlier estimate of about
 40 minutes to about 47.
 
+The CI run of commit af7e384 (search, loaded loop row) on a clean clone with an empty HOME,
+with 8 cores shared by one simulation helper, took 166 s for make, 131 s for make test and
+1727 s for sign-off (34 minutes in all, 177 minutes of CPU). The loaded loop row adds 90 AC
+runs of a few seconds each. At 177 minutes of CPU a 2-core machine would need about 90
+minutes, over the 60 minutes of CI; this was not measured.
+
 A whole CI run of the v1 commit on a clean clone, pinned to two cores of this machine
 with taskset while other work shared the machine, took 1211 s (about 20 minutes) and
 passed. Two later additions lengthen it: the large-step rows add 90 transient runs of
