@@ -275,3 +275,21 @@ which v2 meets, and its loaded phase margin is not measured (the budgets predict
 sf, 27 C, 1.65 V with 2 uA), so it is not adopted. Not run: the supply bench at tt, ss and
 27 C, the loop at tt and ss and at 100 pF and 200 pF, track and the mismatch rows extracted,
 40 samples, the large-step bench at fs and extracted, and the fault runner.
+
+A fourth run started from the third candidate and changed the comparator and summing mirrors
+only, on the schematic. At rest the loop holds I(M13) = I(M14), so each comparator copy is
+matched against the summing source on its gate (MC1 and MC3 against M13, MC2 and MC4 against
+M14), not against the diode. M13 and M14 must therefore keep the length of the copies, and
+the class-B margin of ``kelsize size`` now takes them as the references. Long channels on all
+of these devices (0.42/8 um) lose the phase margin through the output resistance at node 1, not
+through capacitance on nz: 12.6 degrees at 50 pF (ff, -10 C, 1.65 V), while 200 fF added to nz
+of the third candidate moved it only from 72.2 to 70.6 degrees. Wider devices at short length
+cost little. With M10, M14, MC2 and MC4 at 2.8/1 um and M12, M13, MC1 and MC3 at 1.68/2 um
+(counts unchanged), Delta stands at about 2.4 sigma of the copies instead of 1.2, mismatch
+sample 21 at -10 C gives 0.0003 nA in MP2 instead of 2158 nA (worst of 90 samples 0.48 nA),
+the phase margin at 50 pF is 76.2 degrees, the loaded margin 15.9 degrees (ff, 85 C, 2 uA
+sourced; 12.3 before), tracking_mc 91.2 mV at worst (370.6 before), and the large-step bench
+at fs, 85 C, 1.65 V, 50 pF counts 2 turn-ons against 1. Sizes that reach 4.2 sigma (8.4/1 and
+5.04/3 um) drop the phase margin to 59.3 degrees and ring at 1.4 MHz in the large-step bench
+(15 turn-ons, 289 mV), so 4.5 sigma does not look reachable while M13 and M14 drive node 1
+directly. Nothing of this run was extracted; the supply bench and the fault runner were not run.

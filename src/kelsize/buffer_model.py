@@ -871,8 +871,10 @@ class ColumnBuffer:
         # The holding copy must out-pull the other at saturation; the node then rests at the rail
         margin_n = 1 - currents["MC1"] / currents["MC2"]
         margin_p = 1 - currents["MC4"] / currents["MC3"]
-        sigma_n = math.hypot(self._copy_sigma("MC1", "M12", rest, 0.5), self._copy_sigma("MC2", "M10", rest, 0.5))
-        sigma_p = math.hypot(self._copy_sigma("MC4", "M10", rest, 0.5), self._copy_sigma("MC3", "M12", rest, 0.5))
+        # At rest the loop holds I(M13) = I(M14), so each copy is matched against the summing
+        # source that shares its gate, not against the diode
+        sigma_n = math.hypot(self._copy_sigma("MC1", "M13", rest, 0.5), self._copy_sigma("MC2", "M14", rest, 0.5))
+        sigma_p = math.hypot(self._copy_sigma("MC4", "M14", rest, 0.5), self._copy_sigma("MC3", "M13", rest, 0.5))
         return {"n": leak_n, "p": leak_p, "margin_n": margin_n, "margin_p": margin_p,
                 "required_n": required_margin(0.0, sigma_n), "required_p": required_margin(0.0, sigma_p)}
 
