@@ -123,10 +123,10 @@ def score(results, rows, margins):
     """Total shortfall of the rows over the evaluated points, and the largest quiescent current."""
     total = 0.0
     for name, (figure, limit) in rows.items():
-        values = [figures[figure] for point, figures in results.items() if _covers(limit, point)]
+        values = {point: figures[figure] for point, figures in results.items() if _covers(limit, point)}
         if not values:
             continue
-        value = max(values) if limit.sense == "max" else min(values)
+        _, value = budgets.worst(values, limit.sense)
         total += shortfall(value, limit.value, limit.sense, margins.get(name, 0.0))
     current = max(figures["iq_ua"] for figures in results.values())
     return round(total, 6), current
@@ -229,7 +229,7 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
                 say(f"kelsize size:   {knob.name} = {shown:g} (shortfall {best[0][0]:.3g}, "
                     f"Iq {best[0][1]:.3g} uA at the probe points)")
                 history.append(dict(step=f"round {round_number} pass {passes} {knob.name}", choice=dict(choice),
-                                    score=min(scored)[0]))
+                                    score=best[0]))
             if not changed:
                 break
 

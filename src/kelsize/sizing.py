@@ -262,13 +262,12 @@ def evaluate(model, targets, loads, rows_only=False):
         figures[f"ipeak_{edge}_ua"] = result["current"] * 1e6
     figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
     # the turn-off residue at the lightest load too, since it slews fastest
-    for load in [min(loads)]:
-        if load == targets.settling_load or rows_only:
-            continue
-        for edge, result in edges_at(load).items():
-            figures[f"overshoot_{edge}_{load * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
+    lightest = min(loads)
+    if lightest != targets.settling_load and not rows_only:
+        for edge, result in edges_at(lightest).items():
+            figures[f"overshoot_{edge}_{lightest * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
             if "turn_ons" in result:
-                figures[f"turn_ons_{edge}_{load * 1e12:.0f}pf"] = result["turn_ons"]
+                figures[f"turn_ons_{edge}_{lightest * 1e12:.0f}pf"] = result["turn_ons"]
 
     # offset at the ends and the middle of the tracking range
     sigmas = model.offset_sigmas((0.15, 0.75, 1.35))
