@@ -73,27 +73,29 @@ carry the same current. The stage figures then follow:
   joined by the floating pair, the mirror poles ny, nw and nz on their half paths, and the
   output stage into the load. The unity-gain frequency and phase margin are read off it at
   50, 100 and 200 pF and at 0.2, 0.75 and 1.3 V,
-* settling of each edge as the class-B turn-on, the slew of the class-B device from the
-  tables (so the triode tail near the rail is counted) down to the dead zone, the turn-off of
-  the comparator, current-gain and driver chain while the device keeps slewing, and the
-  class-AB loop taking the overshoot that this leaves down to the 11 mV band. The comparator
-  node turns back in sqrt(2 C swing / (slope SR)), because its pull-back current grows with
-  the overshoot, and the next two nodes take C (VDD/2) / I each,
+* settling of each edge, integrated in time (below),
 * offset sigma at 0.15, 0.75 and 1.35 V from the Pelgrom coefficients in the kit's
   ``models_global.spice`` (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt),
   every matched pair referred to the input by its gm,
 * class-B rest current as the leakage of MN1 and MP2 with their gates at the rail.
 
-For a proportional class-B drive (the current-gain source MU1 wired as a diode) the settling
-is integrated in time instead, with both class-B chains in one set of equations. The state is
-OUT, the gate drive of the diode on each chain node, and the node-1 drive of the class-AB pair.
-Each chain node charges with what its copy delivers, less what its holder and its diode take.
-The comparator node takes the excess of its pull copy over its hold copy, and both copies
+The settling of both edges is integrated in time, with both class-B chains in one set of
+equations. The state is OUT, the swing of each chain node towards turning its side on, and the
+node-1 drive of the class-AB pair. In a proportional chain (the current-gain source MU1 wired
+as a diode, as in the v3 candidates) each chain node is a copy into a diode with a holder.
+In the on/off chain of v2 the comparator node (gn, gp) is a diode, the current-gain copy (MA1,
+MA2) is compared at kn or kp with its bias source (MU1, MU2), and an inverter (MI1, MI2) drives
+the class-B gate; every current is read from the tables at the node's own drain voltage. The
+class-B lockout of v2 is left out, so the budget lets an overshoot fire the opposite side, which
+the block does not. Each chain node charges with what its copy or comparison delivers. The
+comparator node takes the excess of its pull copy over its hold copy, and both copies
 follow the folded currents of both pairs at the actual inputs (INP at its final level, INN at
-OUT, each tail at its common mode), so the full steering of the first microsecond is counted.
-The class-AB pair follows the error through the node-1 pole and, being in weak inversion,
-gives 2 I sinh(gm x / 2 I) for a gate swing x, which has the small-signal slope of the loop
-and grows far past the rest current in large signal. The settling time, overshoot, peak
+OUT, each tail at its common mode), so the full steering of the first microsecond is counted,
+and so is the end of it: near 1.3 V at 1.35 V the p pair has no headroom, the n pair alone
+drives the pull-up comparator, and MP2 turns off short of the target. The class-AB pair
+follows the error through the node-1 pole and, being in weak inversion, gives
+2 I sinh(gm x / 2 I) for a gate swing x, which has the small-signal slope of the loop and grows
+far past the rest current in large signal, up to what its device gives fully on. The settling time, overshoot, peak
 current and turn-ons are read off the trajectory (30 us, 3000 samples) at 100 pF and 50 pF.
 
 The wiring capacitance of g1p, g1n, ny, nz and nw and of the class-B chain nodes (gn, gp, kn,
@@ -135,29 +137,37 @@ ran on a clean clone on 2026-12-24. The same sizes were predicted by ``kelsize s
      - 7.35 nA at the same point
    * - settling_rise
      - 9.66 us at ss, -10 C, 1.65 V
-     - 4.95 us (125 mV of overshoot)
-     - 24 us at fs, 85 C, 1.65 V (3.23 us measured there)
+     - 8.27 us (235 mV of overshoot)
+     - 9.18 us at fs, 85 C, 1.35 V (2.43 us measured there)
    * - settling_fall
      - 5.16 us at ss, 27 C, 1.65 V
-     - 11.5 us (111 mV of overshoot)
-     - 59 us at fs, 85 C, 1.5 V (3.44 us measured there)
+     - 3.93 us (136 mV of overshoot)
+     - 7.26 us at fs, 27 C, 1.5 V (2.92 us measured there)
    * - tracking_mc
      - 405 mV worst, 35 mV median, 76 mV at the 90th percentile of 120 samples
      - sigma 46 mV at 1.35 V
      - 139 mV (3 sigma plus 1.2 mV)
 
+The settling rows are predicted by the time-integrated budget of the on/off chain, which
+replaced a summed budget (turn-on, slew to the dead zone, chain turn-off, then the small-signal
+class-AB loop). Measured is the same v2 block in the CI sign-off of 80f5ec0, which gave the same
+worst figures as a134dbb.
+
 Current, phase margin, DC gain and class-B rest current are predicted within 5% or 4 dB or
-3 degrees at the measured worst point. The settling budget is still wrong by a factor of two
-to seven, in both directions. The turn-off term gives 110 mV to 140 mV of overshoot at
-100 pF and 226 mV to 263 mV at 50 pF (ff, -10 C, 1.65 V), close to the 145 mV seen on the
-schematic and the 223 mV of ringing that sign-off measured at that point, so the chain delay
-is about right. What follows is not. The budget lets the small-signal loop remove the
-overshoot (32 kHz to 65 kHz at 100 pF at the worst points), while the block removes it in
-large signal, with the class-AB pair driven well past its rest current. At fs, 85 C the
-operating point is right (MP1 rests at a VSG of 0.17 V, which leaves M13 with 0.17 V and a
-gm/gds of 2.7, and node 1 collapses to a gain of 1.4), but the block still settles in about
-3.4 us. Before the settling budget can size anything it needs the large-signal recovery of
-the class-AB stage.
+3 degrees at the measured worst point. Settling is predicted within 0.33 to 3.8 times of the
+extracted figure at all 45 points for the rise and 0.33 to 2.5 times for the fall; the summed
+budget it replaced was off by 0.34 to 7.4 times and 1.4 to 20 times, and its predictions fell
+as the measured times rose (correlation of the logarithms -0.37 and -0.42 over the 45 points,
+against +0.32 and +0.20 now). The worst points still differ: the budget puts the slowest rise at
+fs, 85 C, 1.35 V, where the block takes 2.43 us, because it has MP2 turn off early there and
+leaves the rest to an MP1 that rests at a VSG of 0.17 V. It leaves out the lockout and the
+body boost of MN1 and MP2.
+
+The summed budget also got the sense of a size change wrong. With MP1 at 0.42/4 um (and MP1R
+at 0.42/2 um), the run on the headroom of MP1 in doc/v3_plan.rst, it predicted the worst rise to fall from
+24 us to 12 us, while the schematic step bench at ss, -10 C, 1.35 V went from 4.67 us to 8.58 us.
+The integrated budget predicts 8.31 us to 13.2 us at that point (17.2 us at worst), which
+``tests/test_sizing.py`` holds.
 
 ``tests/test_op.py`` holds the budgets against ngspice on the schematic at tt, 27 C, 1.5 V:
 quiescent current within 20% (3.36 uA predicted), class-AB current within 40% (43 nA against
@@ -180,7 +190,7 @@ the class-B gate with a threshold of its own. The margin figures have not yet be
 with a Monte Carlo run of the comparators.
 
 With 45 points spread over one process for each corner and temperature, the budgets take
-4 s to 7 s on 8 cores (doc/timing.rst).
+about 30 s on 8 cores and 87 s on two, most of it in the integrated settling (doc/timing.rst).
 
 The time-integrated settling of the proportional drive was held against the extracted step
 bench of the third v3 candidate (doc/v3_plan.rst), 27 points at tt, ss and ff, with the
@@ -315,8 +325,9 @@ at a higher VSG, which leaves M13 more VSD at fs, 85 C. The budgets predicted 49
 phase margin after extraction (32 for v2) and 29 dB of DC gain (20 for v2). On the schematic
 the phase margin rose to 72 degrees at ff (47.9 for v2) and the DC gain to 31.7 dB, but at
 ss, 1.35 V the rise took 7.99 us (4.67 us for v2) and the fall 7.53 us, because the small MP1
-cannot finish the edge in triode. The settling budget did not see this, since it counts only
-the class-B device in the slew.
+cannot finish the edge in triode. The summed settling budget of that time did not see this,
+since it counted only the class-B device in the slew; the time-integrated budget that replaced
+it counts MP1 at its full drive.
 
 The same sizes were then laid out (150 devices, 51.7 x 68.7 um, 3553 um2) and run extracted
 with ``signoff sim`` at all five corners. The phase margin met 40 degrees at all 405 loop points

@@ -119,6 +119,13 @@ on scalars), and the loop with 2 uA in the class-AB pair was added. With the v2 
 (no free sizes) the command took 6.9 s and 7.7 s on 8 cores that two simulation runs shared
 (load average near 7), 16 s to 20 s of CPU, and 8.1 s pinned to two cores.
 
+The on/off class-B drive of v2 is now integrated in time as well (doc/sizing.rst), in place
+of the summed budget. With the v2 specification the command took 30.5 s of wall time and 206 s
+of CPU on 8 cores (load average near 3, the test suite running beside it) and 86.8 s pinned
+to two cores with taskset, on 2026-12-24. That is three to nine times the aim of 10 s; the time
+goes into the Python right-hand side of the integration (about 1.4 s for both edges at one
+load and point, two loads at each of 45 points).
+
 A proportional class-B drive is integrated in time (about 1 s for both edges at one load and
 point), so its budgets cost more. For the second v3 candidate with four free sizes of three or
 four values each, the search and the final check at 45 points took 63 s of wall time and

@@ -293,3 +293,49 @@ at fs, 85 C, 1.65 V, 50 pF counts 2 turn-ons against 1. Sizes that reach 4.2 sig
 5.04/3 um) drop the phase margin to 59.3 degrees and ring at 1.4 MHz in the large-step bench
 (15 turn-ons, 289 mV), so 4.5 sigma does not look reachable while M13 and M14 drive node 1
 directly. Nothing of this run was extracted; the supply bench and the fault runner were not run.
+
+A run on the headroom of MP1 kept the v2 circuit and changed sizes only, on the schematic, to
+close tracking and startup_tracking, which miss only at fs, 85 C. It differs from the earlier
+sizes-only attempt in doc/sizing.rst (v3 candidates), which took MP1 and MN2 down to one
+instance each and broke quiescent_current at start-up after extraction: here MN2 is kept and
+MP1R follows MP1. There MP1 rests at a VSG of 0.15 V to 0.17 V,
+so the summing source M13 has that much VSD while its diode M12 has 0.35 V to 0.38 V, and OUT
+sits 13 mV above INP in the middle of the range and 43.6 mV at 0.15 V (track bench, fs, 85 C,
+1.35 V, ``signoff sim ... --schematic``). The runs, all on the schematic at 1.35 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Tracking, worst of the 15 corner and temperature points
+     - Rise at ss, -10 C (step bench)
+     - Fall, worst of 45 points
+   * - v2 (MP1 1/2 um twice, MP1R 2/2 um)
+     - 43.6 mV (fs, 85 C)
+     - 4.67 us (worst of 45)
+     - 2.33 us
+   * - MP1 0.42/2 um twice, MP1R 0.84/2 um
+     - 22.2 mV (fs, 85 C)
+     - not run
+     - not run
+   * - MP1 0.42/4 um twice, MP1R 0.42/2 um
+     - 8.62 mV (fs, 85 C), every point under 10 mV
+     - 8.58 us (worst of 45; 25 of 45 points over 2 us against 36)
+     - 3.23 us
+   * - M12, M13, MC1, MC3 at 0.84/4 um (same W/L, four times the area)
+     - 39.6 mV (fs, 85 C)
+     - not run
+     - not run
+
+Raising the VSG of MP1 is what closes the tracking rows, and it is also what slows the rise:
+at ss, -10 C, 1.35 V MP2 turns off when OUT is near 1.07 V, 230 mV short, because the p pair
+has no headroom there and the n pair alone leaves a comparator excess below the threshold of
+the current-gain stage (MA2 against MU2). MP1 then closes the rest with its full drive, about
+8.5 uA in v2 and 3 uA at 0.42/4 um. A larger gain ratio (MA2 fifteen times instead of ten)
+kept MP2 on to 1.25 V, but MP1 then closed the last 50 mV at well under 1 uA, and twenty
+times left MP2 conducting 2 uA through the tail of the edge. Raising the class-AB current
+instead would need about ten times its 69 nA to gain 100 mV of VSG, over the quiescent margin.
+The attempt was not taken: it trades tracking for the rise, and the rise misses at every
+point already. It was not extracted, and the loop, supply and mismatch benches were not run.
+The summed settling budget predicted the rise to get faster with the small MP1; it was
+replaced by the time-integrated one (doc/sizing.rst), which predicts it slower.

@@ -31,12 +31,6 @@ def test_gain_of_two_stages():
     assert budgets.gain_db(10, 100) == pytest.approx(60)
 
 
-def test_linear_settling_by_hand():
-    # e-folds from 110 mV to 11 mV: ln(10) / (2 pi 1 MHz) = 366 ns
-    assert budgets.linear_settling(0.11, 0.011, 1e6) == pytest.approx(366.5e-9, rel=1e-3)
-    assert budgets.linear_settling(0.010, 0.011, 1e6) == 0.0
-
-
 def test_pelgrom_and_referred_sigma_by_hand():
     # 5.456 mV um over sqrt(4 um2) is 2.728 mV; a mirror at twice the input gm counts twice
     sigma = budgets.pelgrom_sigma(5.456e-3, 2, 2)
@@ -71,7 +65,6 @@ def test_worst_refuses_what_is_no_figure(values):
     lambda: budgets.pole_hz(0, 1e-12),
     lambda: budgets.pole_hz(1e-6, -1e-12),
     lambda: budgets.unity_gain_hz(float("inf"), 1e-6, 1e-12),
-    lambda: budgets.linear_settling(0.1, 0.0, 1e6),
     lambda: budgets.referred_sigma([(-1e-3, 1e-6, 1e-6)]),
     lambda: budgets.meets(1, 1, "most"),
 ])
@@ -110,21 +103,6 @@ def test_crossing_three_poles_goes_past_180_degrees_of_phase():
 def test_crossing_refuses_what_has_no_crossing(transfer):
     with pytest.raises(budgets.BudgetError):
         budgets.crossing(transfer, 1.0, 1e6)
-
-
-def test_comparator_turn_off_by_hand():
-    # 50 fF moved by 66 mV, with 2.5 uA/V of pull-back per volt of overshoot at 2 V/us:
-    # sqrt(2 * 50f * 0.066 / (2.5u * 2e6)) = 36.3 ns, so about 73 mV of overshoot
-    t_off = budgets.comparator_turn_off(50e-15, 0.066, 2.5e-6, 2e6)
-    assert t_off == pytest.approx(36.33e-9, rel=1e-3)
-    assert t_off * 2e6 == pytest.approx(0.0727, rel=1e-3)
-    # four times the node capacitance doubles the time
-    assert budgets.comparator_turn_off(200e-15, 0.066, 2.5e-6, 2e6) == pytest.approx(2 * t_off)
-
-
-def test_comparator_turn_off_refuses_no_pull_back():
-    with pytest.raises(budgets.BudgetError):
-        budgets.comparator_turn_off(50e-15, 0.066, 0.0, 2e6)
 
 
 # settling read off a trajectory

@@ -158,3 +158,35 @@ def test_loaded_loop_refuses_a_load_the_output_cannot_carry(sizes):
                          routing=sizing.load_routing(ROOT / "specs" / "column_buffer.routing.toml"))
     with pytest.raises(budgets.BudgetError, match="MP1 carries at most"):
         model.loop_loaded(model.bias(1.3), 50e-12, 1e-3)
+
+
+def _edges(sizes, point):
+    model = ColumnBuffer(sizes, point, root=TABLES,
+                         routing=sizing.load_routing(ROOT / "specs" / "column_buffer.routing.toml"))
+    rates = {level: model.loop(model.bias(level), 100e-12)["settle"] for level in (0.2, 0.75, 1.3)}
+    return model.class_b_edges((0.2, 1.3), 100e-12, 0.011, rates)
+
+
+def test_on_off_edges_against_the_schematic_step(sizes):
+    # the step bench on the v2 schematic at ss, -10 C, 1.35 V (signoff sim ... step --schematic)
+    # drew 113.1 uA from MN1 on the fall and 52.2 uA from MP2 on the rise, and settled the rise
+    # in 4.67 us; the extracted block took 6.01 us (CI sign-off of 80f5ec0)
+    edges = _edges(sizes, Point("ss", -10.0, 1.35, "high"))
+    assert edges["fall"]["current"] == pytest.approx(113.1e-6, rel=0.5)
+    assert edges["rise"]["current"] == pytest.approx(52.2e-6, rel=0.5)
+    assert edges["fall"]["current"] > 1.5 * edges["rise"]["current"]
+    assert 4.67e-6 / 2 < edges["rise"]["ts"] < 6.01e-6 * 2
+
+
+def test_on_off_edges_slower_with_a_narrow_class_ab_pfet(sizes):
+    # Near 1.3 V at 1.35 V only the n pair drives the pull-up comparator, MP2 turns off short of
+    # the target and MP1 finishes the rise. With MP1 at 0.42/4 um (and MP1R at 0.42/2 um) the
+    # schematic rise at ss, -10 C, 1.35 V went from 4.67 us to 8.58 us.
+    narrow = json.loads(json.dumps(sizes))
+    for device in narrow["devices"]:
+        if device["device"] == "MP1":
+            device.update(w=0.42, l=4.0)
+        elif device["device"] == "MP1R":
+            device.update(w=0.42)
+    point = Point("ss", -10.0, 1.35, "high")
+    assert _edges(narrow, point)["rise"]["ts"] > 1.3 * _edges(sizes, point)["rise"]["ts"]

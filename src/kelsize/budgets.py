@@ -1,7 +1,6 @@
 """Budget figures of a class-AB buffer loop, each a plain function of device-level quantities."""
 
 import math
-from typing import NamedTuple
 
 
 class BudgetError(ValueError):
@@ -73,42 +72,6 @@ def gain_db(*stages):
 
 
 # speed
-def linear_settling(residue, band, unity_gain):
-    """Time (s) for a one-pole loop to bring residue (V) inside band (V); zero if already inside."""
-    _positive(residue=residue, band=band, unity_gain=unity_gain)
-    if residue <= band:
-        return 0.0
-    return math.log(residue / band) / (2 * math.pi * unity_gain)
-
-
-def gate_charge_time(capacitance, swing, current):
-    """Time (s) for current (A) to move a gate of capacitance (F) by swing (V)."""
-    _positive(capacitance=capacitance, swing=swing, current=current)
-    return capacitance * swing / current
-
-
-def comparator_turn_off(capacitance, swing, slope, slew_rate):
-    """Time (s) for a comparator node to swing back once the error has crossed its threshold.
-
-    Past the threshold the pull-back current grows with the overshoot, slope (A/V) times
-    slew_rate (V/s) times t, so the node of capacitance (F) has moved by swing (V) after
-    sqrt(2 C swing / (slope slew_rate)).
-    """
-    _positive(capacitance=capacitance, swing=swing, slope=slope, slew_rate=slew_rate)
-    return math.sqrt(2 * capacitance * swing / (slope * slew_rate))
-
-
-class Edge(NamedTuple):
-    turn_on: float
-    slew: float
-    linear: float
-    turn_off: float = 0.0
-
-    @property
-    def total(self):
-        return self.turn_on + self.slew + self.turn_off + self.linear
-
-
 def settling_time(times, values, final, band):
     """Time (s) after which values stay inside final +- band, or None if the last value is outside.
 

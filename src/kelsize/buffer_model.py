@@ -28,24 +28,6 @@ OFFSET_PAIRS = (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2), ("MG1
                 ("M9", "M11", 0.45), ("M12", "M13", 0.5), ("M10", "M14", 0.45))
 
 
-# the class-B chain of each side: comparator node, current-gain diode and copy, the bias source
-# that holds the next node, and the driver of the class-B gate
-FALL_CHAIN = {
-    "comparator": {"net": "gn", "gates": ("MD1", "MA1"), "drains": ("MC1C", "MC2C", "MD1")},
-    "diode": "MD1", "gain": "MA1", "source": "MU1", "source_gate": "pb",
-    "gain_node": {"net": "kn", "gates": ("MI1P", "MI1N", "MF1N", "MF1P", "MN1A", "ML7"), "drains": ("MA1", "MU1", "ML5")},
-    "driver": "MI1N",
-    "gate": {"net": "dn", "gates": ("MN1", "ML2"), "drains": ("MI1P", "MI1N")},
-}
-RISE_CHAIN = {
-    "comparator": {"net": "gp", "gates": ("MD2", "MA2"), "drains": ("MC3C", "MC4C", "MD2")},
-    "diode": "MD2", "gain": "MA2", "source": "MU2", "source_gate": "nb",
-    "gain_node": {"net": "kp", "gates": ("MI2P", "MI2N", "MF2N", "MF2P", "MP2A", "ML1"), "drains": ("MA2", "MU2", "ML11")},
-    "driver": "MI2P",
-    "gate": {"net": "dp", "gates": ("MP2", "ML8"), "drains": ("MI2P", "MI2N")},
-}
-
-
 # proportional class-B drive: each side is a chain of diode-loaded mirrors from the comparator
 # node to the class-B gate, (net, copy that drives the net, its diode, holder, holder gate)
 PROPORTIONAL = {
@@ -55,6 +37,17 @@ PROPORTIONAL = {
     "rise": {"device": "MP2", "pull": ("MC4", "M10"), "hold": ("MC3", "M12"),
              "stages": (("gp", None, "MD2", None, None), ("kp", "MA2", "MU2", "MH2", "nb"),
                         ("dp", "MI2N", "MI2P", "MH4", "pb"))},
+}
+# on/off class-B drive (v2): the comparator node gn or gp, a current comparison of the gain
+# copy against a bias source (kn, kp), and an inverter onto the class-B gate (dn, dp); each
+# stage is (net, kind, the device that turns the side on, the one that holds it off, its gate)
+ON_OFF = {
+    "fall": {"device": "MN1", "pull": ("MC1", "M12"), "hold": ("MC2", "M10"),
+             "stages": (("gn", "comparator", None, "MD1", None), ("kn", "compare", "MA1", "MU1", "pb"),
+                        ("dn", "inverter", "MI1P", "MI1N", None))},
+    "rise": {"device": "MP2", "pull": ("MC4", "M10"), "hold": ("MC3", "M12"),
+             "stages": (("gp", "comparator", None, "MD2", None), ("kp", "compare", "MA2", "MU2", "nb"),
+                        ("dp", "inverter", "MI2N", "MI2P", None))},
 }
 # class-B current that counts as a turn-on
 TURN_ON_CURRENT = 1e-6
@@ -561,96 +554,6 @@ class ColumnBuffer:
             return 0.0
         return excess / (gm1 / 2 * (slope[pull] + slope[hold]))
 
-    def _slew(self, name, gate, drain_of, start, stop, load, steps=40):
-        """Time (s) for device name with gate drive gate (V) to move OUT from start to stop into load."""
-        total = 0.0
-        span = (stop - start) / steps
-        for index in range(steps):
-            out = start + (index + 0.5) * span
-            current = self.dev.current(name, gate, drain_of(out))
-            if current <= 0:
-                raise ModelError(f"{name} gives no current at OUT = {out:.3g} V at {self.point}")
-            total += load * abs(span) / current
-        return total
-
-    def edges(self, rest, step, load, band, unity_gain):
-        """Settling of both edges of the step into load.
-
-        Each edge is the class-B turn-on, its slew to the dead zone, the turn-off of the
-        comparator, current-gain and driver chain while the class-B device keeps slewing, and
-        the class-AB loop taking what is left down to the band.
-        """
-        low, high = step
-        vdd = self.vdd
-        results = {}
-        for edge, device, pull, hold, final, drain_of, chain in (
-            ("fall", "MN1", "MC1", "MC2", low, lambda out: out, FALL_CHAIN),
-            ("rise", "MP2", "MC4", "MC3", high, lambda out: vdd - out, RISE_CHAIN),
-        ):
-            end = self.bias(final)
-            loop = self.loop(end, load)
-            dead_zone = self._dead_zone(loop["gm1"], pull, hold, end)
-            start = high if edge == "fall" else low
-            stop = final + dead_zone if edge == "fall" else final - dead_zone
-            slew = self._slew(device, vdd, drain_of, start, stop, load) if abs(stop - start) > 1e-6 else 0.0
-
-            # turn-on: the comparator excess charges the current-gain diode
-            node = self._node_capacitance(chain["comparator"], 0.3)
-            turn_on = budgets.gate_charge_time(node, 0.3, rest.currents[pull])
-
-            # turn-off: the class-B device keeps its end-of-slew current until the chain is back
-            current = self.dev.current(device, vdd, drain_of(stop))
-            rate = current / load
-            turn_off = self._turn_off(chain, rest, loop["gm1"], pull, hold, end, rate)
-            overshoot = rate * turn_off - dead_zone
-            residue = max(abs(overshoot), band * 1.0001)
-            linear = budgets.linear_settling(residue, band, unity_gain[final])
-            middle_current = self.dev.current(device, vdd, drain_of((low + high) / 2))
-            settling = budgets.Edge(turn_on, slew, linear, turn_off)
-            results[edge] = {
-                "ts": settling.total,
-                "turn_off": turn_off,
-                "settling": settling,
-                "dead_zone": dead_zone,
-                "overshoot": overshoot,
-                "current": middle_current,
-                "slew_rate": middle_current / load,
-            }
-        return results
-
-    def _node_capacitance(self, node, vds):
-        """Gate, drain and wiring capacitance (F) of one node of the class-B chain."""
-        total = self.routing.get(node["net"], 0.0)
-        for name in node.get("gates", ()):
-            total += self.dev.quantity(name, "cgg", 0.4, vds)
-        for name in node.get("drains", ()):
-            total += self.dev.quantity(name, "cdd", 0.4, vds)
-        return total
-
-    def _turn_off(self, chain, rest, gm1, pull, hold, end, rate):
-        """Time (s) from the comparator threshold to the class-B gate back at its rail."""
-        dev, vdd = self.dev, self.vdd
-        currents = end.currents
-        diode, gain, source = chain["diode"], chain["gain"], chain["source"]
-        # the chain flips once the gain copy sinks less than the source holding the next node
-        ratio = self.parts[gain].width / self.parts[diode].width
-        hold_current = dev.current(source, self.vpb if chain["source_gate"] == "pb" else self.vnb, vdd / 2)
-        threshold = hold_current / ratio
-        on = max(rest.currents[pull], threshold * 1.0001)
-        swing = dev.vgs(diode, on, 0.4) - dev.vgs(diode, threshold, 0.4)
-        slope = gm1 / 2 * (currents[pull] / currents["M12" if pull in ("MC1", "MC3") else "M10"]
-                           + currents[hold] / currents["M12" if hold in ("MC1", "MC3") else "M10"])
-        comparator = budgets.comparator_turn_off(self._node_capacitance(chain["comparator"], 0.3),
-                                                 swing, slope, rate)
-        # the source then slews the current-gain node through half the supply, and the driver the gate
-        gain_node = budgets.gate_charge_time(self._node_capacitance(chain["gain_node"], vdd / 2), vdd / 2,
-                                             hold_current)
-        driver = chain["driver"]
-        drive = dev.current(driver, vdd, vdd / 2)
-        gate = budgets.gate_charge_time(self._node_capacitance(chain["gate"], vdd / 2), vdd / 2, drive)
-        return comparator + gain_node + gate
-
-    # proportional class-B drive
     def net_capacitance(self, net, vds):
         """Gate and drain capacitance (F) of every device on net, plus its wiring."""
         total = self.routing.get(net, 0.0)
@@ -702,16 +605,57 @@ class ColumnBuffer:
         vsb = min(bias.drains["tn" if name == "M1" else "tp"], 1.35)
         return half / self.gm(name, bias, 0.5, vsb)
 
-    def proportional_edges(self, step, load, band, settle_rate):
+    def _chain(self, name, grid):
+        """The class-B chain of one side as a list of stages with their currents on grid (V)."""
+        vdd = self.vdd
+        gate_of = {"pb": self.vpb, "nb": self.vnb}
+        stages = []
+        if self.drive == "proportional":
+            chain = PROPORTIONAL[name]
+            for net, copy, diode, holder, holder_gate in chain["stages"]:
+                stages.append(dict(
+                    kind="mirror" if copy else "comparator", capacitance=self.net_capacitance(net, vdd / 2),
+                    diode=list(map(float, self._diode_curve(diode, grid))),
+                    holder=list(map(float, self._holder_curve(holder, gate_of.get(holder_gate), grid)))
+                    if holder else [0.0] * len(grid),
+                    copy=list(map(float, self._copy_curve(copy, grid, vdd / 2))) if copy else None))
+            return chain, stages
+        chain = ON_OFF[name]
+        for net, kind, on, off, off_gate in chain["stages"]:
+            stage = dict(kind=kind, capacitance=self.net_capacitance(net, vdd / 2))
+            if kind == "comparator":
+                stage.update(diode=list(map(float, self._diode_curve(off, grid))), holder=[0.0] * len(grid))
+            else:
+                # the device that turns the side on, by gate drive, one curve per drain voltage,
+                # and the device that holds it off by drain voltage (fixed gate) or gate drive
+                stage["on"] = self._drain_rows(on, grid)
+                if kind == "compare":
+                    stage["off"] = list(map(float, self._holder_curve(off, gate_of[off_gate], grid)))
+                else:
+                    stage["off_rows"] = self._drain_rows(off, grid)
+            stages.append(stage)
+        return chain, stages
+
+    def _drain_rows(self, name, grid):
+        """Currents (A) of name over gate drives grid, one list per drain voltage of DRAINS."""
+        return [[self.dev.current(name, x, vds, floor=1e-3) for x in grid] for vds in self._drains()]
+
+    def _drains(self):
+        return [0.005, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, self.vdd]
+
+    def class_b_edges(self, step, load, band, settle_rate):
         """Both edges of the step into load, integrated in time with both class-B chains.
 
-        The state is OUT, the gate drive of the diode on each chain node and the node-1 drive of
-        the class-AB pair. Each chain node charges with what its copy delivers less what its
-        holder and its diode take; the comparator node takes the excess of its pull copy over
-        its hold copy, which follow the folded currents of both pairs at the actual inputs.
-        The class-AB pair follows the error through node 1 (its pole) and, being in weak
-        inversion, gives a current that grows as sinh of its gate swing, with the small-signal
-        slope that closes the loop at settle_rate (Hz).
+        The state is OUT, the swing of each chain node towards turning its side on, and the
+        node-1 drive of the class-AB pair. The comparator node takes the excess of its pull copy
+        over its hold copy, which follow the folded currents of both pairs at the actual inputs,
+        less what its diode takes. In a proportional chain (v3 candidates) each later node is a
+        copy into a diode with a holder; in the on/off chain of v2 the gain copy is compared with
+        a bias source at kn or kp and an inverter drives the class-B gate. The lockout of v2 is
+        left out. The class-AB pair follows the error through node 1 (its pole) and, being in
+        weak inversion, gives a current that grows as sinh of its gate swing, with the
+        small-signal slope that closes the loop at settle_rate (Hz), up to what its device
+        gives fully on.
         """
         from scipy.integrate import solve_ivp
 
@@ -722,15 +666,7 @@ class ColumnBuffer:
         out_grid = numpy.array([0.05, 0.1, 0.2, 0.35, 0.6, 0.9, 1.2, vdd - 0.05])
         sides = []
         for name in ("fall", "rise"):
-            chain = PROPORTIONAL[name]
-            stages = []
-            for net, copy, diode, holder, holder_gate in chain["stages"]:
-                stages.append(dict(
-                    capacitance=self.net_capacitance(net, vdd / 2),
-                    diode=self._diode_curve(diode, grid),
-                    holder=self._holder_curve(holder, self.vpb if holder_gate == "pb" else self.vnb, grid)
-                    if holder else numpy.zeros(len(grid)),
-                    copy=self._copy_curve(copy, grid, vdd / 2) if copy else None))
+            chain, stages = self._chain(name, grid)
             device = chain["device"]
             # the class-B device in triode near its rail, one curve per drain voltage
             drive = numpy.array([[self.dev.current(device, x, vds, floor=1e-3) for x in grid] for vds in out_grid])
@@ -739,21 +675,22 @@ class ColumnBuffer:
         spacing = float(grid[1] - grid[0])
         for side in sides:
             side["rows"] = [list(map(float, row)) for row in side["drive"]]
-            for stage in side["stages"]:
-                for key in ("diode", "holder", "copy"):
-                    stage[key + "_list"] = None if stage[key] is None else list(map(float, stage[key]))
         drains = list(map(float, out_grid))
+        node_drains = self._drains()
+
+        def on_rows(rows, at, x_gate, vds):
+            """Current from rows (one list per drain voltage in at) at gate drive x_gate and vds."""
+            vds = min(max(vds, at[0]), at[-1])
+            index = 0
+            while index < len(at) - 2 and vds > at[index + 1]:
+                index += 1
+            share = (vds - at[index]) / (at[index + 1] - at[index])
+            lower = _on_grid(rows[index], spacing, x_gate)
+            upper = _on_grid(rows[index + 1], spacing, x_gate)
+            return lower + share * (upper - lower)
 
         def class_b_now(side, x_gate, out):
-            vds = out if side["name"] == "fall" else vdd - out
-            vds = min(max(vds, drains[0]), drains[-1])
-            index = 0
-            while index < len(drains) - 2 and vds > drains[index + 1]:
-                index += 1
-            share = (vds - drains[index]) / (drains[index + 1] - drains[index])
-            lower = _on_grid(side["rows"][index], spacing, x_gate)
-            upper = _on_grid(side["rows"][index + 1], spacing, x_gate)
-            return lower + share * (upper - lower)
+            return on_rows(side["rows"], drains, x_gate, out if side["name"] == "fall" else vdd - out)
 
         def class_b(side, x_gate, out):
             """Class-B current (A) at arrays of gate drive x_gate and output out."""
@@ -801,12 +738,20 @@ class ColumnBuffer:
                     previous = None
                     for offset, stage in enumerate(side["stages"]):
                         x = min(max(state[base + offset], 0.0), vdd)
-                        if offset == 0:
+                        kind = stage["kind"]
+                        if kind == "comparator":
                             inflow = (pull * reference[side["pull"][1]]
                                       - hold * reference[side["hold"][1]] * (1 - math.exp(-x / ut)))
+                        elif kind == "mirror":
+                            inflow = _on_grid(stage["copy"], spacing, previous)
+                        elif kind == "compare":
+                            inflow = (on_rows(stage["on"], node_drains, previous, vdd - x)
+                                      - _on_grid(stage["off"], spacing, x))
                         else:
-                            inflow = _on_grid(stage["copy_list"], spacing, previous)
-                        inflow -= _on_grid(stage["holder_list"], spacing, x) + _on_grid(stage["diode_list"], spacing, x)
+                            inflow = (on_rows(stage["on"], node_drains, previous, vdd - x)
+                                      - on_rows(stage["off_rows"], node_drains, vdd - previous, x))
+                        if kind in ("comparator", "mirror"):
+                            inflow -= _on_grid(stage["holder"], spacing, x) + _on_grid(stage["diode"], spacing, x)
                         slope[base + offset] = inflow / stage["capacitance"]
                         previous = x
                     current = class_b_now(side, previous, out)

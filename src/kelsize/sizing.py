@@ -249,9 +249,7 @@ def evaluate(model, targets, loads, rows_only=False):
 
     def edges_at(load):
         rates = {level: loops[level, load]["settle"] for level in targets.loop_levels}
-        if model.drive == "proportional":
-            return model.proportional_edges(targets.step, load, targets.band, rates)
-        return model.edges(rest, targets.step, load, targets.band, rates)
+        return model.class_b_edges(targets.step, load, targets.band, rates)
 
     edges = edges_at(targets.settling_load)
     for edge, result in edges.items():
