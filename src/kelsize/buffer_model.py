@@ -628,19 +628,20 @@ class ColumnBuffer:
             else:
                 # the device that turns the side on, by gate drive, one curve per drain voltage,
                 # and the device that holds it off by drain voltage (fixed gate) or gate drive
-                stage["on"] = self._drain_rows(on, grid)
+                stage["on"] = self._drain_rows(on, grid, self._drains())
                 if kind == "compare":
                     stage["off"] = list(map(float, self._holder_curve(off, gate_of[off_gate], grid)))
                 else:
-                    stage["off_rows"] = self._drain_rows(off, grid)
+                    stage["off_rows"] = self._drain_rows(off, grid, self._drains())
             stages.append(stage)
         return chain, stages
 
-    def _drain_rows(self, name, grid):
-        """Currents (A) of name over gate drives grid, one list per drain voltage of DRAINS."""
-        return [[self.dev.current(name, x, vds, floor=1e-3) for x in grid] for vds in self._drains()]
+    def _drain_rows(self, name, grid, drains):
+        """Currents (A) of name over gate drives grid, one list per drain voltage in drains."""
+        return [[self.dev.current(name, x, vds, floor=1e-3) for x in grid] for vds in drains]
 
     def _drains(self):
+        """Drain voltages (V) at which the chain nodes read their devices."""
         return [0.005, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, self.vdd]
 
     def class_b_edges(self, step, load, band, settle_rate):
@@ -669,12 +670,11 @@ class ColumnBuffer:
             chain, stages = self._chain(name, grid)
             device = chain["device"]
             # the class-B device in triode near its rail, one curve per drain voltage
-            drive = numpy.array([[self.dev.current(device, x, vds, floor=1e-3) for x in grid] for vds in out_grid])
-            sides.append(dict(name=name, stages=stages, drive=drive, pull=chain["pull"], hold=chain["hold"]))
+            rows = self._drain_rows(device, grid, out_grid)
+            sides.append(dict(name=name, stages=stages, drive=numpy.array(rows), rows=rows,
+                              pull=chain["pull"], hold=chain["hold"]))
 
         spacing = float(grid[1] - grid[0])
-        for side in sides:
-            side["rows"] = [list(map(float, row)) for row in side["drive"]]
         drains = list(map(float, out_grid))
         node_drains = self._drains()
 
