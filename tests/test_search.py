@@ -1,4 +1,8 @@
+import ast
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -170,10 +174,6 @@ def test_unmet_budget_is_an_error_unless_pending():
 
 
 def test_bad_search_table_stops_kelsize_size_on_one_line(tmp_path):
-    import os
-    import subprocess
-    import sys
-
     spec = with_search(tmp_path, '"MN1.count" = [1, 0]')
     out = tmp_path / "out"
     result = subprocess.run([sys.executable, "-m", "kelsize", "size", str(spec.path), "--out", str(out)], cwd=ROOT,
@@ -183,3 +183,45 @@ def test_bad_search_table_stops_kelsize_size_on_one_line(tmp_path):
     lines = result.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("kelsize: error:") and "is not a count" in lines[0]
     assert not out.exists()
+
+
+# layering of the sizing modules, lowest first
+FLOORS = ("budgets", "evaluation", "search", "sizing")
+
+
+def higher_imports(name, source):
+    """Modules above name on FLOORS that source imports anywhere, function bodies included."""
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.Import):
+            modules = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            package = "kelsize" if node.level else ""
+            module = ".".join(part for part in (package, node.module) if part)
+            modules = [module] + [f"{module}.{alias.name}" for alias in node.names]
+        else:
+            continue
+        found.update(module.split(".")[1] for module in modules if module.startswith("kelsize."))
+    return sorted(found & set(FLOORS[FLOORS.index(name) + 1:]))
+
+
+@pytest.mark.parametrize("name", FLOORS)
+def test_module_imports_no_higher_floor(name):
+    assert higher_imports(name, (ROOT / "src" / "kelsize" / f"{name}.py").read_text()) == []
+
+
+def test_layering_check_sees_an_import_inside_a_function():
+    source = (ROOT / "src" / "kelsize" / "search.py").read_text()
+    source += ("\n\ndef _covers(limit, point):\n    from kelsize.sizing import _covers\n\n"
+               "    return _covers(limit, point)\n")
+    assert higher_imports("search", source) == ["sizing"]
+    assert higher_imports("evaluation", "def run():\n    from . import search\n") == ["search"]
+    assert higher_imports("budgets", "def run():\n    import kelsize.evaluation\n") == ["evaluation"]
+
+
+def test_search_loads_without_sizing():
+    code = "import sys, kelsize.search; print(sorted(name for name in sys.modules if name.startswith('kelsize.')))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "kelsize.search" in result.stdout and "kelsize.sizing" not in result.stdout

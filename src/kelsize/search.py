@@ -16,6 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from kelsize import budgets, netlist
+from kelsize.evaluation import evaluate_group, worst_covered
 from kelsize.spec import SpecError, _core_rules
 
 FIELDS = ("w", "l", "count")
@@ -123,25 +124,12 @@ def score(results, rows, margins):
     """Total shortfall of the rows over the evaluated points, and the largest quiescent current."""
     total = 0.0
     for name, (figure, limit) in rows.items():
-        values = {point: figures[figure] for point, figures in results.items() if _covers(limit, point)}
-        if not values:
+        worst = worst_covered(results, figure, limit)
+        if worst is None:
             continue
-        _, value = budgets.worst(values, limit.sense)
-        total += shortfall(value, limit.value, limit.sense, margins.get(name, 0.0))
+        total += shortfall(worst[1], limit.value, limit.sense, margins.get(name, 0.0))
     current = max(figures["iq_ua"] for figures in results.values())
     return round(total, 6), current
-
-
-def _covers(limit, point):
-    from kelsize.sizing import _covers as covers
-
-    return covers(limit, point)
-
-
-def _evaluate(sizes, group, targets, loads, rows_only):
-    from kelsize.sizing import _evaluate_group
-
-    return _evaluate_group(sizes, group, targets, loads, rows_only)
 
 
 class Evaluator:
@@ -165,7 +153,8 @@ class Evaluator:
         for point in points:
             groups.setdefault((point.corner, point.temp), []).append(point)
         keys = [(json.dumps(sizes, sort_keys=True), tuple(points), rows_only) for sizes in candidates]
-        futures = {(index, group_key): self.pool.submit(_evaluate, sizes, group, self.targets, self.loads, rows_only)
+        futures = {(index, group_key): self.pool.submit(evaluate_group, sizes, group, self.targets, self.loads,
+                                                        rows_only)
                    for index, sizes in enumerate(candidates) if keys[index] not in self.known
                    for group_key, group in groups.items()}
         found = {index: {} for index in range(len(candidates)) if keys[index] not in self.known}
@@ -201,7 +190,7 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
         return choice, base, history
 
     full = base
-    probes = _worst_points(full, rows, every)
+    probes = _probes(full, rows, every)
     for round_number in range(1, MAX_ROUNDS + 1):
         say(f"kelsize size: search round {round_number} at {len(probes)} points")
         for passes in range(1, MAX_PASSES + 1):
@@ -237,7 +226,7 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
         full = evaluate([_sizes(apply(spec, choice))], every, rows_only=False)[0]
         if isinstance(full, str):
             raise SpecError(full)
-        worst = _worst_points(full, rows, every)
+        worst = _probes(full, rows, every)
         new = [point for point in worst if point not in probes]
         if not new or score(full, rows, margins)[0] <= score(
                 {point: full[point] for point in probes}, rows, margins)[0]:
@@ -247,13 +236,8 @@ def search(spec, knobs, targets, rows, margins, every, evaluate, progress=None):
     return choice, full, history
 
 
-def _worst_points(results, rows, every):
-    points = []
-    for name, (figure, limit) in rows.items():
-        values = {point: results[point][figure] for point in every if _covers(limit, point)}
-        if not values:
-            continue
-        point, _ = budgets.worst(values, limit.sense)
-        if point not in points:
-            points.append(point)
-    return points
+def _probes(results, rows, every):
+    # taken in the order of every, so that a tie goes to the same point however the results came back
+    ordered = {point: results[point] for point in every}
+    worsts = [worst_covered(ordered, figure, limit) for figure, limit in rows.values()]
+    return list(dict.fromkeys(worst[0] for worst in worsts if worst is not None))

@@ -7,9 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kelsize import budgets
-from kelsize.buffer_model import ColumnBuffer, ModelError, Point
-from kelsize.mismatch import MismatchError
+from kelsize import budgets, netlist, search
+from kelsize.buffer_model import ColumnBuffer, Point, parts_from_sizes
+from kelsize.evaluation import as_list, worst_covered
 from kelsize.spec import SpecError
 
 STACK_FORMS = ("rail", "literal")
@@ -192,114 +192,19 @@ def load_limits(path):
     return corners, limits
 
 
-def _as_list(value):
-    return value if isinstance(value, list) else [value]
-
-
 def points(corners, limits):
     at = limits["settling_rise"].at
     try:
-        vdds = [float(value) for value in _as_list(at["vdd"])]
-        temps = [float(value) for value in _as_list(at["temp"])]
+        vdds = [float(value) for value in as_list(at["vdd"])]
+        temps = [float(value) for value in as_list(at["temp"])]
     except (KeyError, TypeError, ValueError):
         raise SpecError("row settling_rise must sweep vdd and temp in its 'at'")
     return [Point(corner, temp, vdd, res) for corner, res in corners for temp in temps for vdd in vdds]
 
 
-# figures at one point
-def evaluate(model, targets, loads, rows_only=False):
-    """Every predicted figure of the block at the model's point, or only those the rows read."""
-    figures = {}
-
-    # quiescent current, the largest over the supply bench's input levels
-    supply = {}
-    for level in targets.supply_levels:
-        branches = model.supply_branches(model.bias(level))
-        supply[level] = sum(branches.values())
-    figures["iq_ua"] = max(supply.values()) * 1e6
-
-    # loop at each level and load
-    loops = {}
-    for level in targets.loop_levels:
-        bias = model.bias(level)
-        for load in loads:
-            loops[level, load] = model.loop(bias, load)
-    figures["pm_deg"] = min(loop["pm"] for loop in loops.values())
-    figures["gain_db"] = min(loop["gain_db"] for loop in loops.values())
-    # the loop with the class-AB pair carrying current each way, at the lightest load
-    if targets.loaded_current and not rows_only:
-        margins, weak = [], 0
-        for level in targets.loop_levels:
-            for sign in (1, -1):
-                try:
-                    margins.append(model.loop_loaded(model.bias(level), min(loads),
-                                                     sign * targets.loaded_current)["pm"])
-                except budgets.BudgetError:
-                    # near its rail the output pair may not carry the load, or not with gain
-                    weak += 1
-        figures["pm_loaded_deg"] = min(margins) if margins else float("nan")
-        figures["loaded_without_gain"] = weak
-    settling_loops = [loops[level, load] for level, load in loops if load == targets.settling_load]
-    figures["ugb_khz"] = min(loop["ugb"] for loop in settling_loops) / 1e3
-    figures["p1_khz"] = min(loop["p1"] for loop in loops.values()) / 1e3
-    figures["a1_db"] = min(20 * math.log10(loop["a1"]) for loop in loops.values())
-
-    # class-B path
-    rest = model.bias(sum(targets.step) / 2)
-
-    def edges_at(load):
-        rates = {level: loops[level, load]["settle"] for level in targets.loop_levels}
-        return model.class_b_edges(targets.step, load, targets.band, rates)
-
-    edges = edges_at(targets.settling_load)
-    for edge, result in edges.items():
-        figures[f"ts_{edge}_us"] = result["ts"] * 1e6
-        figures[f"turn_off_{edge}_us"] = result["turn_off"] * 1e6
-        figures[f"overshoot_{edge}_mv"] = result["overshoot"] * 1e3
-        figures[f"sr_{edge}_vus"] = result["slew_rate"] / 1e6
-        figures[f"ipeak_{edge}_ua"] = result["current"] * 1e6
-    figures["dead_zone_mv"] = max(result["dead_zone"] for result in edges.values()) * 1e3
-    # the turn-off residue at the lightest load too, since it slews fastest
-    lightest = min(loads)
-    if lightest != targets.settling_load and not rows_only:
-        for edge, result in edges_at(lightest).items():
-            figures[f"overshoot_{edge}_{lightest * 1e12:.0f}pf_mv"] = result["overshoot"] * 1e3
-            if "turn_ons" in result:
-                figures[f"turn_ons_{edge}_{lightest * 1e12:.0f}pf"] = result["turn_ons"]
-
-    # offset at the ends and the middle of the tracking range
-    sigmas = model.offset_sigmas((0.15, 0.75, 1.35))
-    figures["offset_sigma_mv"] = max(sigmas.values()) * 1e3
-    figures["tracking_mv"] = (targets.systematic_offset + targets.offset_sigmas * max(sigmas.values())) * 1e3
-
-    # class-B rest current
-    leak = model.classb_rest(0.15, 1.35)
-    figures["classb_n_na"] = leak["n"] * 1e9
-    figures["classb_p_na"] = leak["p"] * 1e9
-    for side in ("n", "p"):
-        figures[f"classb_margin_{side}"] = leak[f"margin_{side}"]
-        figures[f"classb_required_{side}"] = leak[f"required_{side}"]
-
-    if rows_only:
-        return figures
-
-    # quiescent current by branch at the supply level that draws most
-    worst_level = max(supply, key=supply.get)
-    figures["branches_na"] = {name: value * 1e9 for name, value in
-                              model.supply_branches(model.bias(worst_level)).items()}
-
-    # eq. 1 study: the class-AB current of both stack forms at mid supply
-    figures["iab_rail_na"] = rest.currents["MP1"] * 1e9
-    try:
-        figures["iab_literal_na"] = model.class_ab_literal(rest) * 1e9
-    except (LookupError, ModelError):
-        figures["iab_literal_na"] = float("nan")
-    return figures
-
-
 # the whole run
 def loads_of(targets, limits):
-    loads = sorted({_farads(value) for value in _as_list(limits["phase_margin"].at.get("cload", []))})
+    loads = sorted({_farads(value) for value in as_list(limits["phase_margin"].at.get("cload", []))})
     if not loads:
         raise SpecError("row phase_margin gives no cload")
     if targets.settling_load not in loads:
@@ -307,33 +212,14 @@ def loads_of(targets, limits):
     return loads
 
 
-def _evaluate_group(sizes, group, targets, loads, rows_only=False):
-    found = {}
-    for point in group:
-        try:
-            model = ColumnBuffer(sizes, point, root=targets.tables, routing=targets.routing)
-            found[point] = evaluate(model, targets, loads, rows_only)
-        except (ModelError, budgets.BudgetError, LookupError, MismatchError) as exc:
-            return found, f"budgets at {point}: {exc}"
-    return found, None
-
-
-def _covers(limit, point):
-    """True when the row's own supply and temperature sweep holds the point."""
-    for key, value in (("vdd", point.vdd), ("temp", point.temp)):
-        if key in limit.at and not any(abs(float(item) - value) < 1e-9 for item in _as_list(limit.at[key])):
-            return False
-    return True
-
-
 def worst_points(results, limits, area):
     rows = {}
     for name, figure in ROWS.items():
         limit = limits[name]
-        values = {point: figures[figure] for point, figures in results.items() if _covers(limit, point)}
-        if not values:
+        worst = worst_covered(results, figure, limit)
+        if worst is None:
             raise SpecError(f"row {name} covers none of the points of the budgets")
-        point, value = budgets.worst(values, limit.sense)
+        point, value, values = worst
         misses = sum(not budgets.meets(item, limit.value, limit.sense) for item in values.values())
         rows[name] = dict(figure=figure, limit=limit, point=point, value=value, misses=misses, count=len(values),
                           meets=budgets.meets(value, limit.value, limit.sense))
@@ -478,7 +364,8 @@ def offset_table(sizes, targets, corner="tt", temp=27.0, vdd=1.35, levels=(0.15,
     """Markdown table of each pair's input-referred offset sigma at one point."""
     model = ColumnBuffer(sizes, Point(corner, temp, vdd), root=targets.tables, routing=targets.routing)
     terms = {level: model.offset_terms(level) for level in levels}
-    pairs = sorted({name for found in terms.values() for name in found},
+    # sorted by name first, so that pairs of equal share keep one order from run to run
+    pairs = sorted(sorted({name for found in terms.values() for name in found}),
                    key=lambda name: -max(found.get(name, 0.0) for found in terms.values()))
     lines = [
         "## Offset by pair",
@@ -497,8 +384,6 @@ def offset_table(sizes, targets, corner="tt", temp=27.0, vdd=1.35, levels=(0.15,
 
 
 def _gate_area(sizes):
-    from kelsize.buffer_model import parts_from_sizes
-
     return sum(part.area for part in parts_from_sizes(sizes).values() if not part.model.startswith("res_"))
 
 
@@ -521,8 +406,6 @@ def unmet_rows(rows, pending):
 
 def size(spec, targets, jobs=None, progress=None):
     """Searched sizes, netlist, predictions.json and sizing.md of a specification with targets."""
-    from kelsize import netlist, search
-
     corners, limits = load_limits(targets.limits)
     loads = loads_of(targets, limits)
     every = points(corners, limits)
