@@ -11,6 +11,9 @@ CELL = column_buffer
 SPEC = specs/$(CELL).toml
 BUILD = build/$(CELL)
 SIZES = $(BUILD)/sizes.json
+# v3 front end, rendered for its schematic runs (doc/v3.rst); not laid out or signed off yet
+SPEC_V3 = specs/$(CELL)_v3.toml
+SIZES_V3 = build/$(CELL)_v3/sizes.json
 
 .PHONY: all setup netlist layout lut test signoff clean
 
@@ -24,12 +27,15 @@ $(READY): pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-netlist: $(SIZES)
+netlist: $(SIZES) $(SIZES_V3)
 
 # kelsize writes the netlist, sizes.json and the budgets together, so sizes.json stands for all;
 # the budgets read the tables, which lut keeps up to date
-$(SIZES): $(SPEC) $(wildcard templates/*.j2) $(wildcard src/kelsize/*.py) | $(READY) lut
+$(SIZES): $(SPEC) templates/$(CELL).spice.j2 $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
+
+$(SIZES_V3): $(SPEC_V3) templates/$(CELL)_v3.spice.j2 $(wildcard src/kelsize/*.py) | $(READY)
+	$(KELSIZE) size $(SPEC_V3) --out build/$(CELL)_v3
 
 layout: netlist
 	$(KELSIZE) layout --sizes $(SIZES) --out build/layout

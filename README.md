@@ -2,6 +2,10 @@
 
 kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer for a column driver, on the SKY130 PDK (kit `sky130A`). The circuit lives in a Jinja2 netlist template (`templates/column_buffer.spice.j2`) and the device sizes and budget targets in a specification (`specs/column_buffer.toml`). `kelsize size` puts the two together into a SPICE netlist and a `sizes.json` that the layout step reads, and works out the block's budgets at every corner, supply and temperature from the device tables (`predictions.json` and `sizing.md`, see doc/sizing.rst).
 
+## The v3 front end
+
+v3 of the block (doc/v3.rst) is being built beside v2, which stays the block that CI signs off. Its template is `templates/column_buffer_v3.spice.j2` and its sizes are in `specs/column_buffer_v3.toml`; `make` renders it into `build/column_buffer_v3/`. `signoff/column_buffer_v3.toml` lists the same benches as the sign-off configuration plus `benches/track_headroom.sp`, for runs on the schematic while designing (`signoff sim signoff/column_buffer_v3.toml loop --schematic`). v3 is not laid out, so that configuration is not signed off and CI does not run it.
+
 ## Setting up
 
 On a fresh clone two commands do all the set-up, build and test:
@@ -11,7 +15,7 @@ make
 make test
 ```
 
-The first `make` creates a Python virtual environment in `.venv` with `python3` (3.11 or newer), installs the package there with its dependencies from `pyproject.toml`, and then builds the look-up tables into `build/lut/` (about 2 minutes on 8 cores), renders the netlist and the budgets into `build/column_buffer/` and draws the layout into `build/layout/`. Later runs reuse the environment and install again only when `pyproject.toml` changes. `make test` makes the same environment when it is missing and runs the tests. `make signoff` runs the signoff configuration and `make clean` removes `build/` (the environment stays).
+The first `make` creates a Python virtual environment in `.venv` with `python3` (3.11 or newer), installs the package there with its dependencies from `pyproject.toml`, and then builds the look-up tables into `build/lut/` (about 2 minutes on 8 cores), renders the netlist and the budgets into `build/column_buffer/` (and the v3 netlist into `build/column_buffer_v3/`) and draws the layout into `build/layout/`. Later runs reuse the environment and install again only when `pyproject.toml` changes. `make test` makes the same environment when it is missing and runs the tests. `make signoff` runs the signoff configuration and `make clean` removes `build/` (the environment stays).
 
 After the first `make`, `kelsize` is called from the environment, either directly as `.venv/bin/kelsize size specs/column_buffer.toml` or after `source .venv/bin/activate` as plain `kelsize`.
 
