@@ -437,3 +437,148 @@ on the schematic (6.7 mV of ringing at worst, fs not run) and the limit cycle af
 and its holders hide Delta = 0 on the MN1 side entirely. It has not been reviewed. The loss
 of phase margin under load (W1) was then measured on v2 as well: -4.77 degrees at worst with
 2 uA sourced, extracted, now the project's row phase_margin_loaded on signoff/pending.
+
+Review of the v3 front end
+--------------------------
+
+The v3 front end and class-AB loop (doc/v3.rst) went to a reviewer who had no part in the
+design, with the statement of work, the locked limits, the plan and a one-page description
+of the design. The reviewer ran operating points, the loop, loop_loaded, track, supply and
+step benches with ``signoff sim --schematic`` and a 10-sample track run, on two revisions of
+the netlist: the first hand sizes (rev A) and the sizes that the design had reached while the
+review ran (rev B, attempt 5 in doc/v3.rst). Items F1 to F9 are on
+rev B. F10 collects the rev A faults that rev B had already removed. F11 was found by the
+project's own mismatch runs after the review. The same table holds the four findings of the
+plan's own v3 review (D1 to D4), each with the run that covers it in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Plan review: n-pair headroom at INP = 1.35 V, sf, 85 C, with the pair's body on its
+       source.
+     - serious
+     - Bodies on their rails (M1, M2 on VSS, M3, M4 on VDD), the folding sources sized for
+       headroom at the hot corner as well (see F5).
+     - Bench track_headroom of signoff/column_buffer_v3.toml at all five corners and three
+       temperatures, 1.35 V (doc/v3.rst, Headroom), and tests/test_v3_netlist.py for the
+       body pins.
+   * - D2
+     - Plan review: mirror and folding-node poles left out of the phase budget.
+     - serious
+     - Every node pole enters the hand budget (doc/v3.rst, Hand budget). The comparator
+       copies still hang on nw and nz, whose poles sit at 1.6 MHz to 3.7 MHz by hand against
+       a highest UGB of 356 kHz at 50 pF.
+     - Row phase_margin at 405 points on the schematic, and the reviewer's poles from the
+       operating point at ff, -10 C, 1.65 V, INP = 1.3 V, beside the hand poles (doc/v3.rst,
+       Hand budget).
+   * - D3
+     - Plan review: the current budget did not close with the kit's gm/ID.
+     - serious
+     - The branch table is built from the tables at the worst point (doc/v3.rst).
+     - Row quiescent_current at 90 points on the schematic. The budget still misses rule 1
+       (F6).
+   * - D4
+     - Plan review: the rising edge's turn-off budget taken at the wrong corner.
+     - minor
+     - None yet: the class-B path of v3 is v2's until the next step replaces it.
+     - Not covered. It comes with the v3 class-B path (signoff/pending, kelsize:v3_front_end).
+   * - F1
+     - ss, -10 C, 1.35 V, 100 pF: UGB 51.5 kHz at INP = 0.2 V, 81 kHz at 1.3 V, against the
+       plan's 200 kHz; 29.9 kHz at 200 pF. gm1 is 2.36 uS to 3.03 uS and the class-AB current
+       151 nA to 155 nA at that point, against the plan's 4.3 uS and 290 nA. Step bench there:
+       8.68 us rise and 9.9 us fall.
+     - serious
+     - None in this step. The tails and the class-AB pair need more of the current (F6).
+     - Loop bench on the schematic: 65.5 kHz at worst on the final sizes (doc/v3.rst,
+       Figures). Listed on signoff/pending under kelsize:v3_front_end.
+   * - F2
+     - ss, -10 C, 1.35 V, INP = 1.3 V: DC loop gain 59.1 dB. The fast path alone gives
+       27.7 dB and the slow path adds 31 dB.
+     - serious
+     - Not fixed. Cascodes on MSP and MSN were tried (doc/v3.rst, Attempts) and raised the
+       gain at ni by only 1.4 dB, so the conductance at ni is not theirs.
+     - Row dc_loop_gain on the schematic: 47.3 dB on the final sizes. Listed under
+       kelsize:v3_front_end.
+   * - F3
+     - Slow-path crossover 22 kHz to 25 kHz at ss, -10 C, 1.35 V and 32 kHz at ff, 85 C,
+       1.65 V, against UGBs of 29.9 kHz (200 pF) to 178 kHz; it costs 10 to 22 degrees at the
+       UGB.
+     - serious
+     - Not fixed. Its range at the top of the input range (F9) and its crossover pull the
+       transconductor MT two ways.
+     - Row phase_margin: 41.5 degrees on the final sizes, whose bleed (F11) raised the
+       integrator's gain. Listed under kelsize:v3_front_end.
+   * - F4
+     - tt, 27 C, 1.35 V: input-referred sigma 6.45 mV at INP = 0.15 V, 7.51 mV at 0.75 V and
+       6.54 mV at 1.35 V from the operating point, against 2.2 mV; 4 of 10 mismatch samples
+       over 10 mV (17.6 mV). Largest shares: M12 against MSP (one unit against three),
+       MSI1 against MSI2, MF1 against MF2, M10 against MSN.
+     - serious
+     - Not fixed. Each of these pairs alone takes more than the budget.
+     - Row tracking_mc on the schematic: 20 of 120 runs over 10 mV with seed 7 and 14 of 40
+       with seed 11 at -10 C (doc/v3.rst, Figures). Listed under kelsize:v3_front_end.
+   * - F5
+     - sf, 85 C, 1.35 V, INP = 1.35 V: M1 VDS 0.101 V against 4 UT = 0.124 V, MF1 at 0.340 V
+       of VSD against a vdsat of 0.151 V.
+     - minor
+     - MQ from 0.42/8 to 0.42/4 um, which lowers vbk by about 70 mV.
+     - Bench track_headroom at every corner: n-pair VDS 0.15 V or more at INP = 1.35 V
+       (doc/v3.rst, Headroom).
+   * - F6
+     - ff, 85 C, 1.65 V, INP = 0.75 V: 5.74 uA in all, of which 1.41 uA is the hand-over copy
+       (MSE, MSI1, MSI2) and only 0.45 uA the tail, so the tail is smaller than three other
+       groups, against rule 1.
+     - serious (rule 1), minor (limit)
+     - Not fixed.
+     - Row quiescent_current (5.76 uA on the schematic). Listed under kelsize:v3_front_end.
+   * - F7
+     - ss, -10 C, 1.35 V, INP = 0.75 V: overdrive 0.053 V to 0.116 V for every copy but the
+       hand-over copies (0.177 V); MG1 and MG2 at 0.043 V of VDS against a vdsat of 0.077 V.
+     - serious
+     - MRS from 0.42/2 to 1/2 um raises vbj, so MG keeps about 0.1 V of VDS (0.099 V by hand,
+       0.089 V on the schematic at ss, -10 C, INP = 0.75 V). The unit currents are not raised,
+       so the overdrive stays short of 0.15 V.
+     - Hand budget at ss, -10 C, 1.35 V (doc/v3.rst, Headroom and overdrive). Listed under
+       kelsize:v3_front_end.
+   * - F8
+     - ff, -10 C, 1.65 V, 50 pF, 2 uA sourced: loaded phase margin 39.0 degrees at INP =
+       0.75 V.
+     - minor
+     - Not fixed. Four MP1 units with one MPD gave 36.9 degrees (doc/v3.rst, Attempts).
+     - Row phase_margin_loaded on the schematic: 35.7 degrees on the final sizes. Listed under
+       kelsize:v3_front_end.
+   * - F9
+     - INP = 1.35 V: ni falls to 0.14 V to 0.37 V and MT nearly turns off, so OUT sits 6.2 mV
+       low at fs, 85 C, 1.35 V.
+     - minor
+     - Not fixed.
+     - Row tracking (6.47 mV on the final sizes).
+   * - F10
+     - Rev A: MG about half the tail (181 nA against 170 nA at ff, -10 C), so MJ1 carried no
+       current at INP = 0.15 V, tracking 17.4 mV; supply-bench limit cycles with the class-B
+       pair firing (25.6 uA at tt, 85 C, 1.65 V) while ni wound down through the hold;
+       loaded phase margin 6.2 degrees with 2 uA sunk.
+     - serious
+     - MBNP onto vgp and MG at two thirds of the tail; hold gates from the class-B chains in
+       place of the lockout; MND at the same ratio to MN2 as MPD to MP1, both caps at 2/2 um.
+     - Rows tracking, quiescent_current, startup_tracking and phase_margin_loaded on the
+       schematic (doc/v3.rst, Attempts).
+   * - F11
+     - Track bench with mismatch, seed 7, rev B: at tt, -10 C, sample 70011 the DC sweep
+       jumps at INP = 1.06 V to a second solution with OUT at 0.043 V, ni at VDD and MP2
+       carrying 63.5 uA against MN2; sample 70039 at 85 C the same (63.9 uA). With the hold
+       open ni has no DC path, so any ni that keeps a class-B chain driven is a solution.
+     - serious
+     - A bleed of four units in series on each side (MSB1 to MSB4, MSBN1 to MSBN4) puts about
+       a twelfth of the sense current into ni past the hold, so ni always has a DC path. The
+       two decks above then give 3.1 mV and 10.5 mV with MP2 under 0.4 nA. The bleed raises
+       the integrator's gain and costs about 5 degrees of phase margin (doc/v3.rst, Attempts).
+     - Rows tracking_mc and classb_p_quiescent_mc with seeds 7 and 11 on the schematic
+       (doc/v3.rst, Figures).

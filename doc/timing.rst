@@ -132,3 +132,19 @@ four values each, the search and the final check at 45 points took 63 s of wall 
 3.8 min of CPU on the same shared 8 cores. That is over the aim of 10 s. The time goes mostly
 into the two evaluations at every point, not into the candidates, whose results are kept by
 size.
+
+v3 on the schematic
+-------------------
+
+``make`` also renders the v3 netlist (specs/column_buffer_v3.toml), which takes about a
+second, and ``make test`` adds the six tests of tests/test_v3_netlist.py. CI runs nothing
+else of v3.
+
+The schematic runs of v3 (doc/v3.rst) with ``signoff sim ... --schematic`` on 2026-12-24, on
+8 cores shared with other runs, took 54 s for the loop bench (405 AC runs, 5 jobs), 35 s for
+loop_loaded (270), 69 s for supply (90), 91 s for step (45), 6.5 min for large_step (90) and
+3.4 min for the 15 corner runs of track. The track runs are the hazard for CI: with the
+bleed past the hold (doc/v3.rst, Attempts) most points of each DC sweep need gmin stepping,
+so one sweep with mismatch takes 70 s to 120 s of CPU against about 12 s for v2, and 120
+mismatch runs took about 50 minutes on 6 cores. Sign-off of v3 as it stands would therefore
+not fit in the 90 CPU minutes of CI.
