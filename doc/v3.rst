@@ -32,7 +32,7 @@ Circuit
      - MB5, MSW, MSD, MB6, MSC, MSE, MSI1, MSI2
      - One tail of six units. The switch MSW (gate vgn) takes it from the p pair as INP
        rises past about vgn and hands it through MSD to the n tail MB6, so one pair at a
-       time carries the whole tail and gm1 stays within 1.4 of itself over the range (rule 7).
+       time carries the whole tail and gm1 stays within a factor of 1.3 over the range (rule 7).
        Because the n pair's share s leaves ny and nz, MSC, MSE and MSI1/MSI2 put a copy of s
        back into both, which keeps their rest current at three units over the whole range.
    * - Input pairs
