@@ -483,9 +483,9 @@ Targets not met, and why
 The targets of this step, all on the schematic, against the figures above:
 
 * UGB at 100 pF of 200 kHz or more: missed, 65.5 kHz at worst (fs, 85 C, 1.35 V, INP =
-  1.3 V) and 69 kHz at ss, -10 C, 1.35 V, INP = 0.2 V, where the hand budget gives 68 kHz. The loop crosses at about N gm1 / (2 pi CL), and
-  the p pair's gm1 is 2.45 uS with 96 nA in each device, against the plan's 4.3 uS at
-  150 nA. N cannot grow, because the node-1 pole and the loaded margin are already at their
+  1.3 V) and 69 kHz at ss, -10 C, 1.35 V, INP = 0.2 V, where the hand budget gives 68 kHz.
+  The loop crosses at about N gm1 / (2 pi CL), and the p pair's gm1 is 2.45 uS with 96 nA
+  in each device, against the 4.3 uS at 150 nA of "Budgets" in "kelsize architecture". N cannot grow, because the node-1 pole and the loaded margin are already at their
   limits. The current that the tails would need goes into the hand-over copy (1.45 uA at the
   top of the range at ff, 85 C) and into the folded summing, whose rest current in ny and nz
   must stay above half the tail.
@@ -495,12 +495,13 @@ The targets of this step, all on the schematic, against the figures above:
   a factor of two of the lowest UGB (review F3).
 * Phase margin of 40 degrees or more with 2 uA sourced and sunk: missed, 35.7 degrees with
   2 uA sourced at ff, -10 C, 1.65 V, 46 of 270 values under 40 degrees; with 2 uA sunk the
-  worst is above 55 degrees. Sourcing 2 uA raises the UGB 2.3 times, because the long MPD
-  (L = 16 um) no longer copies the short MP1 (L = 2 um) once MP1 leaves weak inversion.
+  worst is above 55 degrees. Sourcing 2 uA raises the UGB 2.3 times. A likely cause, not
+  checked, is that the long MPD (L = 16 um) no longer copies the short MP1 (L = 2 um) once
+  MP1 leaves weak inversion.
 * DC loop gain of 60 dB or more at all 405 values: missed, 47.3 dB at ff, 85 C, 1.35 V, and
   42 values under 60 dB, all at 1.35 V with INP = 1.3 V. There the output stage has a gain
-  under 1 (MP1 has 50 mV of VSD), and the slow path reaches only 43 dB at ni, because the
-  conductance at ni is about 1/(170 MOhm). Where that conductance comes from is not known:
+  under 1 (MP1 has 50 mV of VSD), and on attempt 5 the slow path reached only 43 dB at ni,
+  because the conductance at ni is about 1/(170 MOhm). Where that conductance comes from is not known:
   cascodes on the sense copies and an ideal capacitor in place of MCI did not change it.
 * Tracking within 10 mV at every corner: met, 6.47 mV at fs, 85 C, 1.35 V (v2: 45.4 mV).
 * Tracking within 10 mV in every mismatch sample: missed. Seed 7 puts 20 of 120 runs over
@@ -515,8 +516,8 @@ The targets of this step, all on the schematic, against the figures above:
   2 us before each next edge are in large_signal_ringing, which is dominated by the class-B
   path.
 * Quiescent current of 5.4 uA or less at every point: missed, 5.76 uA at ff, 85 C, 1.65 V
-  (the row's 6 uA is met). The branch table is built from the tables at the worst point
-  (doc/v3.rst, Hand budget, 4.94 uA by hand).
+  (the row's 6 uA is met). The branch table above is built from the tables at the worst
+  point (4.94 uA by hand).
 * Class-B rest under 50 nA at every corner and sample: met, 7.35 nA at fs, 85 C, and
   0.40 nA at worst over the 160 mismatch runs. Attempt 5 without the bleed broke it (63.9 uA
   in one sweep point, review F11).
@@ -530,5 +531,6 @@ gives 9.03 us rise (ss, 85 C, 1.35 V) and 7.83 us fall (fs, -10 C, 1.35 V) on th
 schematic, one turn-on of MP2 per rise at every point and up to 4 turn-ons of MN1 in a fall.
 At ss, -10 C, 1.35 V the class-B devices stop 130 mV to 150 mV short of the target and the
 class-AB pair closes the rest slowly, because node 1 stops where the node-1 diodes and the
-fixed sink MTB take all of the summing current (a step run of attempt 5 at that point). So the v2 class-B path turns on
-and off with the v3 front end, but the edges do not settle within 2 us.
+fixed sink MTB take all of the summing current (a step run of attempt 5 at that point). So
+the v2 class-B path turns on and off with the v3 front end, but the edges do not settle
+within 2 us.
