@@ -148,3 +148,8 @@ bleed past the hold (doc/v3.rst, Attempts) most points of each DC sweep need gmi
 so one sweep with mismatch takes 70 s to 120 s of CPU against about 12 s for v2, and 120
 mismatch runs took about 50 minutes on 6 cores. Sign-off of v3 as it stands would therefore
 not fit in the 90 CPU minutes of CI.
+
+The CI run of commit 0719236 (the v3 front end beside v2) on a clean clone with an empty HOME
+and 8 cores, with nothing else running, took 118 s for make, 152 s for make test (251
+tests) and 699 s for sign-off (525 s for the spec rows, 174 s for the two faults), 16 minutes
+in all.
