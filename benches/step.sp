@@ -49,29 +49,55 @@ let in_n = i(Vsssb)
 let in_p = i(Vmeasp)
 let ipeak_n_ua = vecmax(in_n * fall) * 1e6
 let ipeak_p_ua = vecmax(in_p * rise) * 1e6
-* Turn-ons are counted on the class-B gate drives (dn rising, dp falling through half the
-* supply), because the supply current rings numerically when a gate snaps and would be
-* counted many times.
-let half = vecmax(v(vdd)) / 2
-let on_n = (v(xdut.dn) gt half) * fall
-let on_p = (v(xdut.dp) lt half) * rise
+* A class-B device turns on when its current rises over 2 uA and stays on until the current
+* falls under 0.5 uA, so ringing inside that band is not counted. The nfet is counted on
+* the fall and the pfet on the rise.
 let points = length(time)
-let next_n = on_n[1,points-1]
-let last_n = on_n[0,points-2]
-let next_p = on_p[1,points-1]
-let last_p = on_p[0,points-2]
-let turnons_n = mean(next_n gt last_n) * (points - 1)
-let turnons_p = mean(next_p gt last_p) * (points - 1)
+* Each current is averaged over neighbouring time points first, because the trapezoidal
+* integration makes a current that snaps off alternate in sign from point to point.
+let stamp = time[1,points-1]
+foreach device n p
+  let raw = in_$device
+  let current = (raw[0,points-2] + raw[1,points-1]) / 2
+  let turned = 0 * time
+  let from = -1
+  let search = 1
+  let rounds = 0
+  while search gt 0
+    let rounds = rounds + 1
+    if rounds gt 10000
+      echo "error: the turn-on count of $device did not finish"
+      quit 1
+    end
+    let above = (current gt 2u) * (stamp gt from)
+    let search = vecmax(above)
+    if search gt 0
+      let start = vecmin(stamp * above + (1 - above))
+      let turned = turned + (time eq start)
+      let below = (current lt 0.5u) * (stamp gt start)
+      let search = vecmax(below)
+      let from = vecmin(stamp * below + (1 - below))
+    end
+  end
+  let turned_$device = turned
+end
+let turnons_n = nint(mean(turned_n * fall) * points)
+let turnons_p = nint(mean(turned_p * rise) * points)
 
 * forward bias of the boosted bodies, zero when the junctions are never forward biased
 let fwd_n = v(xdut.bn) - v(vssb)
 let fwd_p = v(vddb) - v(xdut.bp)
-let vbs_fwd_mv = vecmax(fwd_n) * 1e3
-if vecmax(fwd_p) * 1e3 gt vbs_fwd_mv
-  let vbs_fwd_mv = vecmax(fwd_p) * 1e3
+let vbs_n_mv = vecmax(fwd_n) * 1e3
+let vbs_p_mv = vecmax(fwd_p) * 1e3
+if vbs_n_mv lt 0
+  let vbs_n_mv = 0
 end
-if vbs_fwd_mv lt 0
-  let vbs_fwd_mv = 0
+if vbs_p_mv lt 0
+  let vbs_p_mv = 0
+end
+let vbs_fwd_mv = vbs_n_mv
+if vbs_p_mv gt vbs_fwd_mv
+  let vbs_fwd_mv = vbs_p_mv
 end
 
 * figure of merit of the reference paper, eq. 4, with the rest current before the first edge
@@ -88,6 +114,8 @@ echo "ipeak_n_ua = $&ipeak_n_ua"
 echo "ipeak_p_ua = $&ipeak_p_ua"
 echo "turnons_n = $&turnons_n"
 echo "turnons_p = $&turnons_p"
+echo "vbs_n_mv = $&vbs_n_mv"
+echo "vbs_p_mv = $&vbs_p_mv"
 echo "vbs_fwd_mv = $&vbs_fwd_mv"
 echo "fom = $&fom"
 .endc

@@ -9,10 +9,9 @@ Vin inp 0 pwl(0 0.75 {tramp+100u} 0.75 {tramp+100.01u} 0.15 {tramp+140u} 0.15 {t
 xdut vdd 0 vddb vssb inp out out column_buffer
 Cload out 0 100p
 
-* Each rest is read over its last 5 us: the first rest is 100 us after the end of the
-* ramp, so a reference that starts late still has time, and the next two are 40 us each.
-* The rests end 80 us, 40 us and 0 us before the end of the run. Each is read over its
-* last 5 us, and the first starts 100 us after the ramp so that a late start-up is seen.
+* Three rests, each read over its last 5 us: the first lasts 100 us after the end of the
+* ramp, so that a reference that starts late still has time, and the next two 40 us each.
+* The rests end 80 us, 40 us and 0 us before the end of the run.
 .tran 10n {tramp+180u} 0 1u uic
 
 .control
@@ -21,8 +20,10 @@ linearize
 let stop = vecmax(time)
 let itot = -(i(Vdd) + i(Vddb))
 let err = abs(v(out) - v(inp))
-let in_n = abs(i(Vsssb))
-let in_p = abs(i(Vmeasp))
+* The class-B currents are signed means, because a current that rings numerically averages
+* to a large absolute value while the device is off.
+let in_n = i(Vsssb)
+let in_p = i(Vmeasp)
 let finish = stop - 80u
 let window = (time ge finish - 5u) * (time le finish)
 let end_window = (time ge finish - 1u) * (time le finish)

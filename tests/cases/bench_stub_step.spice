@@ -6,8 +6,6 @@ Bcharge VSS x I = min(max(10u * (v(INP) - v(x)), -2u), 1u)
 Cx x VSS 1p
 Eout OUT VSS x VSS 1
 Rquiet VDD VSS 1.5meg
-Rdn dn VSS 1meg
-Rdp dp VDD 1meg
 Rbn bn VSSB 1meg
 Rbp bp VDDB 1meg
 .ends column_buffer
