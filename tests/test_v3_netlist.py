@@ -62,10 +62,18 @@ def test_node_one_diodes_copy_the_output_pair(v3):
     assert pins(devices, "MPC")["d"] == "xpd" and pins(devices, "MNC")["d"] == "xnd"
 
 
-def test_slow_path_hold_follows_the_class_b_chains(v3):
+def test_slow_path_hold_follows_the_class_b_detectors(v3):
     _, devices = v3
-    gates = {pins(devices, name)["g"] for name in ("MHP", "MHP2", "MHN", "MHN2")}
-    assert gates == {"kp", "dn", "kn", "dp"}
+    # pfet holds open on the detectors that rise, nfet holds on those that fall
+    assert {pins(devices, name)["g"] for name in ("MHP", "MHP2")} == {"zn", "zp"}
+    assert {pins(devices, name)["g"] for name in ("MHN", "MHN2")} == {"znb", "zpb"}
+    # each detector copies a node of the class-B drive against a reference-unit bias device
+    detectors = {"zn": ("MHD1", "kn", "MHS1"), "zp": ("MHD3", "dp", "MHS3"),
+                 "znb": ("MHD4", "gn", "MHS4"), "zpb": ("MHD2", "gp", "MHS2")}
+    for node, (copy, drive, bias) in detectors.items():
+        assert pins(devices, copy)["d"] == pins(devices, bias)["d"] == node
+        assert pins(devices, copy)["g"] == drive
+        assert pins(devices, bias)["g"] in ("nb", "pb")
     # the sense copies sit on the summing diodes, one unit each against units of the same size
     for copy, reference in (("MSP", "M12"), ("MSN", "M10")):
         assert pins(devices, copy)["g"] == pins(devices, reference)["g"]
@@ -81,3 +89,58 @@ def test_no_lone_inner_net(v3):
                 seen[net] = seen.get(net, 0) + 1
     lone = sorted(net for net, count in seen.items() if count == 1 and net not in table["ports"])
     assert lone == []
+
+
+def test_class_b_gates_sit_on_diodes_with_no_lockout(v3):
+    _, devices = v3
+    # the drive tapers: each class-B gate is a diode node of its own chain
+    assert pins(devices, "MN1")["g"] == pins(devices, "MD1")["g"] == pins(devices, "MD1")["d"] == "gn"
+    assert pins(devices, "MP2")["g"] == pins(devices, "MDP2")["g"] == pins(devices, "MDP2")["d"] == "dp"
+    assert pins(devices, "MA2")["g"] == pins(devices, "MD2")["g"] == pins(devices, "MD2")["d"] == "gp"
+    assert not any(name.startswith(("ML", "MI1", "MI2", "MF1N", "MF1P", "MF2N", "MF2P")) for name in devices)
+    # class-B sources stay on their own pins, bodies on the boosters
+    assert (pins(devices, "MN1")["s"], pins(devices, "MN1")["b"]) == ("VSSB", "bn")
+    assert (pins(devices, "MP2")["s"], pins(devices, "MP2")["b"]) == ("VDDB", "bp")
+
+
+def test_comparators_leave_one_unit_of_delta_on_each_side(v3):
+    _, devices = v3
+    count = {name: len(devices[name]) for name in ("MC1", "MC2", "MC3", "MC4", "MZ", "MZD")}
+    # pull-down: two units of nw against three of nz; pull-up: two of nzp against three of ny
+    assert (count["MC1"], count["MC2"]) == (2, 3)
+    assert (count["MC3"], count["MC4"]) == (2, 3)
+    assert count["MZ"] == count["MZD"] == 2
+    assert pins(devices, "MC3")["g"] == "nzp" and pins(devices, "MC4")["g"] == "ny"
+
+
+# The planted faults of the v3 class-B path (tests/cases/v3_faults) are patches of the
+# specification, applied here to a copy; their runs are in doc/v3.rst. Each must still apply
+# and give the device counts it names, or its run would test nothing.
+FAULTS = {
+    "delta_zero_mn1_side": lambda d: len(d["MC1"]) == len(d["MC2"]) == 3,
+    "delta_zero_mp2_side": lambda d: len(d["MC3"]) == len(d["MC4"]) == 3,
+    "quarter_mn1": lambda d: len(d["MN1"]) == 1 and d["MN1"][0]["w"] == pytest.approx(7.5 / 4),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_fault_patches_apply_to_a_copy(tmp_path, fault, v3):
+    import shutil
+    import subprocess
+
+    patch_file = ROOT / "tests" / "cases" / "v3_faults" / f"{fault}.patch"
+    assert patch_file.read_text().startswith("Deliberate test bug")
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / SPEC, tmp_path / SPEC)
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch_file)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(ROOT)
+        assert main(["size", str(tmp_path / SPEC), "--out", str(tmp_path / "out")]) == 0
+    devices = {}
+    for entry in json.loads((tmp_path / "out" / "sizes.json").read_text())["devices"]:
+        devices.setdefault(entry["device"], []).append(entry)
+    assert FAULTS[fault](devices)
+    # the design itself is untouched
+    _, clean = v3
+    assert not FAULTS[fault](clean)
