@@ -487,8 +487,11 @@ plan's own v3 review (D1 to D4), each with the run that covers it in the project
    * - D4
      - Plan review: the rising edge's turn-off budget taken at the wrong corner.
      - minor
-     - None yet: the class-B path of v3 is v2's until the next step replaces it.
-     - Not covered. It comes with the v3 class-B path (signoff/pending, kelsize:v3_front_end).
+     - The v3 class-B path keeps MP2 at L = 2 um, where the largest rising current over the
+       45 points is at ff, 85 C, 1.65 V (128.6 uA), not at fs, -10 C (the review of the
+       class-B path, G1). The turn-off budget is worked at both (doc/v3.rst, Class-B path).
+     - Step bench at all 45 points on the schematic, which holds both points. The budget is
+       missed (kelsize:v3_class_b on signoff/pending).
    * - F1
      - ss, -10 C, 1.35 V, 100 pF: UGB 51.5 kHz at INP = 0.2 V, 81 kHz at 1.3 V, against the
        plan's 200 kHz; 29.9 kHz at 200 pF. gm1 is 2.36 uS to 3.03 uS and the class-AB current
@@ -582,3 +585,108 @@ plan's own v3 review (D1 to D4), each with the run that covers it in the project
        the integrator's gain and costs about 5 degrees of phase margin (doc/v3.rst, Attempts).
      - Rows tracking_mc and classb_p_quiescent_mc with seeds 7 and 11 on the schematic
        (doc/v3.rst, Figures).
+
+Review of the v3 class-B path
+-----------------------------
+
+The class-B path that replaced the lockout (doc/v3.rst, Class-B path) was reviewed before it
+was sized further, by a reviewer who had no part in it. The reviewer was given the statement
+of work, the locked limits, "kelsize architecture" and the first sizes of the path (rev A
+in doc/v3.rst), and ran the step, large_step, track and supply benches with ``signoff sim
+--schematic`` at the worst corners, operating points at the points named below, and a
+14-seed mismatch run of the track bench at tt, 85 C, 1.35 V. Its items are G1 to G9; the
+fixes came in revs B to F of doc/v3.rst, and each item's status is on rev F, the sizes of
+specs/column_buffer_v3.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Rev A, large_step at 50 pF, -10 C, 1.65 V: the rise overshoots by 266 mV to 299 mV.
+       MP2 still carries 73% of its peak when OUT reaches 1.3 V and turns off 136 ns to
+       448 ns later; against a dead zone of about 15 mV the turn-off budget of "Stability
+       and speed" misses by about 40 times. For MP2 at L = 2 um the largest rising current
+       is at ff, not at fs.
+     - major
+     - Partly. MA2 from twenty units to ten and the cap on the class-AB pull-down (G2) end
+       the rising overshoot on the step bench at 100 pF (rev C). The turn-off time is not
+       shortened: the lag sits in the front end and the chains, as the budget in doc/v3.rst
+       shows, and the overshoot at 50 pF stays (145 mV to 218 mV at ss, 85 C, 1.35 V on
+       rev F).
+     - Rows large_signal_turnons and large_signal_ringing, large_step at 40 points, and the
+       step bench at 45 points (doc/v3.rst). Listed under kelsize:v3_class_b.
+   * - G2
+     - Rev A, step bench: the falls are carried by the class-AB MN2 (168 uA to 468 uA), not
+       by MN1, and OUT runs to ground; MN1 at a quarter width barely changes the fall.
+     - major
+     - MNCAP, a bias copy in series with MN2 (rev C), made two devices on rev F, since one
+       capped MN2 near 2 uA at ss and broke the loop with 2 uA sunk (loop_loaded, ss, 27 C,
+       1.5 V, INP = 0.2 V).
+     - Step bench: MN1 carries the fall (57.9 uA to 188 uA peak). The planted fault with MN1
+       at a quarter width (doc/v3.rst, Planted faults).
+   * - G3
+     - Rev A, ss, -10 C, 1.35 V: near a rail target the comparator excess is 11% to 12% of
+       the tail, against the 30% of rule 6, so the drive lets go 90 mV to 120 mV short at
+       200 pF.
+     - major
+     - Not fixed. The cause was found on rev D: with four folding units against a tail of
+       six, only F - T/2 = 1 unit of signal reaches ny or nz where one pair conducts, so the
+       excess near a rail is about two thirds of a unit. Folding sources above the tail end
+       it (rise at 1.35 V from 5 us to 6 us down to 2.3 us to 2.9 us) but cost the
+       quiescent current row or, with a smaller tail, the settling at 1.65 V
+       (doc/v3.rst, attempts on the folding).
+     - Step bench at 45 points; the crawl of the rise at 1.35 V (doc/v3.rst). Listed under
+       kelsize:v3_class_b.
+   * - G4
+     - Rev A, track bench, sf, 85 C, 1.35 V: classb_p 99 nA, from gp resting 56 mV to 90 mV
+       above VSS and a gain of about 1500 to MP2.
+     - major
+     - A bleed of a quarter unit into dp (MBL2, pfet 0.42/16 um on vgp), rev B.
+     - Row classb_p_quiescent at 15 points on the schematic (27.2 nA at worst on rev D and
+       rev F, fs, 85 C).
+   * - G5
+     - Rev A, track bench with mismatch, tt, 85 C, 1.35 V: the pull-up comparator flips near
+       INP = 1.35 V in 2 of 14 seeds (110.5 nA and 54 nA in MP2). A Delta of one unit in
+       three is about 3.5 sigma of the copies' current mismatch (a pfet unit of 0.42/4 um
+       mismatches by about 13%), not 4.5 sigma.
+     - major
+     - Not fixed. A Delta of 4.5 sigma needs larger units or two units in three, which costs
+       quiescent current and settling (the two-unit Delta of doc/v3.rst, attempts).
+     - Rows classb_n_quiescent_mc and classb_p_quiescent_mc, seeds 7 and 11 on rev F
+       (doc/v3.rst).
+   * - G6
+     - Rev A: the body boosters lift bn and bp by only 3.7 mV and 15 mV.
+     - moderate
+     - Long MR1 and MR2 (rev B); then six MN1A units lifted bn 561 mV at ff, 85 C, 1.35 V
+       on rev C, and four units are used from rev D.
+     - Row body_forward_bias at 45 points (325 mV at worst on rev F, ff, 85 C, 1.35 V). The
+       step bench prints each side (vbs_n_mv, vbs_p_mv) with a test of both orders.
+   * - G7
+     - Rev A: with Delta = 0 on the pull-up side MP2 carries only 32.5 nA at ss, -10 C;
+       the fault shows at tt.
+     - minor
+     - None: the fault is judged at every corner.
+     - The planted fault delta_zero_mp2_side on rev F (doc/v3.rst, Planted faults).
+   * - G8
+     - The hand budget leaves out the gp floor, the turn-off time against the dead zone, the
+       class-AB share of an edge, the excess near the rails and Delta against sigma.
+     - minor
+     - doc/v3.rst, Class-B path, gives each of them by hand; the sizing does not model them
+       yet.
+     - Listed under kelsize:prediction_tests and issue 20's sizing.
+   * - G9
+     - Rev A: the slow path's hold lets go while MP2 still carries 6 uA to 13 uA.
+     - minor
+     - Not fixed: a lower threshold on the detectors risks holding the integrator at rest.
+     - Rows tracking and startup_tracking; listed under kelsize:v3_class_b.
+
+The reviewer found these to hold on rev A: start-up at every corner of the supply bench, no
+held state of the integrator after any driven state of the benches run, a quiescent current
+of 5.91 uA at worst, a pull-down rest under 1.3 nA, Delta = 0 on the pull-down side seen at
+1.3 uA to 1.5 uA, and a comparator excess of 46% to 66% of the tail at the start of a step.

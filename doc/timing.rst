@@ -153,3 +153,20 @@ The CI run of commit 0719236 (the v3 front end beside v2) on a clean clone with 
 and 8 cores, with nothing else running, took 118 s for make, 152 s for make test (251
 tests) and 699 s for sign-off (525 s for the spec rows, 174 s for the two faults), 16 minutes
 in all.
+
+The runs of the v3 class-B path (doc/v3.rst, Class-B path) with ``signoff sim ...
+--schematic`` on 2026-12-25, timed with ``/usr/bin/time`` on 8 cores shared with other runs,
+took in CPU (user) time: 146 s for supply (90 runs), 151 s to 165 s for step (45), 113 s
+for loop (405 AC runs), 81 s for loop_loaded (270), 237 s for large_step (40 of its 90
+points), 341 s for the 15 corner runs of track, 11 s for track_headroom (15), 2758 s for
+track with 40 mismatch samples at three temperatures (23 s a run) and 1007 s for 40 samples
+at one temperature (25 s a run). One run of step_pair takes about 7 s and one of ramp about
+3.3 s. The track runs are four times faster than on the front end alone, since the class-B
+path no longer holds the integrator through the sweep. Counted the same way, a sign-off of
+v3 at all its points (90 large-step runs, 120 mismatch runs, extraction and faults left out)
+needs about 70 CPU minutes.
+
+The sign-off of v2 alone (``signoff run signoff/column_buffer.toml``, 2026-12-24, with the
+step and large_step benches that count turn-ons with hysteresis) took 13 min 20 s of wall
+time and 85.7 CPU minutes, so with ``make`` and ``make test`` CI is over its 90 CPU minutes;
+the CI run of this issue is timed below.
