@@ -34,7 +34,9 @@ netlist: $(SIZES) $(SIZES_V3)
 $(SIZES): $(SPEC) templates/$(CELL).spice.j2 $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
 
-$(SIZES_V3): $(SPEC_V3) templates/$(CELL)_v3.spice.j2 $(wildcard src/kelsize/*.py) | $(READY)
+# the v3 render also writes predictions.json (peak current and slew of each class-B edge),
+# which reads the tables and the corners of the locked limits
+$(SIZES_V3): $(SPEC_V3) templates/$(CELL)_v3.spice.j2 signoff/$(CELL).limits.toml $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC_V3) --out build/$(CELL)_v3
 
 layout: netlist

@@ -10,6 +10,8 @@ from kelsize.spec import SpecError, load
 
 PENDING = ("bench", "mc", "views")
 DEFAULT_SIGNOFF = "signoff/column_buffer.toml"
+# the corners and settling points at which the v3 class-B edges are predicted
+V3_LIMITS = "signoff/column_buffer.limits.toml"
 
 
 class Failure(Exception):
@@ -27,6 +29,8 @@ def size(args):
     spec = load(args.spec)
     targets = sizing.load_targets(spec.path)
     files = netlist.build(spec) if targets is None else sizing.size(spec, targets)
+    if targets is None:
+        files.update(class_b_predictions(files))
     out_dir = Path(args.out) if args.out else Path("build") / spec.cell
     try:
         netlist.write(out_dir, files)
@@ -35,6 +39,27 @@ def size(args):
     for name in files:
         print(out_dir / name)
     return 0
+
+
+def class_b_predictions(files):
+    """predictions.json for a block with the v3 class-B path: peak current and slew of each edge
+    at the points of the settling rows of the locked limits (doc/v3.rst, Class-B path)."""
+    import json
+
+    from kelsize import sizing, v3_edges
+    from kelsize.buffer_model import ModelError
+
+    sizes = json.loads(files["sizes.json"])
+    if not v3_edges.applies(sizes):
+        return {}
+    corners, limits = sizing.load_limits(V3_LIMITS)
+    points = sizing.points(corners, limits)
+    try:
+        table = v3_edges.predictions(sizes, points)
+    except ModelError as exc:
+        raise Failure(f"class-B edges: {exc}")
+    table["limits"] = V3_LIMITS
+    return {"predictions.json": json.dumps(table, indent=1) + "\n"}
 
 
 def layout(args):
