@@ -677,9 +677,11 @@ specs/column_buffer_v3.toml.
      - The hand budget leaves out the gp floor, the turn-off time against the dead zone, the
        class-AB share of an edge, the excess near the rails and Delta against sigma.
      - minor
-     - doc/v3.rst, Class-B path, gives each of them by hand; the sizing does not model them
-       yet.
-     - Listed under kelsize:prediction_tests and issue 20's sizing.
+     - doc/v3.rst, Class-B path, gives each of them by hand. ``kelsize size`` predicts the
+       peak current and slew of each edge (predictions.json); the turn-off, the excess near
+       the rails and the settling are not modelled in code.
+     - tests/test_v3_edges.py against the step bench at two points; the rest listed under
+       kelsize:prediction_tests.
    * - G9
      - Rev A: the slow path's hold lets go while MP2 still carries 6 uA to 13 uA.
      - minor

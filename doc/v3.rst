@@ -643,6 +643,50 @@ The hand figures hold the larger edge and the sense of each within 33%; the MN1 
 high because MN1 carries its peak with OUT still high and its body lifted, where the table
 is read at VSB = 0 and VDS = 0.6 V.
 
+``kelsize size specs/column_buffer_v3.toml`` writes the same arithmetic as code
+(src/kelsize/v3_edges.py) into predictions.json: the unit, the excess, the peak current and
+the slew of each edge at the 45 points of the settling rows, with the resistor corner of the
+locked limits at each corner. tests/test_v3_edges.py runs the step bench on the rendered
+schematic at tt, 27 C, 1.5 V and at ss, -10 C, 1.35 V and holds each prediction within a
+factor of 1.8 of the simulation, with the stronger edge the same in both, so that a
+prediction off by two or with the edges swapped fails. The same test applies
+tests/cases/v3_faults/quarter_mn1.patch to a copy and finds the falling edge slower in both
+the prediction and the simulation. Settling is not predicted (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - predictions.json, tt, 27 C, 1.5 V
+     - step bench there
+     - predictions.json, ss, -10 C, 1.35 V
+     - step bench there
+   * - unit
+     - 44.3 nA
+     - 50 nA (MB5, operating point)
+     - 32.0 nA
+     - 31 nA
+   * - MN1 peak, falling slew
+     - 122.4 uA, 1.22 V/us
+     - 106.8 uA, 1.03 V/us
+     - 81.1 uA, 0.81 V/us
+     - 57.9 uA, 0.58 V/us
+   * - MP2 peak, rising slew
+     - 65.2 uA, 0.65 V/us
+     - 82.7 uA, 0.78 V/us
+     - 51.7 uA, 0.52 V/us
+     - 54.5 uA, 0.49 V/us
+   * - MN1 at a quarter width: peak, falling slew, settling
+     - 31.2 uA, 0.31 V/us, not predicted
+     - 34.8 uA, 0.28 V/us, 8.93 us (3.19 us unpatched)
+     - not run
+     - not run
+
+Over all 45 points of the step bench on rev F the predicted peaks lie within 0.98 to 1.40
+times the simulated ones for MN1 and 0.62 to 0.97 times for MP2 (the worst at ss, -10 C,
+1.35 V and fs, 85 C, 1.65 V), and the slews within 0.63 to 1.41 times. The bench's slew is
+read between 20% and 80% of the swing, where the current has already fallen from its peak.
+
 Settling within 1.5 us at 100 pF needs a slew of about 1.1 V / 1 us, so MN1 and MP2 must
 reach about 110 uA at the slowest point: the drive above gives half of that. Both edges
 then need the turn-off budget of "Stability and speed": the chain must turn off within the
@@ -766,7 +810,7 @@ points and with 40 mismatch samples at tt, 1.35 V (seed 7 at three temperatures,
 -10 C), large_step at every corner with 50 pF and 200 pF, 1.35 V and 1.65 V, -10 C and
 85 C (40 points). v2 is shown on its schematic and extracted as in "Figures" above, and the
 front end of this page with the v2 class-B path; the hand figures are those of the budget
-above.
+above, or of predictions.json where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -797,7 +841,8 @@ above.
      - not read
    * - peak class-B current, MN1 and MP2
      - 57.9 uA to 188 uA and 54.5 uA to 128.6 uA (ss, -10 C, 1.35 V to ff, 85 C, 1.65 V)
-     - 76.8 uA and 52.0 uA at ss, -10 C, 1.35 V
+     - predictions.json: 81.1 uA and 51.7 uA at ss, -10 C, 1.35 V; 0.62 to 1.40 times the
+       simulation over the 45 points
      - not read
      - not read
      - not read

@@ -4,7 +4,7 @@ kelsize sizes `column_buffer`, a low-power rail-to-rail class-AB output buffer f
 
 ## The v3 front end
 
-v3 of the block (doc/v3.rst: front end, class-AB loop and class-B path, on the schematic) is being built beside v2, which stays the block that CI signs off. Its template is `templates/column_buffer_v3.spice.j2` and its sizes are in `specs/column_buffer_v3.toml`; `make` renders it into `build/column_buffer_v3/`. `signoff/column_buffer_v3.toml` lists the same benches as the sign-off configuration plus `benches/track_headroom.sp`, `benches/step_pair.sp` (two steps within 1.5 us, each way) and `benches/ramp.sp` (INP ramped from 0.15 V to 1.35 V in 12 us and back), for runs on the schematic while designing (`signoff sim signoff/column_buffer_v3.toml loop --schematic`). v3 is not laid out, so that configuration is not signed off and CI does not run it.
+v3 of the block (doc/v3.rst: front end, class-AB loop and class-B path, on the schematic) is being built beside v2, which stays the block that CI signs off. Its template is `templates/column_buffer_v3.spice.j2` and its sizes are in `specs/column_buffer_v3.toml`; `make` renders it into `build/column_buffer_v3/`, with a `predictions.json` that gives the peak current and slew of each class-B edge at the 45 points of the settling rows (`src/kelsize/v3_edges.py`; settling itself is not predicted). `signoff/column_buffer_v3.toml` lists the same benches as the sign-off configuration plus `benches/track_headroom.sp`, `benches/step_pair.sp` (two steps within 1.5 us, each way) and `benches/ramp.sp` (INP ramped from 0.15 V to 1.35 V in 12 us and back), for runs on the schematic while designing (`signoff sim signoff/column_buffer_v3.toml loop --schematic`). v3 is not laid out, so that configuration is not signed off and CI does not run it.
 
 ## Setting up
 
@@ -40,7 +40,7 @@ The other tools are also taken from the machine:
 | Command | Does | State |
 |---|---|---|
 | `kelsize lut --devices LIST [--resistors LIST] --vdd V [-j N]` | lookup tables of device and resistor characteristics | built (see doc/lut.rst) |
-| `kelsize size SPEC [--out DIR]` | netlist, `sizes.json`, and with a `[targets]` table the searched free sizes, `predictions.json` and `sizing.md` | built (see doc/sizing.rst) |
+| `kelsize size SPEC [--out DIR]` | netlist, `sizes.json`, and with a `[targets]` table the searched free sizes, `predictions.json` and `sizing.md`; for v3 the class-B edges in `predictions.json` | built (see doc/sizing.rst) |
 | `kelsize bench` | testbench runs | not built |
 | `kelsize mc` | Monte Carlo runs | not built |
 | `kelsize layout [--sizes FILE] [--out DIR]` | Magic layout from `sizes.json` | built (plain rows, see doc/layout.rst) |
