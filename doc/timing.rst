@@ -169,7 +169,7 @@ needs about 70 CPU minutes.
 A sign-off of v2 alone (``signoff run signoff/column_buffer.toml``, 2026-12-24, with the
 step and large_step benches that count turn-ons with hysteresis) took 13 min 20 s of wall
 time and 85.7 CPU minutes on 8 cores shared with other runs. The CI run of commit 2307f64
-(the v3 class-B path beside v2) on a clean clone with an empty HOME, 8 cores and only
-schematic runs of ``make test`` beside it, took 68 s for make, 91 s for make test and 548 s
+(the v3 class-B path beside v2) on a clean clone with an empty HOME and 8 cores, with the
+working tree's own make and make test running beside it, took 68 s for make, 91 s for make test and 548 s
 for sign-off, 709 s of wall time and 69 CPU minutes (4020 s user and 114 s system time from
 ``/usr/bin/time`` around .ci/run), within the 90 CPU minutes of CI.
