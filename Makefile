@@ -15,7 +15,7 @@ SIZES = $(BUILD)/sizes.json
 SPEC_V3 = specs/$(CELL)_v3.toml
 SIZES_V3 = build/$(CELL)_v3/sizes.json
 
-.PHONY: all setup netlist layout lut test signoff clean
+.PHONY: all setup netlist layout lut test signoff bench crossings clean
 
 all: lut netlist layout
 
@@ -51,6 +51,15 @@ test: | $(READY) lut
 
 signoff: | $(READY)
 	$(KELSIZE) signoff
+
+# characterisation at the 45 points of the locked corners, outside CI (build/bench/column_buffer)
+bench: netlist layout
+	$(KELSIZE) bench $(BUILD) --vdd 1.35,1.5,1.65 --temps -10,27,85
+
+# process crossed with the passives (doc/crossings.rst), outside CI
+CROSSINGS = ss_lowrc,ff_highrc,sf_lowrc,sf_highrc,fs_lowrc,fs_highrc
+crossings: netlist layout
+	$(KELSIZE) bench $(BUILD) --config signoff/$(CELL)_crossings.toml --corners $(CROSSINGS) --out build/bench/crossings
 
 clean:
 	rm -rf build

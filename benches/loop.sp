@@ -24,6 +24,7 @@ foreach level 0.75 0.2 1.3
   let gain_db = gain_lf
   let pm_deg = 180 + phase_u
   let ugbw_khz = ugbw / 1e3
+  write loop_{$level}.raw frequency loop_db loop_ph
   echo "gain_db = $&gain_db"
   echo "pm_deg = $&pm_deg"
   echo "ugbw_khz = $&ugbw_khz"

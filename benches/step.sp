@@ -106,6 +106,9 @@ let iq_rest = -(i(Vdd) + i(Vddb)) * rest
 let iq_ua = mean(iq_rest) / mean(rest) * 1e6
 let fom = 100 / ((ts_rise_us + ts_fall_us) / 2 * iq_ua)
 
+* waveforms for the plots of kelsize bench
+write step.raw v(inp) v(out) i(Vsssb) i(Vmeasp)
+
 echo "ts_rise_us = $&ts_rise_us"
 echo "ts_fall_us = $&ts_fall_us"
 echo "sr_rise_vus = $&sr_rise_vus"

@@ -14,6 +14,8 @@ dc Vin 0.15 1.35 0.01
 let err = abs(v(out) - v(inp))
 let in_n = abs(i(Vsssb))
 let in_p = abs(i(Vmeasp))
+* sweep for the plots of kelsize bench
+write track.raw v(inp) v(out) i(Vsssb) i(Vmeasp)
 meas dc err_max max err
 meas dc classb_n_max max in_n
 meas dc classb_p_max max in_p

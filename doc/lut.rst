@@ -167,8 +167,7 @@ gives 100 nA/um, the largest gm/ID on the VGS axis and the VGS where it occurs, 
 gm/ID = 15 S/A. At the fast-pfet corners and 85 C the pfet is already past weak inversion at
 VGS = 0 (31 nA/um at fs, 85 C), so its peak sits at the edge of the grid and is lower than
 the true weak-inversion value. ``build/lut/gmid.png`` plots gm/ID against ID/W at the same
-bias when matplotlib is installed (``pip install -e '.[plot]'``). Without it the command says
-that the plot was skipped.
+bias.
 
 Failures and build time
 -----------------------

@@ -173,3 +173,11 @@ time and 85.7 CPU minutes on 8 cores shared with other runs. The CI run of commi
 working tree's own make and make test running beside it, took 68 s for make, 91 s for make test and 548 s
 for sign-off, 709 s of wall time and 69 CPU minutes (4020 s user and 114 s system time from
 ``/usr/bin/time`` around .ci/run), within the 90 CPU minutes of CI.
+
+Characterisation with kelsize bench (2026-12-25, 8 cores shared between two runs at a time,
+``/usr/bin/time`` around each command): the 45-point run of the extracted v2 block (six
+benches, track at three supplies) took 656 s of wall time and 1750 s of user time with
+``-j 3``, and the run of the v3 schematic with its nine benches 692 s and 2573 s with
+``-j 4``. The crossing study took 654 s and 1814 s for v2 (``-j 3``) and 284 s and 1566 s for
+v3 (``-j 6``, six benches). None of these is part of CI. The tests of kelsize bench add about
+5 s to make test.

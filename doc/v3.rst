@@ -847,14 +847,16 @@ above, or of predictions.json where the row says so.
      - not read
      - not read
    * - large_signal_turnons (1, the project's row)
-     - 3, ss, 50 pF, 85 C, 1.65 V; 26 of 40 points over 1
+     - 3, ss, 50 pF, 85 C, 1.65 V; 26 of 40 points over 1 (56 of all 90 in the kelsize bench
+       run of doc/bench.rst)
      - not budgeted
      - 3, fs, -10 C, 1.35 V, 200 pF
      - not run
      - 13, ff, 200 pF, 85 C, 1.35 V; 23 of these 40 points over 1 (46 of 90 in the sign-off run)
    * - large_signal_ringing (11 mV, the project's row)
      - 60.8 mV, fs, 200 pF, -10 C, 1.35 V; 15 of 40 over 11 mV, all at 200 pF; 1.70 mV at
-       worst at 50 pF
+       worst at 50 pF (at all 90 points, doc/bench.rst: 63.4 mV at fs, 200 pF, 27 C,
+       1.35 V, 35 over 11 mV)
      - not budgeted
      - 376 mV, ff, 85 C, 1.5 V, 200 pF
      - not run

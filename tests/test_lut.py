@@ -187,11 +187,10 @@ def test_unknown_device_fails_on_one_line(tmp_path):
     assert not out.exists()
 
 
-def test_plot_is_skipped_without_matplotlib(tables, monkeypatch):
+def test_plot_is_drawn(tables):
     from kelsize import lut_run
 
-    monkeypatch.setitem(sys.modules, "matplotlib", None)
-    assert lut_run.plot(tables, list(DEVICES), ["tt"], [27], 1.5) is None
+    assert lut_run.plot(tables, list(DEVICES), ["tt"], [27], 1.5) == tables / "gmid.png"
     assert (tables / "gmid.png").is_file()
 
 

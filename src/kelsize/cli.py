@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 from kelsize import netlist
 from kelsize.spec import SpecError, load
 
-PENDING = ("bench", "mc", "views")
+PENDING = ("mc", "views")
 DEFAULT_SIGNOFF = "signoff/column_buffer.toml"
 # the corners and settling points at which the v3 class-B edges are predicted
 V3_LIMITS = "signoff/column_buffer.limits.toml"
@@ -118,6 +119,36 @@ def lut(args):
         return 3
 
 
+def bench(args):
+    from kelsize import bench as characterisation
+
+    def names(text):
+        return [item.strip() for item in text.split(",") if item.strip()] if text else None
+
+    def report(line):
+        print(f"kelsize bench: {line}", file=sys.stderr, flush=True)
+
+    try:
+        written = characterisation.characterise(
+            args.build,
+            config_path=args.config,
+            corners=names(args.corners) or characterisation.CORNERS,
+            vdd=numbers(args.vdd) if args.vdd else None,
+            temps=numbers(args.temps) if args.temps else None,
+            benches=names(args.benches),
+            schematic=args.schematic,
+            jobs=args.jobs,
+            out=args.out,
+            reuse=args.reuse,
+            report=report,
+        )
+    except characterisation.BenchError as exc:
+        raise Failure(str(exc))
+    for path in written:
+        print(path)
+    return 0
+
+
 def signoff(args):
     command = shutil.which("signoff")
     if command is None:
@@ -165,6 +196,19 @@ def parser():
     command.add_argument("--ngspice", default="ngspice", help=argparse.SUPPRESS)
     command.set_defaults(run=lut)
 
+    command = commands.add_parser("bench", help="run the benches over corners into tables and plots")
+    command.add_argument("build", help="build folder of the block, such as build/column_buffer")
+    command.add_argument("--config", help="signoff configuration (default signoff/<build folder name>.toml)")
+    command.add_argument("--corners", help="comma-separated corners of the configuration (default tt,ss,ff,sf,fs)")
+    command.add_argument("--vdd", help="comma-separated supplies in V, in place of each row's")
+    command.add_argument("--temps", help="comma-separated temperatures in C, in place of each row's")
+    command.add_argument("--benches", help="comma-separated benches (default all of the configuration)")
+    command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
+    command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
+    command.add_argument("--out", help="output folder (default build/bench/<build folder name>)")
+    command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
+    command.set_defaults(run=bench)
+
     command = commands.add_parser("signoff", help="run signoff on the configuration")
     command.add_argument("config", nargs="?", default=DEFAULT_SIGNOFF)
     command.set_defaults(run=signoff)
@@ -177,8 +221,23 @@ def parser():
     return top
 
 
+def negative_lists(argv):
+    """'--temps -10,27,85' as '--temps=-10,27,85', since argparse takes a value that starts with
+    a dash and is not a plain number for an option."""
+    joined, index = [], 0
+    while index < len(argv):
+        item = argv[index]
+        if item in ("--temps", "--vdd") and index + 1 < len(argv) and re.match(r"-[\d.]", argv[index + 1]):
+            joined.append(f"{item}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(item)
+            index += 1
+    return joined
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(negative_lists(sys.argv[1:] if argv is None else list(argv)))
     try:
         return args.run(args)
     except (SpecError, Failure) as exc:

@@ -326,10 +326,8 @@ def summary(root, devices, corners, temps, vdd):
 
 
 def plot(root, devices, corners, temps, vdd):
-    try:
-        import matplotlib
-    except ModuleNotFoundError:
-        return None
+    import matplotlib
+
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
@@ -428,9 +426,5 @@ def build(devices, vdd, jobs=None, out="build/lut", kit="sky130A", corners=CORNE
         )
 
     print(summary(out, devices, corners, temps, vdd), flush=True)
-    picture = plot(out, devices, corners, temps, vdd)
-    if picture is None:
-        print("plot skipped because matplotlib is not installed (pip install 'kelsize[plot]')")
-    else:
-        print(picture)
+    print(plot(out, devices, corners, temps, vdd))
     return 0

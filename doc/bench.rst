@@ -1,0 +1,163 @@
+Characterisation with kelsize bench
+===================================
+
+``kelsize bench`` runs the benches of a sign-off configuration at every corner, supply and
+temperature and turns what the runs leave into tables and plots. Running the benches is the
+job of ``signoff sim``, so the command calls it once per bench and reads its output. It does
+not simulate anything itself.
+
+.. code-block:: sh
+
+   kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85
+   kelsize bench build/column_buffer_v3 --schematic --benches step,loop -j 4
+
+The configuration is ``signoff/<build folder>.toml`` unless ``--config`` names another, and
+its cell's schematic must lie in the build folder. Each bench runs at the points of its rows
+(loads, supply ramps and output currents included) at the five locked corners, or at
+``--corners``. ``--vdd`` and ``--temps`` replace the supplies and temperatures of the rows, so
+the track bench, whose rows are taken at 1.35 V, also runs at 1.5 V and 1.65 V. Mismatch
+samples are left out (``kelsize mc`` runs them). The default netlist is the extracted one, as
+sign-off judges it, and ``--schematic`` takes the schematic instead. While a bench runs, the
+command prints every 10 s how many of its runs have finished.
+
+Outputs
+-------
+
+Everything goes to ``build/bench/<build folder>/`` (or ``--out``).
+
+========================  ==============================================================
+File                      Contents
+========================  ==============================================================
+``BENCH.csv``             every figure that the bench printed at every point, one line per
+                          point and printed value
+``summary.md``            worst value of each row with its point and margin, the worst of
+                          each row at each corner, the budgets of ``predictions.json``
+                          beside the benches, and the least and greatest of every figure
+``step_rise.png``,        OUT, INP and both class-B currents at the slowest point of each
+``step_fall.png``         edge
+``loop.png``              loop gain and phase at 50, 100 and 200 pF, at the corner, supply,
+                          temperature and input level of the least phase margin
+``track.png``             OUT - INP over the input range, one line per corner, one panel
+                          per supply and temperature
+``iq.png``                quiescent current against temperature, one line per corner, the
+                          larger of the two supply ramps
+``runs/``                 signoff's run folders and what it printed for each bench
+========================  ==============================================================
+
+The column ``n`` of a CSV counts the values that one run printed under the same name. The loop
+benches print theirs at INP = 0.75 V, 0.2 V and 1.3 V in that order, and the other benches
+print each figure once. A margin is positive when the row is met and is given in the row's
+unit. A row is judged only at the points its ``at`` covers, so the track bench's runs at
+1.5 V and 1.65 V appear in ``track.csv`` but not in the tracking row.
+
+The step, loop and track benches write the raw files that the plots read (``step.raw``,
+``loop_<INP>.raw``, ``track.raw``). Before the loop plot is drawn, the phase margin is worked
+out again from each raw file of the worst run, and the file whose margin lies within 0.5 deg
+of the printed one gives the input level. The track plot checks that the largest
+\|OUT - INP\| of each raw file is within 1% of the printed ``err_mv``. A disagreement stops
+the command.
+
+Failures
+--------
+
+The command stops with one error line that names every bad point, and writes no table, when a
+run failed (signoff sim prints an ngspice error for it, or the log has an error line), when a
+figure that the deck echoes is missing from a run, when a printed value is not a finite number,
+when a run folder does not name a known corner and its parameters, when a point of the sweep
+has no run, or when signoff sim exits with an error or stops before its last line. The run
+folders stay, so ``--reuse`` can read them again once the cause is found. A missing raw file
+or vector stops the plots in the same way.
+
+Figures at the 45 points
+------------------------
+
+``make bench`` (``kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85``)
+ran on 2026-12-25 on the extracted v2 block, and
+``kelsize bench build/column_buffer_v3 --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on
+the schematic of v3 rev F. The table gives the worst point of each row from the two
+``summary.md`` files. The v2 figures are the same as those that sign-off printed for the
+extracted block and that stand on signoff/pending, so the reader and sign-off agree on every
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - v2, extracted
+     - v3 rev F, schematic
+   * - quiescent_current
+     - at most 6 uA
+     - 5.14 uA (ff, 85 C, 1.65 V)
+     - 5.86 uA (ff, 85 C, 1.65 V)
+   * - startup_tracking
+     - at most 10 mV
+     - 43.1 mV (fs, 85 C, 1.35 V), missed
+     - 6.55 mV (fs, 85 C, 1.35 V)
+   * - settling_rise
+     - at most 2 us
+     - 9.66 us (ss, -10 C, 1.65 V), missed
+     - 6.02 us (fs, 27 C, 1.35 V), missed
+   * - settling_fall
+     - at most 2 us
+     - 5.16 us (ss, 27 C, 1.65 V), missed
+     - 6.08 us (fs, -10 C, 1.35 V), missed
+   * - phase_margin
+     - at least 40 deg
+     - 29.6 deg (ff, 50 pF, -10 C, 1.5 V), missed
+     - 40.7 deg (sf, 50 pF, -10 C, 1.35 V)
+   * - dc_loop_gain
+     - at least 60 dB
+     - 24.2 dB (fs, 100 pF, 85 C, 1.35 V), missed
+     - 47.6 dB (ff, 100 pF, 85 C, 1.35 V), missed
+   * - classb_n_quiescent
+     - at most 50 nA
+     - 0.033 nA (sf, 85 C)
+     - 1.23 nA (sf, 85 C)
+   * - classb_p_quiescent
+     - at most 50 nA
+     - 7.30 nA (fs, 85 C)
+     - 27.2 nA (fs, 85 C)
+   * - tracking
+     - at most 10 mV
+     - 45.4 mV (fs, 85 C), missed
+     - 6.27 mV (fs, 85 C)
+   * - body_forward_bias
+     - at most 400 mV
+     - 328 mV (sf, -10 C, 1.65 V)
+     - 325 mV (ff, 85 C, 1.35 V)
+   * - large_signal_turnons
+     - at most 1
+     - 13 (ff, 200 pF, 85 C, 1.35 V), 46 of 90 points over, missed
+     - 3 (ff, 200 pF, -10 C, 1.65 V), 56 of 90 over, missed
+   * - large_signal_ringing
+     - at most 11 mV
+     - 223 mV (ff, 50 pF, -10 C, 1.65 V), 29 of 90 over, missed
+     - 63.4 mV (fs, 200 pF, 27 C, 1.35 V), 35 of 90 over, missed
+   * - phase_margin_loaded
+     - at least 40 deg
+     - -4.77 deg (sf, 2 uA sourced, -10 C, 1.65 V), missed
+     - 22.0 deg (ss, 2 uA sourced, 85 C, 1.35 V), missed
+
+The classb and tracking rows are taken at 1.35 V as the specification states. At 1.5 V and
+1.65 V the tracking error of v2 stays within 41.2 mV and 37.6 mV at fs, 85 C (track.csv).
+The large-step rows of v3 are given here at all 90 points. The figures of doc/v3.rst for them
+came from 40 of the points, which missed its worst ringing point (63.4 mV against 60.8 mV).
+
+The budgets of ``predictions.json`` stand beside the v2 benches in ``summary.md``. Quiescent
+current is predicted at 4.88 uA against 5.14 uA simulated at the same point (ff, 85 C,
+1.65 V), the least phase margin at 32.7 deg against 29.6 deg (ff, -10 C, 1.5 V) and the DC
+loop gain at 19.9 dB against 24.2 dB (fs, 85 C, 1.35 V). The least falling slew is
+predicted at ss, 85 C, but the bench finds it at ff, 85 C, 1.35 V (0.36 V/us against
+1.15 V/us predicted there), where the class-B nfet turns on 12 times in the edge and the
+slew is measured on a ringing edge. For v3 the peak currents and slews of the class-B edges
+are given beside the step bench, least at ss, -10 C, 1.35 V in both (MN1 81.1 uA predicted
+against 57.9 uA simulated, MP2 51.7 uA against 54.5 uA).
+
+Run times
+---------
+
+On 8 cores shared with the crossing runs, the 45-point run of v2 (six benches, 495 runs)
+took 656 s of wall time and 29 CPU minutes with ``-j 3``, and the run of v3 (nine benches)
+692 s and 43 CPU minutes with ``-j 4``. The track bench takes most of it, since it runs at
+three supplies here against one in sign-off.
