@@ -15,7 +15,7 @@ SIZES = $(BUILD)/sizes.json
 SPEC_V3 = specs/$(CELL)_v3.toml
 SIZES_V3 = build/$(CELL)_v3/sizes.json
 
-.PHONY: all setup netlist layout lut test signoff bench crossings clean
+.PHONY: all setup netlist layout lut test signoff bench crossings mc mc-full clean
 
 all: lut netlist layout
 
@@ -60,6 +60,14 @@ bench: netlist layout
 CROSSINGS = ss_lowrc,ff_highrc,sf_lowrc,sf_highrc,fs_lowrc,fs_highrc
 crossings: netlist layout
 	$(KELSIZE) bench $(BUILD) --config signoff/$(CELL)_crossings.toml --corners $(CROSSINGS) --out build/bench/crossings
+
+# mismatch samples of the extracted block, outside CI (build/mc/column_buffer, doc/mc.rst)
+mc: netlist layout
+	$(KELSIZE) mc $(BUILD) --runs 40 --seed 7 --vdd 1.35
+
+# 400 samples at every corner and temperature; many CPU hours, outside CI (doc/timing.rst)
+mc-full: netlist layout
+	$(KELSIZE) mc $(BUILD) --runs 400 --seed 7 --vdd 1.35 --corners tt,ss,ff,sf,fs --out build/mc/$(CELL)_full
 
 clean:
 	rm -rf build

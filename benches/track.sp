@@ -22,8 +22,20 @@ meas dc classb_p_max max in_p
 let err_mv = err_max * 1e3
 let classb_n_na = classb_n_max * 1e9
 let classb_p_na = classb_p_max * 1e9
+
+* signed offset at both ends and the middle of the range, for the mismatch study
+let offset = v(out) - v(inp)
+let last = length(offset) - 1
+meas dc offset_mid find offset at=0.75
+let offset_lo_mv = offset[0] * 1e3
+let offset_mid_mv = offset_mid * 1e3
+let offset_hi_mv = offset[last] * 1e3
+
 echo "err_mv = $&err_mv"
 echo "classb_n_na = $&classb_n_na"
 echo "classb_p_na = $&classb_p_na"
+echo "offset_lo_mv = $&offset_lo_mv"
+echo "offset_mid_mv = $&offset_mid_mv"
+echo "offset_hi_mv = $&offset_hi_mv"
 .endc
 .end

@@ -18,7 +18,8 @@ its cell's schematic must lie in the build folder. Each bench runs at the points
 the track bench, whose rows are taken at 1.35 V, also runs at 1.5 V and 1.65 V. Mismatch
 samples are left out (``kelsize mc`` runs them). The default netlist is the extracted one, as
 sign-off judges it, and ``--schematic`` takes the schematic instead. While a bench runs, the
-command prints every 10 s how many of its runs have finished.
+command prints every 10 s how many of its runs have finished. ``--no-plots`` leaves the plots out, and
+``--reuse`` reads the runs that the last call left without running them again.
 
 Outputs
 -------

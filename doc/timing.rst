@@ -181,3 +181,12 @@ benches, track at three supplies) took 656 s of wall time and 1750 s of user tim
 ``-j 4``. The crossing study took 654 s and 1814 s for v2 (``-j 3``) and 284 s and 1566 s for
 v3 (``-j 6``, six benches). None of these is part of CI. The tests of kelsize bench add about
 5 s to make test.
+
+kelsize mc on the extracted v2 block (2026-12-25, 8 cores, ``-j 7``, nothing else running):
+40 samples at tt, 1.35 V and three temperatures took 335 s of wall time and 2152 s of user
+time (195 s for the 123 track runs, 47 s for the 126 supply runs and 90 s for the 123 step
+runs, wall). 400 samples of the track bench at tt, 27 C took 562 s and 3838 s, 9.6 s of CPU a
+run. From these, a run takes about 9.6 s of CPU for track, 2.7 s for supply and 5.2 s for
+step, so ``make mc-full`` (6000 sample runs of each bench) needs about 29 CPU hours, or about
+3.6 hours on 8 cores at tt speed. That figure is worked out from the measured runs and not
+timed, since make mc-full has not been run whole (signoff/pending, kelsize:mc_full).

@@ -113,6 +113,10 @@ def test_track_picks_the_largest_of_each(tmp_path):
     assert close(values["err_mv"][0], 2 + 5 * 1.2, 0.01)
     assert close(values["classb_n_na"][0], 20 + 10 * 1.35, 0.01)
     assert close(values["classb_p_na"][0], 40 - 10 * 0.15, 0.01)
+    # signed OUT - INP at 0.15 V, 0.75 V and 1.35 V
+    assert close(values["offset_lo_mv"][0], 2 + 5 * 1.2, 0.01)
+    assert close(values["offset_mid_mv"][0], 2 + 5 * 0.6, 0.01)
+    assert close(values["offset_hi_mv"][0], 2, 0.01)
 
 
 @pytest.mark.parametrize("tramp", ["1u", "1m"])

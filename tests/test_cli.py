@@ -98,7 +98,7 @@ def test_pdk_root_unset(tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("command", ["mc", "views"])
+@pytest.mark.parametrize("command", ["views"])
 def test_pending_commands(command):
     result = kelsize(command)
     assert_error(result, f"'{command}' is not built yet", code=2)

@@ -22,7 +22,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.I)
 DONE_NOTE = "Simulation executed from .control section"
 ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*)\s*=', re.M)
-POINT_LINE = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*): (.*)$")
+POINT_LINE = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*)( mismatch)?: (.*)$")
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*$")
 
 # predicted figures (predictions.json) against the benches' figures: bench, figure, the sense
@@ -75,6 +75,9 @@ class Point:
     @property
     def label(self):
         return " ".join([self.corner] + [f"{name}={value}" for name, value in self.params])
+
+    def without(self, name):
+        return Point(self.corner, tuple(pair for pair in self.params if pair[0] != name))
 
     def get(self, name):
         for key, value in self.params:
@@ -225,15 +228,16 @@ def parse_point(folder_name, corners):
 
 def parse_stdout(text, bench):
     """Per-point verdicts that signoff sim printed for one bench: label -> None for a run that
-    printed figures, or the failure that it printed."""
+    printed figures, or the failure that it printed. The mismatch samples of a point share one
+    line, under the label with ' mismatch' added."""
     verdicts = {}
     for line in text.splitlines():
         match = POINT_LINE.match(line)
         if match is None or match.group(1) != bench:
             continue
-        label = f"{match.group(2)}{match.group(3)}"
-        verdict = match.group(4).strip()
-        if not FIGURE_LIST.match(verdict):
+        label = f"{match.group(2)}{match.group(3)}{match.group(4) or ''}"
+        verdict = match.group(5).strip()
+        if not FIGURE_LIST.match(re.sub(r"\(sigma [^)]*\)", "", verdict)):
             verdicts[label] = verdict
         elif re.search(r"=none\b", verdict):
             verdicts[label] = f"a figure read none: {verdict}"
@@ -280,7 +284,8 @@ def read_bench(runs_dir, bench, deck, corners, stdout_text):
         if not log.is_file():
             problems.append(f"{where}: no run.log in {run}")
             continue
-        verdict = verdicts.get(point.label, "signoff sim printed nothing for it")
+        key = point.label if point.get("sample") is None else f"{point.without('sample').label} mismatch"
+        verdict = verdicts.get(key, "signoff sim printed nothing for it")
         if verdict is not None:
             problems.append(f"{where}: the run failed: {verdict}")
             continue
@@ -302,8 +307,9 @@ def read_bench(runs_dir, bench, deck, corners, stdout_text):
                 names.append(name)
         runs[point] = figures
         folders[point] = run
+    read = {point.label for point in runs} | {f"{point.without('sample').label} mismatch" for point in runs}
     for label in verdicts:
-        if label not in {point.label for point in runs} and not any(label in problem for problem in problems):
+        if label not in read and not any(label.removesuffix(" mismatch") in problem for problem in problems):
             problems.append(f"{bench} {label}: printed by signoff sim but has no run folder")
     if problems:
         raise BenchError("; ".join(problems))
@@ -575,11 +581,13 @@ def signoff_command():
     return command
 
 
-def run_bench(config, bench, runs_dir, corners, at, schematic, jobs, total, report):
+def run_bench(config, bench, runs_dir, corners, at, schematic, jobs, total, report, samples=0, seed=None):
     """signoff sim for one bench, with a progress line as run folders finish. Returns the text
     that signoff sim printed."""
-    command = [signoff_command(), "sim", str(config.path), bench, "--corner", ",".join(corners), "--samples", "0",
-               "--out", str(runs_dir)]
+    command = [signoff_command(), "sim", str(config.path), bench, "--corner", ",".join(corners),
+               "--samples", str(samples), "--out", str(runs_dir)]
+    if seed is not None:
+        command += ["--seed", str(seed)]
     for name, values in at.items():
         command += ["--at", f"{name}={','.join(f'{value:g}' if isinstance(value, float) else str(value) for value in values)}"]
     if schematic:

@@ -26,6 +26,13 @@ VDS_FLOOR = 0.05
 # matched pairs whose mismatch reaches node 1, with the VDS their gm is read at
 OFFSET_PAIRS = (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2), ("MG1", "MG2", 0.2),
                 ("M9", "M11", 0.45), ("M12", "M13", 0.5), ("M10", "M14", 0.45))
+# matched pairs by device group, for the offset budget and its decomposition (kelsize mc)
+OFFSET_GROUPS = {
+    "input pairs": ("M1/M2", "M3/M4"),
+    "folding sources": ("MF1/MF2", "MG1/MG2"),
+    "folding mirrors": ("M9/M11", "M10/M14"),
+    "summing branch": ("M12/M13",),
+}
 
 
 # proportional class-B drive: each side is a chain of diode-loaded mirrors from the comparator
@@ -833,8 +840,18 @@ class ColumnBuffer:
     # offset
     def offset_sigmas(self, levels):
         """Input-referred offset sigma (V) at each level, from the kit's Pelgrom coefficients."""
-        return {level: math.sqrt(sum(value ** 2 for value in self.offset_terms(level).values()))
+        return {level: math.sqrt(sum(value ** 2 for value in self.offset_groups(level).values()))
                 for level in levels}
+
+    def offset_groups(self, level):
+        """Input-referred offset sigma (V) of each device group at one level."""
+        terms = self.offset_terms(level)
+        grouped = {pair for pairs in OFFSET_GROUPS.values() for pair in pairs}
+        stray = sorted(set(terms) - grouped)
+        if stray:
+            raise ModelError(f"offset pairs {', '.join(stray)} belong to no device group")
+        return {group: math.sqrt(sum(terms.get(pair, 0.0) ** 2 for pair in pairs))
+                for group, pairs in OFFSET_GROUPS.items()}
 
     def offset_terms(self, level):
         """Input-referred offset sigma (V) of each matched pair at one level."""

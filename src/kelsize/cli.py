@@ -9,7 +9,7 @@ from pathlib import Path
 from kelsize import netlist
 from kelsize.spec import SpecError, load
 
-PENDING = ("mc", "views")
+PENDING = ("views",)
 DEFAULT_SIGNOFF = "signoff/column_buffer.toml"
 # the corners and settling points at which the v3 class-B edges are predicted
 V3_LIMITS = "signoff/column_buffer.limits.toml"
@@ -140,6 +140,41 @@ def bench(args):
             jobs=args.jobs,
             out=args.out,
             reuse=args.reuse,
+            plots=not args.no_plots,
+            report=report,
+        )
+    except characterisation.BenchError as exc:
+        raise Failure(str(exc))
+    for path in written:
+        print(path)
+    return 0
+
+
+def mc(args):
+    from kelsize import bench as characterisation
+    from kelsize import mc as mismatch
+
+    def names(text):
+        return [item.strip() for item in text.split(",") if item.strip()] if text else None
+
+    def report(line):
+        print(f"kelsize mc: {line}", file=sys.stderr, flush=True)
+
+    try:
+        written = mismatch.characterise(
+            args.build,
+            config_path=args.config,
+            runs=args.runs,
+            seed=args.seed,
+            vdd=numbers(args.vdd),
+            temps=numbers(args.temps) if args.temps else None,
+            corners=names(args.corners) or ("tt",),
+            benches=names(args.benches) or mismatch.BENCHES,
+            schematic=args.schematic,
+            jobs=args.jobs,
+            out=args.out,
+            reuse=args.reuse,
+            plots=not args.no_plots,
             report=report,
         )
     except characterisation.BenchError as exc:
@@ -207,7 +242,24 @@ def parser():
     command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
     command.add_argument("--out", help="output folder (default build/bench/<build folder name>)")
     command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
+    command.add_argument("--no-plots", action="store_true", help="tables and summary only")
     command.set_defaults(run=bench)
+
+    command = commands.add_parser("mc", help="run the benches under mismatch samples into statistics and plots")
+    command.add_argument("build", nargs="?", default="build/column_buffer", help="build folder (default build/column_buffer)")
+    command.add_argument("--runs", type=int, default=40, help="mismatch samples at each point (default 40)")
+    command.add_argument("--seed", type=int, default=7, help="seed of the draw (default 7)")
+    command.add_argument("--vdd", default="1.35", help="comma-separated supplies in V (default 1.35)")
+    command.add_argument("--temps", help="comma-separated temperatures in C (default the rows', -10,27,85)")
+    command.add_argument("--corners", help="comma-separated corners (default tt)")
+    command.add_argument("--benches", help="comma-separated benches (default track,supply,step)")
+    command.add_argument("--config", help="signoff configuration (default signoff/<build folder name>_mc.toml)")
+    command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
+    command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
+    command.add_argument("--out", help="output folder (default build/mc/<build folder name>)")
+    command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
+    command.add_argument("--no-plots", action="store_true", help="tables and summary only")
+    command.set_defaults(run=mc)
 
     command = commands.add_parser("signoff", help="run signoff on the configuration")
     command.add_argument("config", nargs="?", default=DEFAULT_SIGNOFF)
