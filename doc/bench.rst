@@ -61,13 +61,24 @@ the command.
 Failures
 --------
 
-The command stops with one error line that names every bad point, and writes no table, when a
-run failed (signoff sim prints an ngspice error for it, or the log has an error line), when a
-figure that the deck echoes is missing from a run, when a printed value is not a finite number,
-when a run folder does not name a known corner and its parameters, when a point of the sweep
-has no run, or when signoff sim exits with an error or stops before its last line. The run
-folders stay, so ``--reuse`` can read them again once the cause is found. A missing raw file
-or vector stops the plots in the same way.
+The command stops with one error line that names the bad points, and writes no table, when
+
+- a run failed (signoff sim prints an ngspice error for it, or its log has an error line, a
+  timestep that became too small or an aborted simulation),
+- a figure that the deck echoes is missing from a run, or another printed name appears in
+  some runs and not in others,
+- a line of the form ``name = ...`` does not hold one finite number (``iq_ua = 99 uA`` is
+  refused),
+- a run folder does not name a known corner and its parameters, two folders hold one point,
+  or a point of the sweep has no run,
+- a run lies at a point that was not asked for (a corner or sample left from an earlier
+  call), or signoff sim printed a point twice or printed one that has no folder,
+- signoff sim exits with an error or its text lacks the closing line that names the run
+  folder, also when ``--reuse`` reads it again.
+
+A missing raw file or vector stops the plots in the same way. A failed call removes nothing,
+so the tables of the last good call stay, and the run folders stay for ``--reuse`` once the
+cause is found. The tables of a good call replace only the files of the same names.
 
 Figures at the 45 points
 ------------------------

@@ -23,9 +23,9 @@ fs_highrc      fs         high
 =============  =========  ===================
 
 The passives matter through the bias resistor (res_xhigh_po_0p35), which sets every current
-of the block, and through the compensation capacitors. A low resistor raises the bias
-currents, so the unity-gain frequency rises against the node poles and the phase margin
-falls.
+of the block. Neither block uses a kit capacitor, so the capacitor half of each corner
+changes nothing here. A low resistor raises the bias currents, so the unity-gain frequency
+rises against the node poles and the phase margin falls.
 
 The runs are outside CI. ``make crossings`` runs the extracted v2 block through
 ``signoff/column_buffer_crossings.toml``, which includes the sign-off configuration and the

@@ -139,7 +139,8 @@ about 10 dB at 1.3 V out of 1.35 V, see dc_loop_gain on signoff/pending), which 
 model does not include. The worst samples show it
 (worst_tracking.png): sample 70006 at -10 C holds OUT near 0 V below INP = 0.37 V and falls
 400 mV short at the top, which also keeps its step from settling (9.9 us). The class-B rest
-currents stay five orders of magnitude under 50 nA in every sample.
+currents stay at 0.44 nA or less in all 120 sample runs, more than a hundred times under
+50 nA.
 
 A second run with 400 samples of the track bench at tt, 27 C, 1.35 V
 (``kelsize mc --runs 400 --seed 7 --vdd 1.35 --temps 27 --benches track``) gives a sigma of

@@ -270,7 +270,7 @@ def test_the_command_names_points_that_did_not_run(tmp_path):
     result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
     assert result.returncode == 1
-    assert "no run at" in result.stderr and "vdd=1.65" in result.stderr
+    assert "supply: no run at 4 of 12 points" in result.stderr and "vdd=1.65" in result.stderr
 
 
 @pytest.mark.parametrize("args, words", [
@@ -473,3 +473,180 @@ def test_a_bench_without_rows_runs_once_per_corner_and_override():
     config = bench.load_config(ROOT / "signoff" / "column_buffer_v3.toml")
     assert bench.expected_labels(config, "step_pair", ["ss", "ff"], {}) == {"ss", "ff"}
     assert len(bench.expected_labels(config, "step_pair", ["ss"], {"vdd": [1.35, 1.5], "temp": [27]})) == 2
+
+
+def test_a_call_leaves_files_it_does_not_write(tmp_path):
+    out = runs_copy(tmp_path)
+    (out / "notes.csv").write_text("kept\n")
+    (out / "supply.csv").write_text("stale\n")
+    result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+                     "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
+    assert result.returncode == 1
+    # a failed call writes nothing and removes nothing
+    assert (out / "notes.csv").read_text() == "kept\n"
+    assert (out / "supply.csv").read_text() == "stale\n"
+
+
+# cases from a probe of the reader
+
+def bench_call(out, *extra):
+    return kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+                   "--vdd", "1.35,1.5", "--temps", "27", "--no-plots", "--out", out, *extra)
+
+
+def add_run(out, folder, line, iq="3.0"):
+    source = out / "runs" / "supply" / "spec" / "supply" / "tt_temp_27.0_tramp_1m_vdd_1.35"
+    target = source.parent / folder
+    shutil.copytree(source, target)
+    text = (target / "run.log").read_text()
+    (target / "run.log").write_text(text.replace("iq_ua = 3.21036", f"iq_ua = {iq}"))
+    if line:
+        log = out / "runs" / "supply.log"
+        lines = log.read_text().splitlines()
+        log.write_text("\n".join(lines[:1] + [line] + lines[1:]) + "\n")
+
+
+def test_rows_are_judged_at_the_overridden_temperatures():
+    row = Row("quiescent_current", "supply", "iq_ua", high=6.0, at={"temp": [-10, 27, 85], "vdd": [1.35]})
+    hot = point("tt", temp="50", vdd="1.35")
+    assert not row.covers(hot)
+    assert row.covers(hot, {"temp": [27, 50]})
+    supply = bench.BenchResult("supply", ["iq_ua"], {point("tt", temp="27", vdd="1.35"): {"iq_ua": [3.0]},
+                                                     hot: {"iq_ua": [9.5]}}, {})
+    config = bench.Config(Path("x.toml"), {"supply": Path("benches/supply.sp")}, [row], ["tt"], None, None)
+    text = bench.summary({"supply": supply}, config, None, "stub", {"temp": [27, 50]})
+    assert "| quiescent_current | at most 6 |  | 9.5 | tt temp=50 vdd=1.35 | -3.5 | missed |" in text
+
+
+def test_two_folders_for_one_point_are_an_error(tmp_path):
+    out = runs_copy(tmp_path)
+    add_run(out, "tt_temp_27_tramp_1m_vdd_1.35", None, iq="9.0")
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "two run folders for one point" in result.stderr
+
+
+def test_a_run_that_was_not_asked_for_is_an_error(tmp_path):
+    out = runs_copy(tmp_path)
+    add_run(out, "ff_temp_27.0_tramp_1m_vdd_1.35", "supply ff temp=27.0 tramp=1m vdd=1.35: iq_ua=7.5", iq="7.5")
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "runs at points that were not asked for, such as ff temp=27.0" in result.stderr
+
+
+def test_a_failed_mismatch_line_without_samples_is_an_error(tmp_path):
+    out = runs_copy(tmp_path)
+    log = out / "runs" / "supply.log"
+    log.write_text("supply tt temp=27.0 tramp=1u vdd=1.35 mismatch: 3 of 3 runs failed: ngspice: error\n" + log.read_text())
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "printed by signoff sim but has no run folder (3 of 3 runs failed" in result.stderr
+
+
+def test_a_point_printed_twice_is_an_error(tmp_path):
+    out = runs_copy(tmp_path)
+    log = out / "runs" / "supply.log"
+    log.write_text("supply tt temp=27.0 tramp=1u vdd=1.5: ngspice: Error: no convergence\n" + log.read_text())
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "printed the point twice" in result.stderr
+
+
+def test_a_cut_off_signoff_text_is_an_error_on_reuse(tmp_path):
+    out = runs_copy(tmp_path)
+    log = out / "runs" / "supply.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("Not a sign-off")) + "\n")
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "signoff sim supply did not finish" in result.stderr
+
+
+@pytest.mark.parametrize("line, words", [("iq_ua = 99 uA", "is not a figure: iq_ua = 99 uA"),
+                                         ("Warning: timestep too small", "the run failed")])
+def test_a_figure_with_words_after_it_or_a_stalled_run_is_an_error(tmp_path, line, words):
+    out = runs_copy(tmp_path)
+    spoil(out, "tt_temp_27.0_tramp_1m_vdd_1.35", "iq_ua = 3.21036", f"iq_ua = 3.21036\n{line}")
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "supply tt temp=27.0 tramp=1m vdd=1.35" in result.stderr and words in result.stderr
+
+
+def test_a_stray_figure_names_the_run_that_prints_it(tmp_path):
+    out = runs_copy(tmp_path)
+    spoil(out, "tt_temp_27.0_tramp_1u_vdd_1.5", "iq_ua = ", "gmin = 1e-12\niq_ua = ")
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "gmin is printed at 1 of 8 points, such as tt temp=27.0 tramp=1u vdd=1.5" in result.stderr
+
+
+@pytest.mark.parametrize("text", ['[1, 2, 3]', '{"worst": []}', '{"class_b_edges": [1]}',
+                                  '{"worst": {"quiescent_current": {"value": NaN}}}',
+                                  '{"worst": {"quiescent_current": {"value": true}}}',
+                                  '{"points": [{"corner": "tt", "temp": 27, "vdd": 1.5, "iq_ua": Infinity}]}'])
+def test_malformed_predictions_are_an_error(tmp_path, text):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "predictions.json").write_text(text)
+    config = bench.load_config(ROOT / "signoff" / "column_buffer.toml")
+    with pytest.raises(BenchError):
+        predictions = bench.load_predictions(build)
+        bench.summary({"supply": read_supply(runs_copy(tmp_path))}, config, predictions, "stub")
+
+
+def test_an_output_folder_that_is_a_file_is_an_error(tmp_path):
+    target = tmp_path / "file"
+    target.write_text("x")
+    result = kelsize("bench", "build/column_buffer", "--out", target)
+    assert result.returncode == 1
+    assert "is a file, not a folder" in result.stderr
+
+
+@pytest.mark.parametrize("body", ['[[bench]]\nname = "x"\ndeck = "d.sp"\n[[spec]]\nname = "r"\nmax = 1\n',
+                                  '[[bench]]\nname = "x"\ndeck = "d.sp"\n[[spec]]\nname = "r"\nfigure = "x.y"\nmax = "6"\n',
+                                  'include = [1]\n', 'bench = 3\n'])
+def test_a_malformed_configuration_is_an_error(tmp_path, body):
+    path = tmp_path / "bad.toml"
+    path.write_text(body)
+    with pytest.raises(BenchError):
+        bench.load_config(path)
+
+
+def test_a_file_included_twice_is_read_once(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    for name in ("left", "right"):
+        (tmp_path / f"{name}.toml").write_text(f'include = "{limits}"\n[[bench]]\nname = "{name}"\ndeck = "d.sp"\n')
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = ["{tmp_path / "left.toml"}", "{tmp_path / "right.toml"}"]\n')
+    config = bench.load_config(top)
+    assert config.corners == ["tt"]
+    (tmp_path / "loop.toml").write_text(f'include = "{tmp_path / "loop.toml"}"\n')
+    with pytest.raises(BenchError):
+        bench.load_config(tmp_path / "loop.toml")
+
+
+@pytest.mark.parametrize("args, words", [(["--corners", ","], "--corners names nothing"),
+                                         (["--benches", ","], "--benches names nothing"),
+                                         (["--vdd", ""], "--vdd gives no value")])
+def test_an_empty_list_option_is_an_error(args, words):
+    result = kelsize("bench", "build/column_buffer", *args)
+    assert result.returncode == 1
+    assert words in result.stderr
+
+
+@pytest.mark.parametrize("text, value", [("50p", 50e-12), ("50pF", 50e-12), ("1meg", 1e6), ("1t", 1e12),
+                                         ("2a", 2e-18), ("-10.0", -10.0), ("1.5e3", 1500.0)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1e", "1.5.bak", "", "p"])
+def test_a_value_that_is_not_a_spice_number_is_refused(text):
+    with pytest.raises(BenchError):
+        bench.spice_number(text)
+
+
+def test_a_folder_with_a_bad_value_is_named():
+    with pytest.raises(BenchError) as caught:
+        bench.parse_point("tt_temp_27.0_vdd_1.5.bak", CORNERS)
+    assert "tt_temp_27.0_vdd_1.5.bak" in str(caught.value)

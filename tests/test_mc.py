@@ -117,7 +117,7 @@ def test_a_missing_sample_is_an_error(tmp_path):
     out = runs_copy(tmp_path)
     result = kelsize("mc", "--runs", "4", "--seed", "7", "--temps", "27", "--reuse", "--no-plots", "--out", out)
     assert result.returncode == 1
-    assert "no run of 1 samples" in result.stderr
+    assert "track: no run at 1 of 5 points, such as tt sample=70004 temp=27" in result.stderr
 
 
 @pytest.mark.parametrize("args, words", [
@@ -206,3 +206,23 @@ def test_the_offset_cut_refuses_a_point_without_samples_and_a_missing_column(tmp
     samples.write_text("corner,vdd,temp,sample,track.err_mv\ntt,1.35,27,70001,1\n")
     with pytest.raises(SystemExit):
         mc_offsets.cut(samples, "tt", 1.35, 27.0)
+
+
+def test_sample_numbers_follow_signoff():
+    assert mc.sample_number(7, 1) == 70001
+    assert mc.sample_number(-1, 3) == 10003
+    assert mc.sample_number(123456, 2) == 234560002
+
+
+def test_the_nominal_run_is_the_one_at_the_samples_own_point():
+    from kelsize.bench import BenchResult, Point
+
+    def at(**params):
+        return Point("tt", tuple(sorted((name, str(value)) for name, value in params.items())))
+
+    supply = BenchResult("supply", ["iq_ua"], {
+        at(temp=27, tramp="1m", vdd=1.35): {"iq_ua": [3.2]},
+        at(temp=27, tramp="1u", vdd=1.35): {"iq_ua": [9.9]},
+        at(sample=70001, temp=27, tramp="1m", vdd=1.35): {"iq_ua": [3.5]},
+    }, {})
+    assert mc.nominal({"supply": supply}) == {("tt", 1.35, 27.0): {"supply.iq_ua": [3.2]}}

@@ -9,6 +9,7 @@ import math
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 import tomllib
@@ -16,10 +17,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+            "t": 1e12}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.I)
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|.*timestep too small|.*simulation\(s\) aborted", re.I)
+ASSIGNMENT = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
 DONE_NOTE = "Simulation executed from .control section"
 ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*)\s*=', re.M)
 POINT_LINE = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*)( mismatch)?: (.*)$")
@@ -55,7 +58,7 @@ class BenchError(Exception):
 
 def spice_number(text):
     """A SPICE value such as 50p, 1meg, -10.0 or 1.35, as a float."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", str(text).strip().lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?(?!e)[a-z]*", str(text).strip().lower())
     if match is None:
         raise BenchError(f"'{text}' is not a number")
     value = float(match.group(1))
@@ -98,8 +101,12 @@ class Row:
     samples: int | None = None
     at: dict = field(default_factory=dict)
 
-    def covers(self, point):
-        for name, allowed in self.at.items():
+    def covers(self, point, overrides=None):
+        """True when the point lies in the row's sweep, with the --vdd and --temps values in
+        place of the row's own, as signoff sim judges it."""
+        sweep = dict(self.at)
+        sweep.update(overrides or {})
+        for name, allowed in sweep.items():
             value = point.get(name)
             if value is None:
                 continue
@@ -128,11 +135,13 @@ class Config:
     layout: Path | None
 
 
-def _read_toml(path, seen):
+def _read_toml(path, ancestors, read):
     path = Path(path)
-    if path in seen:
+    if path in ancestors:
         raise BenchError(f"{path} includes itself")
-    seen.add(path)
+    if path in read:
+        return []
+    read.add(path)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -141,15 +150,33 @@ def _read_toml(path, seen):
         raise BenchError(f"{path} is not valid TOML: {exc}")
     tables = [data]
     include = data.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        tables.extend(_read_toml(name, seen))
+    include = [include] if isinstance(include, str) else include
+    if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+        raise BenchError(f"{path}: include must name files")
+    for name in include:
+        tables.extend(_read_toml(name, ancestors | {path}, read))
     return tables
 
 
 def load_config(path):
     """The benches, rows, corners and cell of a signoff configuration with its includes."""
+    try:
+        return _config(path)
+    except (KeyError, TypeError, AttributeError, ValueError) as exc:
+        raise BenchError(f"{path} does not read as a signoff configuration ({type(exc).__name__}: {exc})")
+
+
+def _limit(value, where):
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{where} is not a number")
+    return float(value)
+
+
+def _config(path):
     benches, rows, corners, schematic, layout = {}, [], [], None, None
-    for table in _read_toml(path, set()):
+    for table in _read_toml(path, frozenset(), set()):
         for bench in table.get("bench", []):
             if "deck" in bench:
                 benches[bench["name"]] = Path(bench["deck"])
@@ -162,8 +189,9 @@ def load_config(path):
             bench, _, figure = spec["figure"].partition(".")
             rows.append(Row(
                 name=spec["name"], bench=bench, figure=figure, unit=spec.get("unit", ""),
-                low=spec.get("min"), high=spec.get("max"), stretch=spec.get("stretch", False),
-                samples=spec.get("samples"), at=dict(spec.get("at", {})),
+                low=_limit(spec.get("min"), f"min of row {spec['name']}"),
+                high=_limit(spec.get("max"), f"max of row {spec['name']}"),
+                stretch=spec.get("stretch", False), samples=spec.get("samples"), at=dict(spec.get("at", {})),
             ))
     if not benches:
         raise BenchError(f"{path} names no bench")
@@ -194,6 +222,8 @@ def parse_log(text, where):
             raise BenchError(f"{where}: the run failed: {line.strip()}")
         match = FIGURE_LINE.match(line)
         if match is None:
+            if ASSIGNMENT.match(line):
+                raise BenchError(f"{where}: line {number} is not a figure: {line.strip()}")
             continue
         name, value = match.group(1), match.group(2)
         try:
@@ -221,7 +251,10 @@ def parse_point(folder_name, corners):
     for name, value in zip(tokens[0::2], tokens[1::2]):
         if not re.fullmatch(r"[A-Za-z]\w*", name):
             raise BenchError(f"run folder {folder_name}: '{name}' is not a parameter name")
-        spice_number(value)
+        try:
+            spice_number(value)
+        except BenchError:
+            raise BenchError(f"run folder {folder_name}: the value of {name}, '{value}', is not a number")
         params.append((name, value))
     return Point(corner, tuple(sorted(params)))
 
@@ -237,6 +270,8 @@ def parse_stdout(text, bench):
             continue
         label = f"{match.group(2)}{match.group(3)}{match.group(4) or ''}"
         verdict = match.group(5).strip()
+        if label in verdicts:
+            raise BenchError(f"{bench} {label}: signoff sim printed the point twice")
         if not FIGURE_LIST.match(re.sub(r"\(sigma [^)]*\)", "", verdict)):
             verdicts[label] = verdict
         elif re.search(r"=none\b", verdict):
@@ -253,11 +288,11 @@ class BenchResult:
     runs: dict  # Point -> {figure: [values]}
     folders: dict  # Point -> run folder
 
-    def values(self, figure, row=None):
+    def values(self, figure, row=None, overrides=None):
         """(value, point, index) of every printed value of a figure, at the points a row covers."""
         found = []
         for point, figures in self.runs.items():
-            if row is not None and not row.covers(point):
+            if row is not None and not row.covers(point, overrides):
                 continue
             for index, value in enumerate(figures.get(figure, [])):
                 found.append((value, point, index))
@@ -272,7 +307,7 @@ def read_bench(runs_dir, bench, deck, corners, stdout_text):
         raise BenchError(f"{bench}: no runs in {folder}")
     required = deck_figures(deck)
     verdicts = parse_stdout(stdout_text, bench)
-    problems, runs, folders, names = [], {}, {}, list(required)
+    problems, runs, folders, names, seen = [], {}, {}, list(required), {}
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         try:
             point = parse_point(run.name, corners)
@@ -280,12 +315,16 @@ def read_bench(runs_dir, bench, deck, corners, stdout_text):
             problems.append(f"{bench}: {exc}")
             continue
         where = f"{bench} {point.label}"
+        key = point_key(point)
+        if key in seen:
+            problems.append(f"{where}: two run folders for one point ({seen[key]} and {run.name})")
+            continue
+        seen[key] = run.name
         log = run / "run.log"
         if not log.is_file():
             problems.append(f"{where}: no run.log in {run}")
             continue
-        key = point.label if point.get("sample") is None else f"{point.without('sample').label} mismatch"
-        verdict = verdicts.get(key, "signoff sim printed nothing for it")
+        verdict = verdicts.get(verdict_label(point), "signoff sim printed nothing for it")
         if verdict is not None:
             problems.append(f"{where}: the run failed: {verdict}")
             continue
@@ -307,19 +346,39 @@ def read_bench(runs_dir, bench, deck, corners, stdout_text):
                 names.append(name)
         runs[point] = figures
         folders[point] = run
-    read = {point.label for point in runs} | {f"{point.without('sample').label} mismatch" for point in runs}
-    for label in verdicts:
-        if label not in read and not any(label.removesuffix(" mismatch") in problem for problem in problems):
-            problems.append(f"{bench} {label}: printed by signoff sim but has no run folder")
+    tried = {verdict_label(parse_point(name, corners)) for name in seen.values()}
+    for label, verdict in verdicts.items():
+        if label not in tried:
+            said = f" ({verdict})" if verdict else ""
+            problems.append(f"{bench} {label}: printed by signoff sim but has no run folder{said}")
+    for name in names:
+        having = [point for point in runs if name in runs[point]]
+        if len(having) != len(runs):
+            lacking = [point for point in runs if name not in runs[point]]
+            problems.append(f"{bench}: {name} is printed at {len(having)} of {len(runs)} points, such as "
+                            f"{having[0].label}, and not at {lacking[0].label}")
     if problems:
-        raise BenchError("; ".join(problems))
+        raise BenchError(joined(problems))
     if not runs:
         raise BenchError(f"{bench}: no runs in {folder}")
-    for point, figures in runs.items():
-        absent = [name for name in names if name not in figures]
-        if absent:
-            raise BenchError(f"{bench} {point.label}: {', '.join(absent)} not printed")
     return BenchResult(bench, names, runs, folders)
+
+
+def verdict_label(point):
+    """The label under which signoff sim prints a run: its own, or the shared line of its samples."""
+    return point.label if point.get("sample") is None else f"{point.without('sample').label} mismatch"
+
+
+def point_key(point):
+    """A point with its values as numbers, so that temp=27 and temp=27.0 are one point."""
+    return (point.corner, tuple((name, spice_number(value)) for name, value in point.params))
+
+
+def joined(problems, most=6):
+    """One error line; past a handful of points the rest are counted, not listed."""
+    if len(problems) <= most:
+        return "; ".join(problems)
+    return "; ".join(problems[:most]) + f"; and {len(problems) - most} more"
 
 
 def worst(entries, sense):
@@ -381,14 +440,21 @@ def expected_labels(config, bench, corners, at):
     return labels
 
 
+def label_key(label):
+    corner, *pairs = label.split(" ")
+    return (corner, tuple(sorted((name, spice_number(value)) for name, value in (pair.split("=", 1) for pair in pairs))))
+
+
 def matches_expected(found, expected):
-    """Expected labels with values in the run's spelling (27 against 27.0)."""
-    def key(label):
-        corner, *pairs = label.split(" ")
-        return (corner, tuple(sorted((name, spice_number(value)) for name, value in (pair.split("=", 1) for pair in pairs))))
-    wanted = {key(label): label for label in expected}
-    have = {key(label) for label in found}
-    return {label for item, label in wanted.items() if item not in have}
+    """Expected labels without a run, with values compared as numbers (27 against 27.0)."""
+    have = {label_key(label) for label in found}
+    return {label for label in expected if label_key(label) not in have}
+
+
+def unexpected(found, expected):
+    """Runs at points that were not asked for, such as a corner or a sample of an earlier call."""
+    wanted = {label_key(label) for label in expected}
+    return {label for label in found if label_key(label) not in wanted}
 
 
 # tables
@@ -412,9 +478,19 @@ def load_predictions(build_dir):
     if not path.is_file():
         return None
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as exc:
         raise BenchError(f"{path} is not valid JSON: {exc}")
+    kinds = {"points": list, "worst": dict, "class_b_edges": dict}
+    if not isinstance(data, dict) or any(not isinstance(data.get(key, kind()), kind) for key, kind in kinds.items()):
+        raise BenchError(f"{path} does not hold the tables of kelsize size")
+    return data
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"predictions.json: {where} is {value!r}, not a number")
+    return float(value)
 
 
 def row_prediction(predictions, row):
@@ -423,10 +499,9 @@ def row_prediction(predictions, row):
     entry = predictions["worst"].get(row.name)
     if entry is None:
         return None
-    try:
-        return float(entry["value"]), entry.get("point") or "-"
-    except (KeyError, TypeError, ValueError):
+    if not isinstance(entry, dict) or "value" not in entry:
         raise BenchError(f"predictions.json: the entry of {row.name} has no value")
+    return finite(entry["value"], f"the worst {row.name}"), entry.get("point") or "-"
 
 
 def predicted_points(predictions):
@@ -434,12 +509,16 @@ def predicted_points(predictions):
     edges, each figure under its key in PREDICTED."""
     pairs = []
     for entry in predictions.get("points", []):
+        if not isinstance(entry, dict):
+            raise BenchError("predictions.json: a point is not a table")
         try:
             conditions = {"corner": entry["corner"], "temp": str(entry["temp"]), "vdd": str(entry["vdd"])}
         except (KeyError, TypeError):
             raise BenchError("predictions.json: a point has no corner, temp or vdd")
         pairs.append((conditions, {key: entry[key] for key in PREDICTED if key in entry}))
     for label, entry in predictions.get("class_b_edges", {}).items():
+        if not isinstance(entry, dict):
+            raise BenchError(f"predictions.json: the class-B edges at {label} are not a table")
         corner, *rest = label.split(" ")
         conditions = {"corner": corner}
         for pair in rest:
@@ -455,8 +534,7 @@ def predicted_points(predictions):
         pairs.append((conditions, figures))
     for conditions, figures in pairs:
         for key, value in figures.items():
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
-                raise BenchError(f"predictions.json: {key} at {conditions} is not a number")
+            figures[key] = finite(value, f"{key} at {conditions_label(conditions)}")
     return pairs
 
 
@@ -504,7 +582,7 @@ def fmt(value):
     return f"{value:.4g}"
 
 
-def corner_table(results, config):
+def corner_table(results, config, at=None):
     """Worst of each row at each corner, with the supply, temperature and load where it falls."""
     corners = []
     for result in results.values():
@@ -521,7 +599,7 @@ def corner_table(results, config):
             continue
         cells = []
         for corner in corners:
-            entries = [entry for entry in result.values(row.figure, row) if entry[1].corner == corner]
+            entries = [entry for entry in result.values(row.figure, row, at) if entry[1].corner == corner]
             if not entries:
                 cells.append("-")
                 continue
@@ -532,7 +610,7 @@ def corner_table(results, config):
     return out.getvalue()
 
 
-def summary(results, config, predictions, netlist):
+def summary(results, config, predictions, netlist, at=None):
     out = io.StringIO()
     out.write(f"# Characterisation of {netlist}\n\n")
     out.write(f"Configuration {config.path}; worst value of each figure over every point run, and margin against the row (positive when met).\n\n")
@@ -542,7 +620,7 @@ def summary(results, config, predictions, netlist):
         result = results.get(row.bench)
         if result is None or row.samples:
             continue
-        entries = result.values(row.figure, row)
+        entries = result.values(row.figure, row, at)
         if not entries:
             raise BenchError(f"row {row.name}: {row.bench}.{row.figure} has no value at the row's points")
         verdict = judge(row, entries)
@@ -551,7 +629,7 @@ def summary(results, config, predictions, netlist):
         predicted = (fmt(prediction[0]), prediction[1]) if prediction else ("-", "-")
         out.write(f"| {row.name} | {row.limit_text} | {row.unit} | {fmt(verdict['value'])} | {verdict['point'].label} | "
                   f"{fmt(verdict['margin'])} | {status} | {predicted[0]} | {predicted[1]} |\n")
-    out.write(corner_table(results, config))
+    out.write(corner_table(results, config, at))
     table = predicted_figures(predictions, results)
     if table:
         out.write("\n## Predictions beside the benches\n\n")
@@ -573,6 +651,13 @@ def summary(results, config, predictions, netlist):
 
 
 # running
+
+def finished(text, bench):
+    """signoff sim ends on the line that says where the runs are; text without it was cut off."""
+    if not any(line.startswith("Not a sign-off") for line in text.splitlines()):
+        tail = " ".join(text.strip().splitlines()[-3:])
+        raise BenchError(f"signoff sim {bench} did not finish: {tail}")
+
 
 def signoff_command():
     command = shutil.which("signoff")
@@ -623,19 +708,16 @@ def run_bench(config, bench, runs_dir, corners, at, schematic, jobs, total, repo
     if completed.returncode not in (0, 1):
         tail = " ".join(text.strip().splitlines()[-3:])
         raise BenchError(f"signoff sim {bench} exited with {completed.returncode}: {tail}")
-    if "Not a sign-off" not in text:
-        tail = " ".join(text.strip().splitlines()[-3:])
-        raise BenchError(f"signoff sim {bench} did not finish: {tail}")
+    finished(text, bench)
     report(f"{bench}: {total} runs in {time.monotonic() - start:.0f} s")
     return text
 
 
-def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=None, benches=None, schematic=False,
-                 jobs=None, out=None, reuse=False, plots=True, report=print):
+def open_config(build_dir, config_path, corners, benches, schematic, reuse):
+    """The configuration of a block's build folder, checked against the options."""
     build_dir = Path(build_dir)
     if not build_dir.is_dir():
         raise BenchError(f"{build_dir} does not exist; build the block with make first")
-    config_path = Path(config_path) if config_path else Path("signoff") / f"{build_dir.name}.toml"
     config = load_config(config_path)
     if config.schematic is None or config.schematic.resolve().parent != build_dir.resolve():
         raise BenchError(f"{config_path} judges {config.schematic}, not the netlist in {build_dir}")
@@ -646,26 +728,36 @@ def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=N
     unknown = [corner for corner in corners if corner not in config.corners]
     if unknown:
         raise BenchError(f"corner {', '.join(unknown)} is not in {config_path} (it has {', '.join(config.corners)})")
-    names = list(benches) if benches else list(config.benches)
-    unknown = [name for name in names if name not in config.benches]
+    unknown = [name for name in benches if name not in config.benches]
     if unknown:
         raise BenchError(f"bench {', '.join(unknown)} is not in {config_path} (it has {', '.join(config.benches)})")
+    return config
+
+
+def sweep_overrides(vdd, temps):
     at = {}
     if vdd:
         at["vdd"] = list(vdd)
     if temps:
         at["temp"] = list(temps)
+    return at
 
-    out_dir = Path(out) if out else Path("build") / "bench" / build_dir.name
-    runs_root = out_dir / "runs"
-    for stale in list(out_dir.glob("*.csv")) + list(out_dir.glob("*.png")) + [out_dir / "summary.md"]:
-        stale.unlink(missing_ok=True)
-    runs_root.mkdir(parents=True, exist_ok=True)
 
+def runs_folder(out_dir):
+    """The folder of signoff's runs; what else the output folder holds is left alone until the new
+    tables replace their own names."""
+    if out_dir.exists() and not out_dir.is_dir():
+        raise BenchError(f"{out_dir} is a file, not a folder")
+    (out_dir / "runs").mkdir(parents=True, exist_ok=True)
+    return out_dir / "runs"
+
+
+def collect(config, benches, runs_root, corners, at, schematic, jobs, reuse, report, expected_of, samples=0, seed=None):
+    """Run (or with reuse, read again) each bench and read its runs; every expected point must have one."""
     netlist = "schematic" if schematic else "extracted"
     results = {}
-    for index, bench in enumerate(names, 1):
-        expected = expected_labels(config, bench, corners, at)
+    for index, bench in enumerate(benches, 1):
+        expected = expected_of(bench)
         runs_dir = runs_root / bench
         log = runs_root / f"{bench}.log"
         if reuse:
@@ -673,29 +765,25 @@ def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=N
                 raise BenchError(f"{bench}: no earlier run in {runs_dir} to reuse")
             text = log.read_text()
         else:
-            report(f"bench {index} of {len(names)}: {bench}, {len(expected)} runs on the {netlist} netlist")
-            text = run_bench(config, bench, runs_dir, corners, at, schematic, jobs, len(expected), report)
+            report(f"bench {index} of {len(benches)}: {bench}, {len(expected)} runs on the {netlist} netlist")
+            text = run_bench(config, bench, runs_dir, corners, at, schematic, jobs, len(expected), report,
+                             samples=samples, seed=seed)
             log.write_text(text)
-        folders = {folder.name for folder in (runs_dir / "spec" / bench).glob("*")} if (runs_dir / "spec" / bench).is_dir() else set()
-        found = {parse_point(name, config.corners).label for name in folders}
-        missing = matches_expected(found, expected)
+        finished(text, bench)
         result = read_bench(runs_dir, bench, config.benches[bench], config.corners, text)
+        labels = {point.label for point in result.runs}
+        missing = matches_expected(labels, expected)
         if missing:
-            raise BenchError(f"{bench}: no run at {', '.join(sorted(missing))}")
+            raise BenchError(f"{bench}: no run at {len(missing)} of {len(expected)} points, such as {sorted(missing)[0]}")
+        extra = unexpected(labels, expected)
+        if extra:
+            raise BenchError(f"{bench}: {len(extra)} runs at points that were not asked for, such as {sorted(extra)[0]}")
         results[bench] = result
+    return results
 
-    predictions = load_predictions(build_dir)
-    staging = out_dir / ".staging"
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir()
-    for bench, result in results.items():
-        write_csv(result, staging / f"{bench}.csv")
-    text = summary(results, config, predictions, f"{config.schematic} ({netlist})")
-    if plots:
-        from kelsize import bench_plots
 
-        text += bench_plots.draw(results, staging)
-    (staging / "summary.md").write_text(text)
+def publish(staging, out_dir):
+    """Move what the staging folder holds into the output folder, once all of it is written."""
     written = []
     for item in sorted(staging.iterdir()):
         target = out_dir / item.name
@@ -703,3 +791,33 @@ def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=N
         written.append(target)
     staging.rmdir()
     return written
+
+
+def staging_folder(out_dir):
+    return Path(tempfile.mkdtemp(prefix=".kelsize-", dir=out_dir))
+
+
+def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=None, benches=None, schematic=False,
+                 jobs=None, out=None, reuse=False, plots=True, report=print):
+    build_dir = Path(build_dir)
+    config_path = Path(config_path) if config_path else Path("signoff") / f"{build_dir.name}.toml"
+    names = list(benches) if benches else list(load_config(config_path).benches)
+    config = open_config(build_dir, config_path, corners, names, schematic, reuse)
+    at = sweep_overrides(vdd, temps)
+    out_dir = Path(out) if out else Path("build") / "bench" / build_dir.name
+    runs_root = runs_folder(out_dir)
+    results = collect(config, names, runs_root, corners, at, schematic, jobs, reuse, report,
+                      lambda bench: expected_labels(config, bench, corners, at))
+
+    predictions = load_predictions(build_dir)
+    staging = staging_folder(out_dir)
+    for bench, result in results.items():
+        write_csv(result, staging / f"{bench}.csv")
+    netlist = "schematic" if schematic else "extracted"
+    text = summary(results, config, predictions, f"{config.schematic} ({netlist})", at)
+    if plots:
+        from kelsize import bench_plots
+
+        text += bench_plots.draw(results, staging)
+    (staging / "summary.md").write_text(text)
+    return publish(staging, out_dir)

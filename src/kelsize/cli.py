@@ -119,69 +119,77 @@ def lut(args):
         return 3
 
 
-def bench(args):
-    from kelsize import bench as characterisation
+def names(text, option):
+    """A comma-separated option as a list, None when it was not given; given but empty is an error."""
+    if text is None:
+        return None
+    found = [item.strip() for item in text.split(",") if item.strip()]
+    if not found:
+        raise Failure(f"{option} names nothing")
+    return found
 
-    def names(text):
-        return [item.strip() for item in text.split(",") if item.strip()] if text else None
 
+def values(text, option):
+    if text is None:
+        return None
+    found = numbers(text)
+    if not found:
+        raise Failure(f"{option} gives no value")
+    return found
+
+
+def reporter(command):
     def report(line):
-        print(f"kelsize bench: {line}", file=sys.stderr, flush=True)
+        print(f"kelsize {command}: {line}", file=sys.stderr, flush=True)
+    return report
+
+
+def characterisation(run, args, **options):
+    """Run kelsize bench or mc with the options they share, and print what was written."""
+    from kelsize.bench import BenchError
 
     try:
-        written = characterisation.characterise(
+        written = run(
             args.build,
             config_path=args.config,
-            corners=names(args.corners) or characterisation.CORNERS,
-            vdd=numbers(args.vdd) if args.vdd else None,
-            temps=numbers(args.temps) if args.temps else None,
-            benches=names(args.benches),
+            temps=values(args.temps, "--temps"),
             schematic=args.schematic,
             jobs=args.jobs,
             out=args.out,
             reuse=args.reuse,
             plots=not args.no_plots,
-            report=report,
+            report=reporter(args.command),
+            **options,
         )
-    except characterisation.BenchError as exc:
+    except BenchError as exc:
         raise Failure(str(exc))
     for path in written:
         print(path)
     return 0
+
+
+def bench(args):
+    from kelsize import bench as characterise_bench
+
+    return characterisation(
+        characterise_bench.characterise, args,
+        corners=names(args.corners, "--corners") or characterise_bench.CORNERS,
+        vdd=values(args.vdd, "--vdd"),
+        benches=names(args.benches, "--benches"),
+    )
 
 
 def mc(args):
-    from kelsize import bench as characterisation
     from kelsize import mc as mismatch
 
-    def names(text):
-        return [item.strip() for item in text.split(",") if item.strip()] if text else None
-
-    def report(line):
-        print(f"kelsize mc: {line}", file=sys.stderr, flush=True)
-
-    try:
-        written = mismatch.characterise(
-            args.build,
-            config_path=args.config,
-            runs=args.runs,
-            seed=args.seed,
-            vdd=numbers(args.vdd),
-            temps=numbers(args.temps) if args.temps else None,
-            corners=names(args.corners) or ("tt",),
-            benches=names(args.benches) or mismatch.BENCHES,
-            schematic=args.schematic,
-            jobs=args.jobs,
-            out=args.out,
-            reuse=args.reuse,
-            plots=not args.no_plots,
-            report=report,
-        )
-    except characterisation.BenchError as exc:
-        raise Failure(str(exc))
-    for path in written:
-        print(path)
-    return 0
+    return characterisation(
+        mismatch.characterise, args,
+        runs=args.runs,
+        seed=args.seed,
+        vdd=values(args.vdd, "--vdd"),
+        corners=names(args.corners, "--corners") or ("tt",),
+        benches=names(args.benches, "--benches") or mismatch.BENCHES,
+    )
 
 
 def signoff(args):

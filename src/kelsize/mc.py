@@ -7,10 +7,11 @@ import io
 import itertools
 import json
 import math
-import shutil
 from pathlib import Path
 
-from kelsize.bench import BenchError, load_config, matches_expected, read_bench, run_bench, spice_number, worst
+from kelsize import mc_plots
+from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, runs_folder, spice_number,
+                           staging_folder, sweep_overrides, worst)
 
 BENCHES = ("track", "supply", "step")
 LEVELS = (0.15, 0.75, 1.35)
@@ -83,11 +84,13 @@ def join_samples(results):
 
 
 def nominal(results):
-    """The runs without mismatch, by (corner, vdd, temp), for the systematic part."""
+    """For the systematic part, the run without mismatch at the point of each bench's samples,
+    by (corner, vdd, temp); a supply run at another ramp is not one of them."""
     found = {}
     for bench, result in results.items():
+        sampled = {point.without("sample") for point in result.runs if point.get("sample") is not None}
         for point, figures in result.runs.items():
-            if point.get("sample") is not None:
+            if point not in sampled:
                 continue
             key = (point.corner, spice_number(point.get("vdd")), spice_number(point.get("temp")))
             for name, values in figures.items():
@@ -221,88 +224,47 @@ def summary(stats, offsets, reason, runs, seed, netlist):
 def characterise(build_dir, config_path=None, runs=40, seed=7, vdd=(1.35,), temps=None, corners=("tt",),
                  benches=BENCHES, schematic=False, jobs=None, out=None, reuse=False, plots=True, report=print):
     build_dir = Path(build_dir)
-    if not build_dir.is_dir():
-        raise BenchError(f"{build_dir} does not exist; build the block with make first")
     if runs < 2:
         raise BenchError(f"--runs must be 2 or more for a sigma, not {runs}")
     if config_path is None:
         config_path = Path("signoff") / f"{build_dir.name}_mc.toml"
         if not config_path.is_file():
             config_path = Path("signoff") / f"{build_dir.name}.toml"
-    config = load_config(config_path)
-    if config.schematic is None or config.schematic.resolve().parent != build_dir.resolve():
-        raise BenchError(f"{config_path} judges {config.schematic}, not the netlist in {build_dir}")
-    if not schematic and not reuse and (config.layout is None or not config.layout.is_file()):
-        raise BenchError(f"no layout at {config.layout} to extract; lay the block out or pass --schematic")
-    unknown = [corner for corner in corners if corner not in config.corners]
-    if unknown:
-        raise BenchError(f"corner {', '.join(unknown)} is not in {config_path} (it has {', '.join(config.corners)})")
-    unknown = [bench for bench in benches if bench not in config.benches]
-    if unknown:
-        raise BenchError(f"bench {', '.join(unknown)} is not in {config_path} (it has {', '.join(config.benches)})")
+    config = open_config(build_dir, config_path, corners, benches, schematic, reuse)
     sampled = {row.bench for row in config.rows if row.samples}
     unsampled = [bench for bench in benches if bench not in sampled]
     if unsampled:
         raise BenchError(f"{config_path} has no mismatch row for {', '.join(unsampled)}")
-    at = {"vdd": list(vdd)}
-    if temps:
-        at["temp"] = list(temps)
-
+    at = sweep_overrides(vdd, temps)
     out_dir = Path(out) if out else Path("build") / "mc" / build_dir.name
-    runs_root = out_dir / "runs"
-    for stale in list(out_dir.glob("*.csv")) + list(out_dir.glob("*.png")) + [out_dir / "summary.md"]:
-        stale.unlink(missing_ok=True)
-    runs_root.mkdir(parents=True, exist_ok=True)
-    netlist = "schematic" if schematic else "extracted"
-
-    results = {}
-    for index, bench in enumerate(benches, 1):
-        expected = sample_labels(config, bench, corners, at, runs, seed)
-        runs_dir = runs_root / bench
-        log = runs_root / f"{bench}.log"
-        if reuse:
-            if not log.is_file():
-                raise BenchError(f"{bench}: no earlier run in {runs_dir} to reuse")
-            text = log.read_text()
-        else:
-            report(f"bench {index} of {len(benches)}: {bench}, {len(expected)} sample runs on the {netlist} netlist")
-            text = run_bench(config, bench, runs_dir, corners, at, schematic, jobs, len(expected), report,
-                             samples=runs, seed=seed)
-            log.write_text(text)
-        result = read_bench(runs_dir, bench, config.benches[bench], config.corners, text)
-        found = {point.label for point in result.runs if point.get("sample") is not None}
-        missing = matches_expected(found, expected)
-        if missing:
-            raise BenchError(f"{bench}: no run of {len(missing)} samples, such as {sorted(missing)[0]}")
-        results[bench] = result
+    runs_root = runs_folder(out_dir)
+    results = collect(config, list(benches), runs_root, corners, at, schematic, jobs, reuse, report,
+                      lambda bench: sample_labels(config, bench, corners, at, runs, seed)
+                      | expected_labels(config, bench, corners, at), samples=runs, seed=seed)
 
     records = join_samples(results)
     stats = statistics(records, config, nominal(results))
     found, reason = decomposition(build_dir, sorted({key[:3] for key in records}))
     offsets = offset_table(found, records) if found is not None else None
 
-    staging = out_dir / ".staging"
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir()
+    staging = staging_folder(out_dir)
     write_samples(records, staging / "samples.csv")
+    netlist = "schematic" if schematic else "extracted"
     text = summary(stats, offsets, reason, runs, seed, f"{config.schematic} ({netlist})")
     if plots:
-        from kelsize import mc_plots
-
         text += mc_plots.draw(records, results.get("track"), staging)
     (staging / "summary.md").write_text(text)
-    written = []
-    for item in sorted(staging.iterdir()):
-        target = out_dir / item.name
-        item.replace(target)
-        written.append(target)
-    staging.rmdir()
-    return written
+    return publish(staging, out_dir)
+
+
+def sample_number(seed, index):
+    """The number that signoff sim gives sample index (1 onwards) of a draw."""
+    return abs(seed) % 100000 * 10000 + index
 
 
 def sample_labels(config, bench, corners, at, runs, seed):
     """Labels of the sample runs that signoff sim makes for a bench: its mismatch rows' points
-    with the --at values, and the samples seed * 10000 + 1 onwards."""
+    with the --at values, one for each sample of the draw."""
     combos = set()
     for row in config.rows:
         if row.bench != bench or not row.samples:
@@ -316,6 +278,6 @@ def sample_labels(config, bench, corners, at, runs, seed):
     for combo in combos:
         for corner in corners:
             for sample in range(1, runs + 1):
-                pairs = sorted(list(combo) + [("sample", str(seed * 10000 + sample))])
+                pairs = sorted(list(combo) + [("sample", str(sample_number(seed, sample)))])
                 labels.add(" ".join([corner] + [f"{name}={value}" for name, value in pairs]))
     return labels
