@@ -48,8 +48,10 @@ File                      Contents
 The column ``n`` of a CSV counts the values that one run printed under the same name. The loop
 benches print theirs at INP = 0.75 V, 0.2 V and 1.3 V in that order, and the other benches
 print each figure once. A margin is positive when the row is met and is given in the row's
-unit. A row is judged only at the points its ``at`` covers, so the track bench's runs at
-1.5 V and 1.65 V appear in ``track.csv`` but not in the tracking row.
+unit. A row is judged at the points of its ``at``, with the supplies and temperatures of
+``--vdd`` and ``--temps`` in place of its own, as ``signoff sim`` judges it. With
+``--vdd 1.35,1.5,1.65`` the tracking and class-B rows, which the specification takes at
+1.35 V, are therefore judged at all three supplies.
 
 The step, loop and track benches write the raw files that the plots read (``step.raw``,
 ``loop_<INP>.raw``, ``track.raw``). Before the loop plot is drawn, the phase margin is worked
@@ -87,9 +89,11 @@ Figures at the 45 points
 ran on 2026-12-25 on the extracted v2 block, and
 ``kelsize bench build/column_buffer_v3 --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on
 the schematic of v3 rev F. The table gives the worst point of each row from the two
-``summary.md`` files. The v2 figures are the same as those that sign-off printed for the
-extracted block and that stand on signoff/pending, so the reader and sign-off agree on every
-row.
+``summary.md`` files (the track bench was run again once it printed the offsets of
+doc/mc.rst, and the other benches are those of the first run). Every v2 row that sign-off
+takes at the same points has the figure that sign-off printed for the extracted block and that
+stands on signoff/pending, so the reader and sign-off agree. The class-B rows differ only
+because sign-off takes them at 1.35 V alone.
 
 .. list-table::
    :header-rows: 1
@@ -124,16 +128,16 @@ row.
      - 47.6 dB (ff, 100 pF, 85 C, 1.35 V), missed
    * - classb_n_quiescent
      - at most 50 nA
-     - 0.033 nA (sf, 85 C)
-     - 1.23 nA (sf, 85 C)
+     - 0.033 nA (sf, 85 C, 1.65 V)
+     - 1.34 nA (sf, 85 C, 1.65 V)
    * - classb_p_quiescent
      - at most 50 nA
-     - 7.30 nA (fs, 85 C)
-     - 27.2 nA (fs, 85 C)
+     - 7.68 nA (fs, 85 C, 1.65 V)
+     - 28.6 nA (fs, 85 C, 1.65 V)
    * - tracking
      - at most 10 mV
-     - 45.4 mV (fs, 85 C), missed
-     - 6.27 mV (fs, 85 C)
+     - 45.4 mV (fs, 85 C, 1.35 V), missed
+     - 6.27 mV (fs, 85 C, 1.35 V)
    * - body_forward_bias
      - at most 400 mV
      - 328 mV (sf, -10 C, 1.65 V)
@@ -151,8 +155,10 @@ row.
      - -4.77 deg (sf, 2 uA sourced, -10 C, 1.65 V), missed
      - 22.0 deg (ss, 2 uA sourced, 85 C, 1.35 V), missed
 
-The classb and tracking rows are taken at 1.35 V as the specification states. At 1.5 V and
-1.65 V the tracking error of v2 stays within 41.2 mV and 37.6 mV at fs, 85 C (track.csv).
+The tracking and class-B rows are judged here at all three supplies, while the
+specification and sign-off take them at 1.35 V. At 1.35 V the class-B rest currents read
+0.033 nA and 7.30 nA for v2 and 1.23 nA and 27.2 nA for v3, and the tracking error is worst
+at 1.35 V in both (v2 stays within 41.2 mV at 1.5 V and 37.6 mV at 1.65 V, track.csv).
 The large-step rows of v3 are given here at all 90 points. The figures of doc/v3.rst for them
 came from 40 of the points, which missed its worst ringing point (63.4 mV against 60.8 mV).
 

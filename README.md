@@ -51,7 +51,7 @@ A command that is not built yet says so and exits with code 2. Its item stands o
 
 `kelsize lut` characterises the core devices with ngspice at the five process corners and at -10, 27 and 85 C, at seven widths from 0.42 um to 20 um because the kit's models do not scale with width, and writes one table for each device, corner and temperature to `build/lut/`, with `summary.csv` beside them. `--resistors` adds the resistance of each named kit resistor at its nominal, high and low corner. Unlike the other commands it keeps the tables of the sweeps that finished when another fails, and it exits with code 3 after listing the deck and log of each failed sweep. A second call builds only the tables that are missing or out of date. `make` runs it, and doc/lut.rst describes the tables and how to read them.
 
-`kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85` runs each bench of `signoff/column_buffer.toml` (the configuration named after the build folder, or `--config`) with `signoff sim` at the five corners, on the extracted netlist unless `--schematic` is given, and prints how many runs of each bench have finished every 10 s. `--vdd` and `--temps` replace the supplies and temperatures of the rows, whose other parameters (loads, supply ramps, output currents) stay. It writes one CSV per bench with every printed figure at every point, `summary.md` with the worst point and margin of each row, beside the budgets of `predictions.json` where `kelsize size` wrote one, and plots, all in `build/bench/column_buffer/`, with signoff's run folders under `runs/`. A failed run, a figure that a deck prints but a run lacks, or a value that is not a number stops the command with an error that names each such point, and no table is written. `--reuse` reads the runs of the last call again without running them. doc/bench.rst gives the outputs and the figures of the v2 block.
+`kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85` runs each bench of `signoff/column_buffer.toml` (the configuration named after the build folder, or `--config`) with `signoff sim` at the five corners, on the extracted netlist unless `--schematic` is given, and prints how many runs of each bench have finished every 10 s. `--vdd` and `--temps` replace the supplies and temperatures of the rows, whose other parameters (loads, supply ramps, output currents) stay, and the rows are judged there as `signoff sim` judges them. It writes one CSV per bench with every printed figure at every point, `summary.md` with the worst point and margin of each row, beside the budgets of `predictions.json` where `kelsize size` wrote one, and plots, all in `build/bench/column_buffer/`, with signoff's run folders under `runs/`. A failed run, a figure that a deck prints but a run lacks, or a value that is not a number stops the command with an error that names each such point, and no table is written. `--reuse` reads the runs of the last call again without running them. doc/bench.rst gives the outputs and the figures of the v2 block.
 
 `kelsize mc --runs 40 --seed 7 --vdd 1.35` (or `make mc`) runs the track, supply and step benches of `signoff/column_buffer_mc.toml` with 40 mismatch samples at tt, 1.35 V and each temperature of the rows, and writes `samples.csv` (every figure of every sample), `summary.md` (mean, sigma, worst sample and misses of the tracking error at both ends and the middle, of both class-B rest currents, of quiescent current and of settling, each against its row, and the offset sigma of each device group beside the sigma of the samples) and histograms to `build/mc/column_buffer/`. `make mc-full` runs 400 samples at all five corners, which takes many CPU hours (doc/timing.rst). Both stay out of CI.
 
