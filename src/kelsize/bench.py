@@ -473,14 +473,20 @@ def write_csv(result, path):
                                  *(f"{figures[name][index]:.6g}" for name in result.figures)])
 
 
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist; build the block with make first")
+    except json.JSONDecodeError as exc:
+        raise BenchError(f"{path} is not valid JSON: {exc}")
+
+
 def load_predictions(build_dir):
     path = Path(build_dir) / "predictions.json"
     if not path.is_file():
         return None
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise BenchError(f"{path} is not valid JSON: {exc}")
+    data = read_json(path)
     kinds = {"points": list, "worst": dict, "class_b_edges": dict}
     if not isinstance(data, dict) or any(not isinstance(data.get(key, kind()), kind) for key, kind in kinds.items()):
         raise BenchError(f"{path} does not hold the tables of kelsize size")

@@ -209,6 +209,14 @@ def pending(args):
     return 2
 
 
+def runs_options(command):
+    """Options that kelsize bench and mc share."""
+    command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
+    command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
+    command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
+    command.add_argument("--no-plots", action="store_true", help="tables and summary only")
+
+
 def parser():
     top = Parser(prog="kelsize", description="Size, netlist and lay out the column_buffer.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -246,11 +254,8 @@ def parser():
     command.add_argument("--vdd", help="comma-separated supplies in V, in place of each row's")
     command.add_argument("--temps", help="comma-separated temperatures in C, in place of each row's")
     command.add_argument("--benches", help="comma-separated benches (default all of the configuration)")
-    command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
-    command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
     command.add_argument("--out", help="output folder (default build/bench/<build folder name>)")
-    command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
-    command.add_argument("--no-plots", action="store_true", help="tables and summary only")
+    runs_options(command)
     command.set_defaults(run=bench)
 
     command = commands.add_parser("mc", help="run the benches under mismatch samples into statistics and plots")
@@ -262,11 +267,8 @@ def parser():
     command.add_argument("--corners", help="comma-separated corners (default tt)")
     command.add_argument("--benches", help="comma-separated benches (default track,supply,step)")
     command.add_argument("--config", help="signoff configuration (default signoff/<build folder name>_mc.toml)")
-    command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
-    command.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
     command.add_argument("--out", help="output folder (default build/mc/<build folder name>)")
-    command.add_argument("--reuse", action="store_true", help="read the runs that the last call left instead of running")
-    command.add_argument("--no-plots", action="store_true", help="tables and summary only")
+    runs_options(command)
     command.set_defaults(run=mc)
 
     command = commands.add_parser("signoff", help="run signoff on the configuration")

@@ -5,13 +5,12 @@ device group."""
 import csv
 import io
 import itertools
-import json
 import math
 from pathlib import Path
 
 from kelsize import mc_plots
-from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, runs_folder, spice_number,
-                           staging_folder, sweep_overrides, worst)
+from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, read_json, runs_folder,
+                           spice_number, staging_folder, sweep_overrides, worst)
 
 BENCHES = ("track", "supply", "step")
 LEVELS = (0.15, 0.75, 1.35)
@@ -136,13 +135,7 @@ def decomposition(build_dir, groups, tables="build/lut"):
     from kelsize.mismatch import MismatchError
     from kelsize.sizing import Point
 
-    sizes_path = Path(build_dir) / "sizes.json"
-    try:
-        sizes = json.loads(sizes_path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{sizes_path} does not exist; build the block with make first")
-    except json.JSONDecodeError as exc:
-        raise BenchError(f"{sizes_path} is not valid JSON: {exc}")
+    sizes = read_json(Path(build_dir) / "sizes.json")
     if v3_edges.applies(sizes):
         return None, "the offset model covers v2 only, and the budgets of v3 are not built yet (kelsize:sizing)"
     found = {}
