@@ -4,7 +4,9 @@ Characterisation with kelsize bench
 ``kelsize bench`` runs the benches of a sign-off configuration at every corner, supply and
 temperature and turns what the runs leave into tables and plots. Running the benches is the
 job of ``signoff sim``, so the command calls it once per bench and reads its output. It does
-not simulate anything itself.
+not simulate anything itself. It reads each run's log and what ``signoff sim`` printed, and
+holds the row values against the ``values.csv`` that signoff sim writes, so both readings of a
+run agree.
 
 .. code-block:: sh
 
@@ -77,6 +79,8 @@ The command stops with one error line that names the bad points, and writes no t
   call), or signoff sim printed a point twice or printed one that has no folder,
 - signoff sim exits with an error or its text lacks the closing line that names the run
   folder, also when ``--reuse`` reads it again.
+- a row value that signoff sim wrote to ``spec/values.csv`` differs from the figure read from
+  the run's log, or the table is missing or does not read.
 
 A missing raw file or vector stops the plots in the same way. A failed call removes nothing,
 so the tables of the last good call stay, and the run folders stay for ``--reuse`` once the

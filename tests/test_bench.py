@@ -650,3 +650,36 @@ def test_a_folder_with_a_bad_value_is_named():
     with pytest.raises(BenchError) as caught:
         bench.parse_point("tt_temp_27.0_vdd_1.5.bak", CORNERS)
     assert "tt_temp_27.0_vdd_1.5.bak" in str(caught.value)
+
+
+# the figures against signoff's own values.csv
+
+def values_csv(out):
+    return out / "runs" / "supply" / "spec" / "values.csv"
+
+
+def test_a_missing_values_table_is_an_error(tmp_path):
+    out = runs_copy(tmp_path)
+    values_csv(out).unlink()
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert "signoff sim left no" in result.stderr
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("quiescent_current,tt temp=27.0 tramp=1u vdd=1.5,3.34688", "quiescent_current,tt temp=27.0 tramp=1u vdd=1.5,3.5",
+     "values.csv gives quiescent_current = [3.5], the log [3.34688]"),
+    ("quiescent_current,tt temp=27.0 tramp=1u vdd=1.5,3.34688", "quiescent_current,tt temp=27.0 tramp=1u vdd=1.5,lots",
+     "does not read"),
+    ("row,where,value", "name,place,figure", "has no row, where and value columns"),
+    ("quiescent_current,tt temp=27.0 tramp=1u vdd=1.5,3.34688", "quiescent_current,ff temp=27.0 tramp=1u vdd=1.5,3.34688",
+     "has values at a point without a run"),
+])
+def test_a_values_table_that_disagrees_or_is_garbled_is_an_error(tmp_path, old, new, words):
+    out = runs_copy(tmp_path)
+    text = values_csv(out).read_text()
+    assert old in text
+    values_csv(out).write_text(text.replace(old, new, 1))
+    result = bench_call(out)
+    assert result.returncode == 1
+    assert words in result.stderr

@@ -777,6 +777,7 @@ def collect(config, benches, runs_root, corners, at, schematic, jobs, reuse, rep
             log.write_text(text)
         finished(text, bench)
         result = read_bench(runs_dir, bench, config.benches[bench], config.corners, text)
+        check_values(runs_dir, bench, config, result)
         labels = {point.label for point in result.runs}
         missing = matches_expected(labels, expected)
         if missing:
@@ -786,6 +787,40 @@ def collect(config, benches, runs_root, corners, at, schematic, jobs, reuse, rep
             raise BenchError(f"{bench}: {len(extra)} runs at points that were not asked for, such as {sorted(extra)[0]}")
         results[bench] = result
     return results
+
+
+def check_values(runs_dir, bench, config, result):
+    """Hold the figures read from the logs against the row values that signoff sim wrote to
+    values.csv, so that the two readings of a run cannot differ unnoticed."""
+    path = Path(runs_dir) / "spec" / "values.csv"
+    if not path.is_file():
+        raise BenchError(f"{bench}: signoff sim left no {path}")
+    rows = {row.name: row for row in config.rows if row.bench == bench}
+    points = {point_key(point): point for point in result.runs}
+    recorded = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise BenchError(f"{path} has no row, where and value columns")
+        for number, record in enumerate(reader, 2):
+            row = rows.get(record["row"])
+            if row is None:
+                raise BenchError(f"{path}:{number}: {record['row']} is not a row of bench {bench}")
+            try:
+                key = label_key((record["where"] or "").replace(" sample ", " sample="))
+                value = float(record["value"])
+            except (BenchError, ValueError, IndexError):
+                raise BenchError(f"{path}:{number} does not read: {','.join(str(item) for item in record.values())}")
+            recorded.setdefault((row.name, key), []).append(value)
+    for (name, key), values in recorded.items():
+        point = points.get(key)
+        if point is None:
+            raise BenchError(f"{path}: row {name} has values at a point without a run ({key[0]} {key[1]})")
+        ours = result.runs[point].get(rows[name].figure, [])
+        agree = len(ours) == len(values) and all(math.isclose(first, second, rel_tol=1e-4, abs_tol=1e-12)
+                                                 for first, second in zip(sorted(ours), sorted(values)))
+        if not agree:
+            raise BenchError(f"{bench} {point.label}: values.csv gives {name} = {values}, the log {ours}")
 
 
 def publish(staging, out_dir):
