@@ -190,3 +190,9 @@ run. From these, a run takes about 9.6 s of CPU for track, 2.7 s for supply and 
 step, so ``make mc-full`` (6000 sample runs of each bench) needs about 29 CPU hours, or about
 3.6 hours on 8 cores at tt speed. That figure is worked out from the measured runs and not
 timed, since make mc-full has not been run whole (signoff/pending, kelsize:mc_full).
+
+The CI run of commit d7f13ce (kelsize bench and kelsize mc) on a clean clone with an empty
+HOME and 8 cores, with nothing else running, took 76 s for make, 120 s for make test (430
+tests) and 474 s for sign-off, 673 s of wall time and 68 CPU minutes (3966 s user and 113 s
+system time from ``/usr/bin/time`` around .ci/run), within the 90 CPU minutes of CI. The
+decks that now write raw files add no time that shows against the earlier runs.
