@@ -412,23 +412,25 @@ def judge(row, entries):
     return {"value": value, "point": point, "index": index, "margin": margin, "met": margin >= 0}
 
 
-def bench_points(config, bench, corners, at):
-    """Labels of the points signoff sim runs for a bench: each non-sample row's sweep at every
-    corner, with --at values in place of the row's."""
+def row_points(rows, at):
+    """Parameter combinations of the rows' sweeps, with --at values in place of the rows'."""
     combos = set()
-    for row in config.rows:
-        if row.bench != bench or row.samples:
-            continue
+    for row in rows:
         sweep = {name: (values if isinstance(values, list) else [values]) for name, values in row.at.items()}
         sweep.update(at)
         names = sorted(sweep)
         for values in itertools.product(*(sweep[name] for name in names)):
             combos.add(tuple(zip(names, (str(value) for value in values))))
+    return combos
+
+
+def bench_points(config, bench, corners, at):
+    """Parameter combinations that signoff sim runs for a bench: each non-sample row's sweep,
+    with --at values in place of the row's."""
+    combos = row_points([row for row in config.rows if row.bench == bench and not row.samples], at)
     if not combos:
         # a bench without rows runs once per corner, at the --at values if any
-        names = sorted(at)
-        for values in itertools.product(*(at[name] for name in names)):
-            combos.add(tuple(zip(names, (str(value) for value in values))))
+        combos = row_points([Row("", bench, "")], at)
     return combos
 
 

@@ -4,13 +4,12 @@ device group."""
 
 import csv
 import io
-import itertools
 import math
 from pathlib import Path
 
 from kelsize import mc_plots
-from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, read_json, runs_folder,
-                           spice_number, staging_folder, sweep_overrides, worst)
+from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, read_json, row_points,
+                           runs_folder, spice_number, staging_folder, sweep_overrides, worst)
 
 BENCHES = ("track", "supply", "step")
 LEVELS = (0.15, 0.75, 1.35)
@@ -258,15 +257,7 @@ def sample_number(seed, index):
 def sample_labels(config, bench, corners, at, runs, seed):
     """Labels of the sample runs that signoff sim makes for a bench: its mismatch rows' points
     with the --at values, one for each sample of the draw."""
-    combos = set()
-    for row in config.rows:
-        if row.bench != bench or not row.samples:
-            continue
-        sweep = {name: (values if isinstance(values, list) else [values]) for name, values in row.at.items()}
-        sweep.update(at)
-        names = sorted(sweep)
-        for values in itertools.product(*(sweep[name] for name in names)):
-            combos.add(tuple(zip(names, (str(value) for value in values))))
+    combos = row_points([row for row in config.rows if row.bench == bench and row.samples], at)
     labels = set()
     for combo in combos:
         for corner in corners:
