@@ -8,12 +8,14 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 KELSIZE = $(PYTHON) -m kelsize
 CELL = column_buffer
-SPEC = specs/$(CELL).toml
-BUILD = build/$(CELL)
+# v2, the block that is laid out and signed off
+SPEC = specs/$(CELL)_v2.toml
+BUILD = build/$(CELL)_v2
 SIZES = $(BUILD)/sizes.json
-# v3 front end, rendered for its schematic runs (doc/v3.rst); not laid out or signed off yet
-SPEC_V3 = specs/$(CELL)_v3.toml
-SIZES_V3 = build/$(CELL)_v3/sizes.json
+# v3, rendered for its schematic runs (doc/v3.rst); not laid out or signed off yet
+SPEC_V3 = specs/$(CELL).toml
+BUILD_V3 = build/$(CELL)
+SIZES_V3 = $(BUILD_V3)/sizes.json
 
 .PHONY: all setup netlist layout lut test signoff bench crossings mc mc-full clean
 
@@ -34,10 +36,10 @@ netlist: $(SIZES) $(SIZES_V3)
 $(SIZES): $(SPEC) templates/$(CELL).spice.j2 $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
 
-# the v3 render also writes predictions.json (peak current and slew of each class-B edge),
-# which reads the tables and the corners of the locked limits
-$(SIZES_V3): $(SPEC_V3) templates/$(CELL)_v3.spice.j2 signoff/$(CELL).limits.toml $(wildcard src/kelsize/*.py) | $(READY) lut
-	$(KELSIZE) size $(SPEC_V3) --out build/$(CELL)_v3
+# v3 is sized from targets: the search reads the tables, the locked limits, the routing file and
+# the pending list, on which every budget that it cannot meet must stand
+$(SIZES_V3): $(SPEC_V3) templates/$(CELL)_v3.spice.j2 signoff/$(CELL).limits.toml signoff/pending specs/$(CELL).routing.toml $(wildcard src/kelsize/*.py) | $(READY) lut
+	$(KELSIZE) size $(SPEC_V3) --out $(BUILD_V3)
 
 layout: netlist
 	$(KELSIZE) layout --sizes $(SIZES) --out build/layout
@@ -52,7 +54,7 @@ test: | $(READY) lut
 signoff: | $(READY)
 	$(KELSIZE) signoff
 
-# characterisation at the 45 points of the locked corners, outside CI (build/bench/column_buffer)
+# characterisation of v2 at the 45 points of the locked corners, outside CI (build/bench/column_buffer_v2)
 bench: netlist layout
 	$(KELSIZE) bench $(BUILD) --vdd 1.35,1.5,1.65 --temps -10,27,85
 
@@ -61,13 +63,13 @@ CROSSINGS = ss_lowrc,ff_highrc,sf_lowrc,sf_highrc,fs_lowrc,fs_highrc
 crossings: netlist layout
 	$(KELSIZE) bench $(BUILD) --config signoff/$(CELL)_crossings.toml --corners $(CROSSINGS) --out build/bench/crossings
 
-# mismatch samples of the extracted block, outside CI (build/mc/column_buffer, doc/mc.rst)
+# mismatch samples of the extracted v2 block, outside CI (build/mc/column_buffer_v2, doc/mc.rst)
 mc: netlist layout
 	$(KELSIZE) mc $(BUILD) --runs 40 --seed 7 --vdd 1.35
 
 # 400 samples at every corner and temperature; many CPU hours, outside CI (doc/timing.rst)
 mc-full: netlist layout
-	$(KELSIZE) mc $(BUILD) --runs 400 --seed 7 --vdd 1.35 --corners tt,ss,ff,sf,fs --out build/mc/$(CELL)_full
+	$(KELSIZE) mc $(BUILD) --runs 400 --seed 7 --vdd 1.35 --corners tt,ss,ff,sf,fs --out build/mc/$(CELL)_v2_full
 
 clean:
 	rm -rf build

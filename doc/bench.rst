@@ -10,13 +10,15 @@ run agree.
 
 .. code-block:: sh
 
-   kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85
-   kelsize bench build/column_buffer_v3 --schematic --benches step,loop -j 4
+   kelsize bench build/column_buffer_v2 --vdd 1.35,1.5,1.65 --temps -10,27,85
+   kelsize bench build/column_buffer --schematic --benches step,loop -j 4
 
-The configuration is ``signoff/<build folder>.toml`` unless ``--config`` names another, and
-its cell's schematic must lie in the build folder. Each bench runs at the points of its rows
-(loads, supply ramps and output currents included) at the five locked corners, or at
-``--corners``. ``--vdd`` and ``--temps`` replace the supplies and temperatures of the rows, so
+The configuration is the one of the build folder unless ``--config`` names another, and its
+cell's schematic must lie in the build folder. v2 in build/column_buffer_v2 takes
+signoff/column_buffer.toml, v3 in build/column_buffer takes signoff/column_buffer_v3.toml,
+and a folder of any other name takes ``signoff/<build folder>.toml``. Each bench runs at the
+points of its rows (loads, supply ramps and output currents included) at the five locked
+corners, or at ``--corners``. ``--vdd`` and ``--temps`` replace the supplies and temperatures of the rows, so
 the track bench, whose rows are taken at 1.35 V, also runs at 1.5 V and 1.65 V. Mismatch
 samples are left out (``kelsize mc`` runs them). The default netlist is the extracted one, as
 sign-off judges it, and ``--schematic`` takes the schematic instead. While a bench runs, the
@@ -89,9 +91,9 @@ cause is found. The tables of a good call replace only the files of the same nam
 Figures at the 45 points
 ------------------------
 
-``make bench`` (``kelsize bench build/column_buffer --vdd 1.35,1.5,1.65 --temps -10,27,85``)
+``make bench`` (``kelsize bench build/column_buffer_v2 --vdd 1.35,1.5,1.65 --temps -10,27,85``)
 ran on 2026-12-25 on the extracted v2 block, and
-``kelsize bench build/column_buffer_v3 --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on
+``kelsize bench build/column_buffer --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on
 the schematic of v3 rev F. The table gives the worst point of each row from the two
 ``summary.md`` files (the track bench was run again once it printed the offsets of
 doc/mc.rst, and the other benches are those of the first run). Every v2 row that sign-off

@@ -30,7 +30,7 @@ rises against the node poles and the phase margin falls.
 The runs are outside CI. ``make crossings`` runs the extracted v2 block through
 ``signoff/column_buffer_crossings.toml``, which includes the sign-off configuration and the
 six corners. v3 rev F ran on its schematic with
-``kelsize bench build/column_buffer_v3 --schematic --config signoff/column_buffer_v3_crossings.toml
+``kelsize bench build/column_buffer --schematic --config signoff/column_buffer_v3_crossings.toml
 --corners ss_lowrc,ff_highrc,sf_lowrc,sf_highrc,fs_lowrc,fs_highrc
 --benches supply,step,loop,track,large_step,loop_loaded --out build/bench/crossings_v3``.
 Both ran on 2026-12-25, all six benches and not only the shortest, since the whole set

@@ -23,7 +23,8 @@ holds it.
        M14) is short (L = 0.5 um) to hold node 1 low, and the comparators take their gates
        from the mirror gates (nw, nz), never from node 1.
      - Row phase_margin at 50, 100 and 200 pF on the extracted block. The sizing test that
-       predicts the ratio comes with sizing as code (pending kelsize:sizing).
+       predicts the ratio came with sizing as code; for v3 the phase margin is held against the
+       loop bench in tests/test_v3_predictions.py (doc/sizing_v3.rst).
    * - R2
      - tracking_mc at tt, 1.35 V, INP near 0.15 V: a 20 um2 p input device alone gives
        2.9 mV of sigma, so 40 samples pass together only about one time in eight.
@@ -75,7 +76,7 @@ holds it.
      - The literal eq. 1 stack spans 12 pA to 5.1 uA over the corners.
      - serious
      - Rail-referenced stacks (MB8R on MN2R, MB7R on MP1R) set the class-AB current.
-     - The eq. 1 study of the sizing report (pending kelsize:sizing) and every row.
+     - The eq. 1 study of the v2 sizing report (doc/sizing.rst) and every row.
    * - R9
      - The quiescent-current count left out the gate stacks and the reference's rise at
        ff, 85 C.
@@ -152,10 +153,9 @@ on the v1 schematic where a bench could show it.
        the mirror gates large. Take 50 pF, A1 = 30 dB and 0.15 uA in MP1 and MN2: a mirror
        pole near 4 Mrad/s leaves about 20 degrees with one pair on.
      - serious
-     - The budget is part of sizing as code, which is not built. Its description on
-       signoff/pending (kelsize:sizing) holds the rule to count every mirror pole with
-       offset-sized gates and comparator loads. The loop bench already sees every pole of
-       the extracted block.
+     - The budget is part of sizing as code. v3 sizing as code (doc/sizing_v3.rst) counts
+       every mirror and folding pole with offset-sized gates and comparator loads. The loop
+       bench already sees every pole of the extracted block.
      - Row phase_margin (29.7 degrees at ff, -10 C, 1.5 V, 50 pF on the v1 block) and the
        sizing test that comes with sizing as code.
    * - S3
@@ -596,7 +596,7 @@ in doc/v3.rst), and ran the step, large_step, track and supply benches with ``si
 --schematic`` at the worst corners, operating points at the points named below, and a
 14-seed mismatch run of the track bench at tt, 85 C, 1.35 V. Its items are G1 to G9; the
 fixes came in revs B to F of doc/v3.rst, and each item's status is on rev F, the sizes of
-specs/column_buffer_v3.toml.
+specs/column_buffer_v3_hand.toml.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +679,7 @@ specs/column_buffer_v3.toml.
      - minor
      - doc/v3.rst, Class-B path, gives each of them by hand. ``kelsize size`` predicts the
        peak current and slew of each edge (predictions.json); the turn-off, the excess near
-       the rails and the settling are not modelled in code.
+       the rails and the settling are now integrated in time by the v3 sizing (doc/sizing_v3.rst).
      - tests/test_v3_edges.py against the step bench at two points; the rest listed under
        kelsize:prediction_tests.
    * - G9

@@ -1,11 +1,11 @@
 Layout of the column buffer
 ===========================
 
-The layout is generated from ``build/column_buffer/sizes.json``. Python plans the floorplan
+The layout is generated from ``build/column_buffer_v2/sizes.json``. Python plans the floorplan
 and the routing and writes a Magic script, and one batch run of Magic draws the devices with
 the PDK's own generators, places and wires them, and writes the GDS::
 
-    kelsize layout --sizes build/column_buffer/sizes.json --out build/layout
+    kelsize layout --sizes build/column_buffer_v2/sizes.json --out build/layout
 
 Magic needs about 4 s for the 152 devices of the v2 netlist (with the class-B lockout),
 which give a block of 51.6 um by 75.6 um (3,899 um2, against the 4,000 um2 limit). The v1

@@ -15,7 +15,7 @@ Sign-off samples only the track bench, so the configuration of kelsize mc
 (``signoff/column_buffer_mc.toml``) adds stretch rows with samples for the supply and step
 benches (``signoff/mc_rows.toml``). They repeat the locked limits of quiescent current and
 settling and gate nothing. ``signoff/column_buffer_v3_mc.toml`` does the same for the v3
-schematic (``kelsize mc build/column_buffer_v3 --schematic``). The runs go to the tt corner at 1.35 V and -10, 27 and 85 C unless
+schematic (``kelsize mc build/column_buffer --schematic``). The runs go to the tt corner at 1.35 V and -10, 27 and 85 C unless
 ``--corners``, ``--vdd`` or ``--temps`` say otherwise, on the extracted netlist unless
 ``--schematic`` is given. The track bench prints the signed OUT - INP at 0.15 V, 0.75 V and
 1.35 V (``offset_lo_mv``, ``offset_mid_mv``, ``offset_hi_mv``) beside the largest
@@ -66,7 +66,8 @@ summing branch     M12/M13                    pfet mirror that sets the top of t
 
 v2 has no comparator copy on the DC path from the input to OUT. Its comparators copy the
 summing sources but only set the class-B gates, so their mismatch moves the class-B rest
-current and not the offset. The offset of v3 is not modelled yet, and the summary says so.
+current and not the offset. For v3 the summary lists instead each matched pair of the v3
+sizing's offset budget (doc/sizing_v3.rst), the sense and hand-over copies among them.
 
 Results on the v2 block
 -----------------------

@@ -1,7 +1,10 @@
 Column buffer sizing
 ====================
 
-The sizes in specs/column_buffer.toml (v1 sizes plus the class-B lockout of v2) were chosen by
+This page covers v2. v3 is sized from targets with no device sizes in its specification
+(doc/sizing_v3.rst).
+
+The sizes in specs/column_buffer_v2.toml (v1 sizes plus the class-B lockout of v2) were chosen by
 hand calculation and then corrected with short ngspice runs of the schematic. ``kelsize size``
 also works out every budget of the block from the device tables at all 45 points, searches
 the sizes that the specification leaves free (see Search), and writes ``predictions.json`` and

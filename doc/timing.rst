@@ -109,7 +109,7 @@ their own and take 25 s to 40 s.
 Sizing budgets
 --------------
 
-`kelsize size specs/column_buffer.toml` evaluates the budgets at 45 points with no simulator,
+`kelsize size specs/column_buffer_v2.toml` evaluates the budgets at 45 points with no simulator,
 one process for each corner and temperature. On 2026-12-24 with 8 cores the evaluation took
 3.9 s and the whole command 4.8 s of wall time. Pinned to two cores with taskset, the
 evaluation took 9.4 s and the whole command 10.5 s, just over the aim of 10 s.
@@ -133,12 +133,28 @@ four values each, the search and the final check at 45 points took 63 s of wall 
 into the two evaluations at every point, not into the candidates, whose results are kept by
 size.
 
+v3 sized from targets
+---------------------
+
+``kelsize size specs/column_buffer.toml`` (doc/sizing_v3.rst) searches 14 free variables of
+the v3 topology against its budgets at seven probe points and then evaluates the choice at
+all 45 points, with two worker processes by default. On 2026-12-25, with nothing else
+running and the command pinned to two cores (``taskset -c 0,1``, timed with
+``/usr/bin/time``), five runs took 8.4 s to 9.5 s of wall time and 14.5 s to 16.3 s of user
+time, inside the aim of 10 s. The time goes into the 216 evaluations of the 27 candidates
+at the probe points and into the final check, whose edges are integrated in time at every
+point (about 0.13 s of CPU a point). Three changes brought it there from 15 s: the device
+tables stay loaded for the whole run and are read by two threads before the workers start,
+a single look-up interpolates plain floats where numpy cost more than the arithmetic, and the
+mirror and folding poles are worked out once for each level rather than again for each
+output current. ``make`` runs it once, and the tests of the v3 sizing (tests/test_v3_*.py)
+add about 20 s to make test, one sizing run among them.
+
 v3 on the schematic
 -------------------
 
-``make`` also renders the v3 netlist (specs/column_buffer_v3.toml), which takes about a
-second, and ``make test`` adds the six tests of tests/test_v3_netlist.py. CI runs nothing
-else of v3.
+``make test`` adds the six tests of tests/test_v3_netlist.py for the hand sizes of rev F.
+CI runs nothing else of v3.
 
 The schematic runs of v3 (doc/v3.rst) with ``signoff sim ... --schematic`` on 2026-12-24, on
 8 cores shared with other runs, took 54 s for the loop bench (405 AC runs, 5 jobs), 35 s for

@@ -7,9 +7,12 @@ stacks) and rebuilds the front end, the loop and the class-B path around it by t
 "Version 3" in "kelsize architecture". The first part of this page is the front end and the
 class-AB loop, built while v3 still had the v2 class-B path with its lockout; the section
 "Class-B path" gives the class-B path that replaced it, with the figures of the whole block
-as it stands now. The template is
-templates/column_buffer_v3.spice.j2 and the hand sizes are in specs/column_buffer_v3.toml.
-``make`` renders it into build/column_buffer_v3/, and signoff/column_buffer_v3.toml serves
+as it stands now. The template is templates/column_buffer_v3.spice.j2 and the specification
+is specs/column_buffer.toml. The hand sizes of rev F are kept in
+specs/column_buffer_v3_hand.toml as the record that the sized v3 is compared with.
+specs/column_buffer.toml now holds targets and no sizes, and the sizing from targets
+(doc/sizing_v3.rst) chooses exactly the sizes of rev F. ``make`` sizes it into
+build/column_buffer/, and signoff/column_buffer_v3.toml serves
 ``signoff sim ... --schematic``. v2 stays the block that CI signs off. Nothing of v3 is laid
 out or extracted yet, so every v3 figure below is from the schematic.
 
@@ -89,7 +92,7 @@ to its count of units, takes gm, VGS and the gate capacitances from the tables a
 currents and at each device's own width, and treats g1p and g1n as one node, since the
 floating pair moves them together. The class-AB current comes from the two translinear
 loops of the floating control with MB7 and MB8 sharing the summing current. These are the
-figures for the sizes of specs/column_buffer_v3.toml at the slowest point (ss, -10 C,
+figures for the sizes of specs/column_buffer_v3_hand.toml at the slowest point (ss, -10 C,
 1.35 V) and the worst point for current (ff, 85 C, 1.65 V). Each is set against the
 schematic, from an operating point of the rendered netlist with INP = OUT = 0.75 V unless
 the row says otherwise, or from the bench named.
@@ -476,7 +479,7 @@ points and loop decks at the named points with the header that sign-off writes.
      - MQ 0.42/4 um (review F5)
      - 45 points, no mismatch: n-pair VDS 152 mV at worst, phase margin 46.7 degrees, loaded
        39.7 degrees (3 of 270 under 40), DC gain 46.4 dB, quiescent current 5.79 uA
-   * - 7 (the sizes of specs/column_buffer_v3.toml)
+   * - 7 (the sizes of specs/column_buffer_v3_hand.toml)
      - MRS 1/2 um (review F7) and the bleed past the hold (review F11)
      - The figures below. The bleed removes the second DC solution: the decks of seed 7 that
        gave 1017 mV and 63.9 uA on attempt 5 give 3.1 mV and 10.5 mV with MP2 under 0.4 nA
@@ -529,7 +532,7 @@ The targets of this step, all on the schematic, against the figures above:
   0.40 nA at worst over the 160 mismatch runs. Attempt 5 without the bleed broke it (63.9 uA
   in one sweep point, review F11).
 * Gate area of 900 um2 or less: missed, 940 um2 (sum of W L over every device of
-  specs/column_buffer_v3.toml, 771 um2 of it in the core devices), of which MCI is 200 um2.
+  specs/column_buffer_v3_hand.toml, 771 um2 of it in the core devices), of which MCI is 200 um2.
 * Rule 1 (the tails carry more than any other group) and rule 2 (overdrive of 0.15 V or more
   at the slowest point): missed (review F6 and F7).
 
@@ -549,7 +552,7 @@ The class-B path of v2 (comparators in weak inversion, a lockout of fourteen dev
 inverter onto each class-B gate) is replaced by a path that follows rule 6 of "Version 3" in
 "kelsize architecture": comparator copies made of the strong-inversion units, no threshold
 after the comparator, and a drive that falls as the error closes. The sizes below are rev F,
-those of specs/column_buffer_v3.toml; the revisions before it are in "Attempts on the
+those of specs/column_buffer_v3_hand.toml; the revisions before it are in "Attempts on the
 class-B path". Every figure in this section is from the schematic, since nothing of v3 is
 laid out yet.
 
@@ -643,10 +646,10 @@ The hand figures hold the larger edge and the sense of each within 33%; the MN1 
 high because MN1 carries its peak with OUT still high and its body lifted, where the table
 is read at VSB = 0 and VDS = 0.6 V.
 
-``kelsize size specs/column_buffer_v3.toml`` writes the same arithmetic as code
-(src/kelsize/v3_edges.py) into predictions.json: the unit, the excess, the peak current and
-the slew of each edge at the 45 points of the settling rows, with the resistor corner of the
-locked limits at each corner. tests/test_v3_edges.py runs the step bench on the rendered
+``kelsize size`` on a v3 specification (specs/column_buffer_v3_hand.toml) writes the same
+arithmetic as code (src/kelsize/v3_edges.py) into predictions.json: the unit, the excess, the
+peak current and the slew of each edge at the 45 points of the settling rows, with the
+resistor corner of the locked limits at each corner. tests/test_v3_edges.py runs the step bench on the rendered
 schematic at tt, 27 C, 1.5 V and at ss, -10 C, 1.35 V and holds each prediction within a
 factor of 1.8 of the simulation, with the stronger edge the same in both, so that a
 prediction off by two or with the edges swapped fails. The same test applies
@@ -795,7 +798,7 @@ rendered netlist run the same way at the points named. Step times are the step b
        1.65 V and most falls overshoot and take longer; phase margin 40.9 degrees, DC gain
        46.9 dB, tracking 6.57 mV, quiescent current 5.70 uA, startup_tracking 7.25 mV.
        Worse than rev D at the worst point of both edges, so not kept
-   * - rev F (the sizes of specs/column_buffer_v3.toml)
+   * - rev F (the sizes of specs/column_buffer_v3_hand.toml)
      - MNCAP as two devices
      - The figures below
 
@@ -803,8 +806,8 @@ Figures of rev F
 ~~~~~~~~~~~~~~~~
 
 Every row that the class-B path touches, and the rows of the front end again, at the worst
-point on the schematic of rev F (the sizes of specs/column_buffer_v3.toml as rendered by
-``make``), from ``signoff sim signoff/column_buffer_v3.toml BENCH --schematic`` run on
+point on the schematic of rev F (the sizes of specs/column_buffer_v3_hand.toml, rendered
+into build/column_buffer), from ``signoff sim signoff/column_buffer_v3.toml BENCH --schematic`` run on
 2026-12-25: step, supply, loop and loop_loaded at all their points, track at the 15 corner
 points and with 40 mismatch samples at tt, 1.35 V (seed 7 at three temperatures, seed 11 at
 -10 C), large_step at every corner with 50 pF and 200 pF, 1.35 V and 1.65 V, -10 C and

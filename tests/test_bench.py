@@ -236,11 +236,18 @@ def test_an_unreadable_configuration_is_refused(tmp_path):
         bench.load_config(tmp_path / "missing.toml")
 
 
+def test_each_build_folder_takes_the_configuration_of_its_block():
+    assert bench.default_config("build/column_buffer_v2") == Path("signoff/column_buffer.toml")
+    assert bench.default_config("build/column_buffer") == Path("signoff/column_buffer_v3.toml")
+    assert bench.default_config("build/column_buffer", "_mc") == Path("signoff/column_buffer_v3_mc.toml")
+    assert bench.default_config("build/other") == Path("signoff/other.toml")
+
+
 # the command on the recorded runs
 
 def test_the_command_writes_the_table_and_the_summary(tmp_path):
     out = runs_copy(tmp_path)
-    result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5", "--temps", "27", "--out", out)
     assert result.returncode == 0, result.stderr
     rows = list(csv.DictReader(open(out / "supply.csv")))
@@ -257,7 +264,7 @@ def test_the_command_writes_the_table_and_the_summary(tmp_path):
 def test_the_command_fails_on_a_spoiled_run_and_writes_nothing(tmp_path):
     out = runs_copy(tmp_path)
     spoil(out, "tt_temp_27.0_tramp_1m_vdd_1.35", "iq_ua = ", "iq_ua = x")
-    result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5", "--temps", "27", "--out", out)
     assert result.returncode == 1
     assert "supply tt temp=27.0 tramp=1m vdd=1.35" in result.stderr
@@ -267,7 +274,7 @@ def test_the_command_fails_on_a_spoiled_run_and_writes_nothing(tmp_path):
 
 def test_the_command_names_points_that_did_not_run(tmp_path):
     out = runs_copy(tmp_path)
-    result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
     assert result.returncode == 1
     assert "supply: no run at 4 of 12 points" in result.stderr and "vdd=1.65" in result.stderr
@@ -276,10 +283,10 @@ def test_the_command_names_points_that_did_not_run(tmp_path):
 @pytest.mark.parametrize("args, words", [
     (["build/nothing_here"], "does not exist"),
     (["build/nothing_here", "--temps", "-10,27,85"], "does not exist"),
-    (["build/column_buffer", "--corners", "nokit"], "corner nokit is not in"),
-    (["build/column_buffer", "--benches", "noise"], "bench noise is not in"),
-    (["build/column_buffer", "--vdd", "1.5V"], "not a comma-separated list"),
-    (["build/column_buffer", "--config", "signoff/nothing.toml"], "does not exist"),
+    (["build/column_buffer_v2", "--corners", "nokit"], "corner nokit is not in"),
+    (["build/column_buffer_v2", "--benches", "noise"], "bench noise is not in"),
+    (["build/column_buffer_v2", "--vdd", "1.5V"], "not a comma-separated list"),
+    (["build/column_buffer_v2", "--config", "signoff/nothing.toml"], "does not exist"),
 ])
 def test_bad_arguments_fail_with_one_line(args, words, tmp_path):
     result = kelsize("bench", *args, "--out", tmp_path / "out")
@@ -294,7 +301,7 @@ def test_a_failing_signoff_sim_is_an_error(tmp_path):
     fake.write_text("#!/bin/sh\necho 'SIGNOFF ERROR: broken configuration'\nexit 2\n")
     fake.chmod(0o755)
     env = dict(os.environ, PATH=f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    result = kelsize("bench", "build/column_buffer", "--benches", "supply", "--corners", "tt", "--schematic",
+    result = kelsize("bench", "build/column_buffer_v2", "--benches", "supply", "--corners", "tt", "--schematic",
                      "--out", tmp_path / "out", env=env)
     assert result.returncode == 1
     assert "signoff sim supply exited with 2" in result.stderr
@@ -306,7 +313,7 @@ def test_a_signoff_sim_that_stops_early_is_an_error(tmp_path):
     fake.write_text("#!/bin/sh\necho 'half a line'\nexit 0\n")
     fake.chmod(0o755)
     env = dict(os.environ, PATH=f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    result = kelsize("bench", "build/column_buffer", "--benches", "supply", "--corners", "tt", "--schematic",
+    result = kelsize("bench", "build/column_buffer_v2", "--benches", "supply", "--corners", "tt", "--schematic",
                      "--out", tmp_path / "out", env=env)
     assert result.returncode == 1
     assert "did not finish" in result.stderr
@@ -479,7 +486,7 @@ def test_a_call_leaves_files_it_does_not_write(tmp_path):
     out = runs_copy(tmp_path)
     (out / "notes.csv").write_text("kept\n")
     (out / "supply.csv").write_text("stale\n")
-    result = kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
     assert result.returncode == 1
     # a failed call writes nothing and removes nothing
@@ -490,7 +497,7 @@ def test_a_call_leaves_files_it_does_not_write(tmp_path):
 # cases from a probe of the reader
 
 def bench_call(out, *extra):
-    return kelsize("bench", "build/column_buffer", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    return kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
                    "--vdd", "1.35,1.5", "--temps", "27", "--no-plots", "--out", out, *extra)
 
 
@@ -596,7 +603,7 @@ def test_malformed_predictions_are_an_error(tmp_path, text):
 def test_an_output_folder_that_is_a_file_is_an_error(tmp_path):
     target = tmp_path / "file"
     target.write_text("x")
-    result = kelsize("bench", "build/column_buffer", "--out", target)
+    result = kelsize("bench", "build/column_buffer_v2", "--out", target)
     assert result.returncode == 1
     assert "is a file, not a folder" in result.stderr
 
@@ -629,7 +636,7 @@ def test_a_file_included_twice_is_read_once(tmp_path):
                                          (["--benches", ","], "--benches names nothing"),
                                          (["--vdd", ""], "--vdd gives no value")])
 def test_an_empty_list_option_is_an_error(args, words):
-    result = kelsize("bench", "build/column_buffer", *args)
+    result = kelsize("bench", "build/column_buffer_v2", *args)
     assert result.returncode == 1
     assert words in result.stderr
 

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests/cases")
-SPEC = Path("specs/column_buffer.toml")
+SPEC = Path("specs/column_buffer_v2.toml")
 
 
 def kelsize(*args, env=None):

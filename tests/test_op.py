@@ -45,7 +45,7 @@ def operating_point(tmp_path_factory):
 
 def run_deck(folder, deck, names):
     """Run a deck on the rendered schematic and return the figures it echoes."""
-    spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
+    spec = load(os.path.join(ROOT, "specs", "column_buffer_v2.toml"))
     netlist.write(folder, netlist.build(spec))
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     (folder / "run.sp").write_text(deck.format(lib=lib))
@@ -73,7 +73,7 @@ def model():
 
     if not (ROOT_PATH / "build" / "lut" / "res_xhigh_po_0p35" / "nom.npz").is_file():
         pytest.fail("the tables are not built; run make first")
-    spec = load(os.path.join(ROOT, "specs", "column_buffer.toml"))
+    spec = load(os.path.join(ROOT, "specs", "column_buffer_v2.toml"))
     sizes = json.loads(netlist.build(spec)["sizes.json"])
     buffer = ColumnBuffer(sizes, Point("tt", 27.0, 1.5), root=ROOT_PATH / "build" / "lut")
     return buffer, buffer.bias(0.75)

@@ -12,7 +12,7 @@ from kelsize.buffer_model import Point
 from kelsize.spec import SpecError, load
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = ROOT / "specs" / "column_buffer.toml"
+SPEC = ROOT / "specs" / "column_buffer_v2.toml"
 POINTS = [Point("tt", 27.0, 1.5), Point("ss", -10.0, 1.35), Point("ff", 85.0, 1.65)]
 
 

@@ -10,7 +10,7 @@ from kelsize.cli import main
 from kelsize.spec import SpecError, load
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = "specs/column_buffer.toml"
+SPEC = "specs/column_buffer_v2.toml"
 PORTS = ["VDD", "VSS", "VDDB", "VSSB", "INP", "INN", "OUT"]
 CORE_MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 
@@ -122,3 +122,19 @@ def test_count_repeats_the_instance(tmp_path):
     assert [line.split()[0] for line in lines] == ["XM1", "XM1_2", "XM1_3"]
     table = json.loads(files["sizes.json"])
     assert [entry["device"] for entry in table["devices"]] == ["M1"] * 3
+
+
+def test_default_out_is_named_after_the_spec_file(tmp_path, monkeypatch):
+    # the cell is column_buffer in both spec files, so only the file name tells the folders apart
+    template = tmp_path / "pair.spice.j2"
+    template.write_text('.subckt column_buffer A B\n{{ inst("M1", "A B B B") }}\n.ends column_buffer\n')
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "specs" / "column_buffer_v2.toml").write_text(
+        f'cell = "column_buffer"\nkit = "sky130A"\ntemplate = "{template}"\nports = ["A", "B"]\n'
+        '[devices.M1]\nmodel = "nfet_01v8_lvt"\nw = 1\nl = 1\n'
+    )
+    monkeypatch.chdir(tmp_path)
+    assert main(["size", "specs/column_buffer_v2.toml"]) == 0
+    assert (tmp_path / "build" / "column_buffer_v2" / "column_buffer.spice").is_file()
+    assert (tmp_path / "build" / "column_buffer_v2" / "sizes.json").is_file()
+    assert not (tmp_path / "build" / "column_buffer").exists()

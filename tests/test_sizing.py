@@ -13,7 +13,7 @@ from kelsize.buffer_model import ColumnBuffer, ModelError, Point
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SPEC = ROOT / "specs" / "column_buffer.toml"
+SPEC = ROOT / "specs" / "column_buffer_v2.toml"
 TABLES = ROOT / "build" / "lut"
 
 

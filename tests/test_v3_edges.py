@@ -15,7 +15,7 @@ from kelsize.cli import main
 from kelsize.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = ROOT / "specs" / "column_buffer_v3.toml"
+SPEC = ROOT / "specs" / "column_buffer_v3_hand.toml"
 LUT = ROOT / "build" / "lut"
 QUARTER = ROOT / "tests" / "cases" / "v3_faults" / "quarter_mn1.patch"
 
@@ -101,7 +101,7 @@ def test_size_writes_the_edges_at_the_settling_points(tmp_path):
 
 
 def test_v2_gets_no_class_b_edges(tmp_path):
-    sizes = sizes_of(ROOT / "specs" / "column_buffer.toml")
+    sizes = sizes_of(ROOT / "specs" / "column_buffer_v2.toml")
     assert not v3_edges.applies(sizes)
 
 

@@ -6,7 +6,7 @@ import pytest
 from kelsize.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = "specs/column_buffer_v3.toml"
+SPEC = "specs/column_buffer_v3_hand.toml"
 CORE_MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 
 

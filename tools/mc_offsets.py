@@ -2,7 +2,7 @@
 """Cut the signed offset of each mismatch sample at one corner, supply and temperature out of
 the samples.csv of kelsize mc, for tests/cases/mc_offsets_tt_27.csv.
 
-    tools/mc_offsets.py build/mc/column_buffer/samples.csv tt 1.35 27 "kelsize mc --runs 40 --seed 7 --vdd 1.35"
+    tools/mc_offsets.py build/mc/column_buffer_v2/samples.csv tt 1.35 27 "kelsize mc --runs 40 --seed 7 --vdd 1.35"
 """
 
 import argparse

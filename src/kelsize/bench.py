@@ -28,6 +28,12 @@ ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*)\s*=', re.M)
 POINT_LINE = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*)( mismatch)?: (.*)$")
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*$")
 
+# Build folders take the name of the spec file and sign-off configurations the name of the block,
+# and for column_buffer the two differ. v2 is built into build/column_buffer_v2 and judged by
+# signoff/column_buffer.toml, and v3 is built into build/column_buffer and judged by
+# signoff/column_buffer_v3.toml. Any other folder takes the configuration of its own name.
+CONFIGURATIONS = {"column_buffer_v2": "column_buffer", "column_buffer": "column_buffer_v3"}
+
 # predicted figures (predictions.json) against the benches' figures: bench, figure, the sense
 # in which it is worst, and the points it stands for
 PREDICTED = {
@@ -156,6 +162,13 @@ def _read_toml(path, ancestors, read):
     for name in include:
         tables.extend(_read_toml(name, ancestors | {path}, read))
     return tables
+
+
+def default_config(build_dir, suffix=""):
+    """The sign-off configuration of a build folder, such as signoff/column_buffer.toml for
+    build/column_buffer_v2, or with a suffix signoff/column_buffer_mc.toml."""
+    name = Path(build_dir).name
+    return Path("signoff") / f"{CONFIGURATIONS.get(name, name)}{suffix}.toml"
 
 
 def load_config(path):
@@ -843,7 +856,7 @@ def staging_folder(out_dir):
 def characterise(build_dir, config_path=None, corners=CORNERS, vdd=None, temps=None, benches=None, schematic=False,
                  jobs=None, out=None, reuse=False, plots=True, report=print):
     build_dir = Path(build_dir)
-    config_path = Path(config_path) if config_path else Path("signoff") / f"{build_dir.name}.toml"
+    config_path = Path(config_path) if config_path else default_config(build_dir)
     names = list(benches) if benches else list(load_config(config_path).benches)
     config = open_config(build_dir, config_path, corners, names, schematic, reuse)
     at = sweep_overrides(vdd, temps)

@@ -25,14 +25,17 @@ class Parser(argparse.ArgumentParser):
 
 
 def size(args):
-    from kelsize import sizing
+    from kelsize import sizing, v3_sizing
 
-    spec = load(args.spec)
-    targets = sizing.load_targets(spec.path)
-    files = netlist.build(spec) if targets is None else sizing.size(spec, targets)
-    if targets is None:
-        files.update(class_b_predictions(files))
-    out_dir = Path(args.out) if args.out else Path("build") / spec.cell
+    if v3_sizing.is_v3(args.spec):
+        files = v3_sizing.size(args.spec, jobs=args.jobs)
+    else:
+        spec = load(args.spec)
+        targets = sizing.load_targets(spec.path)
+        files = netlist.build(spec) if targets is None else sizing.size(spec, targets)
+        if targets is None:
+            files.update(class_b_predictions(files))
+    out_dir = Path(args.out) if args.out else Path("build") / Path(args.spec).stem
     try:
         netlist.write(out_dir, files)
     except OSError as exc:
@@ -209,6 +212,16 @@ def pending(args):
     return 2
 
 
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} must be at least 1")
+    return value
+
+
 def runs_options(command):
     """Options that kelsize bench and mc share."""
     command.add_argument("--schematic", action="store_true", help="the schematic netlist (default extracted)")
@@ -223,11 +236,13 @@ def parser():
 
     command = commands.add_parser("size", help="render the netlist and sizes.json from a spec")
     command.add_argument("spec", help="specification TOML, such as specs/column_buffer.toml")
-    command.add_argument("--out", help="output directory (default build/<cell>)")
+    command.add_argument("--out", help="output directory (default build/<spec file name without .toml>)")
+    command.add_argument("-j", "--jobs", type=positive, default=2,
+                         help="worker processes of a search from targets (default 2)")
     command.set_defaults(run=size)
 
     command = commands.add_parser("layout", help="draw the layout from sizes.json")
-    command.add_argument("--sizes", default="build/column_buffer/sizes.json")
+    command.add_argument("--sizes", default="build/column_buffer_v2/sizes.json")
     command.add_argument("--out", default="build/layout")
     command.set_defaults(run=layout)
 
@@ -248,8 +263,9 @@ def parser():
     command.set_defaults(run=lut)
 
     command = commands.add_parser("bench", help="run the benches over corners into tables and plots")
-    command.add_argument("build", help="build folder of the block, such as build/column_buffer")
-    command.add_argument("--config", help="signoff configuration (default signoff/<build folder name>.toml)")
+    command.add_argument("build", help="build folder of the block, such as build/column_buffer_v2")
+    command.add_argument("--config", help="signoff configuration (default the build folder's, "
+                                          "signoff/column_buffer.toml for build/column_buffer_v2)")
     command.add_argument("--corners", help="comma-separated corners of the configuration (default tt,ss,ff,sf,fs)")
     command.add_argument("--vdd", help="comma-separated supplies in V, in place of each row's")
     command.add_argument("--temps", help="comma-separated temperatures in C, in place of each row's")
@@ -259,14 +275,16 @@ def parser():
     command.set_defaults(run=bench)
 
     command = commands.add_parser("mc", help="run the benches under mismatch samples into statistics and plots")
-    command.add_argument("build", nargs="?", default="build/column_buffer", help="build folder (default build/column_buffer)")
+    command.add_argument("build", nargs="?", default="build/column_buffer_v2",
+                         help="build folder (default build/column_buffer_v2)")
     command.add_argument("--runs", type=int, default=40, help="mismatch samples at each point (default 40)")
     command.add_argument("--seed", type=int, default=7, help="seed of the draw (default 7)")
     command.add_argument("--vdd", default="1.35", help="comma-separated supplies in V (default 1.35)")
     command.add_argument("--temps", help="comma-separated temperatures in C (default the rows', -10,27,85)")
     command.add_argument("--corners", help="comma-separated corners (default tt)")
     command.add_argument("--benches", help="comma-separated benches (default track,supply,step)")
-    command.add_argument("--config", help="signoff configuration (default signoff/<build folder name>_mc.toml)")
+    command.add_argument("--config", help="signoff configuration (default the build folder's with _mc, "
+                                          "signoff/column_buffer_mc.toml for build/column_buffer_v2)")
     command.add_argument("--out", help="output folder (default build/mc/<build folder name>)")
     runs_options(command)
     command.set_defaults(run=mc)

@@ -631,7 +631,7 @@ def build(sizes_path, out_dir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kelsize layout", description=__doc__.splitlines()[0])
-    parser.add_argument("--sizes", default="build/column_buffer/sizes.json")
+    parser.add_argument("--sizes", default="build/column_buffer_v2/sizes.json")
     parser.add_argument("--out", default="build/layout")
     args = parser.parse_args(argv)
     try:

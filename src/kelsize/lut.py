@@ -1,5 +1,6 @@
 """Reading the device look-up tables written by `kelsize lut`."""
 
+import math
 from bisect import bisect_right
 from pathlib import Path
 
@@ -14,6 +15,9 @@ CURRENT_FLOOR = 1e-30
 
 # Width that a look-up without w reads, where the table has it
 REFERENCE_WIDTH = 5.0
+
+# Rows of one quantity along VGS kept per table
+ROW_CACHE = 200000
 
 # Tolerance on the grid edges, so that 1.8 read back from a float sweep stays inside
 EDGE = 1e-9
@@ -60,6 +64,10 @@ class Table:
         self._log_l = np.log(self.axes["l"])
         self._inverse_w = 1.0 / self.widths
         # plain lists for the scalar searches of _curve, which numpy makes slow
+        self._rows = {}
+        self._lists = {}
+        self._vgs_list = list(map(float, self.axes["vgs"]))
+        self._bounds = {name: (float(axis[0]), float(axis[-1])) for name, axis in self.axes.items()}
         self._search_grids = [list(map(float, grid)) for grid in
                               (self._inverse_w[::-1], self._log_l, self.axes["vsb"], self.axes["vds"])]
 
@@ -68,14 +76,15 @@ class Table:
 
     # bounds
     def check(self, name, value):
-        axis = self.axes[name]
-        label, unit = AXIS_LABELS[name]
-        if not np.isfinite(value) or value < axis[0] - EDGE or value > axis[-1] + EDGE:
+        low, high = self._bounds[name]
+        value = float(value)
+        if not low - EDGE <= value <= high + EDGE:
+            label, unit = AXIS_LABELS[name]
             raise LookupError(
-                f"{label} = {value:g} {unit} is outside {axis[0]:g}..{axis[-1]:g} {unit}"
+                f"{label} = {value:g} {unit} is outside {low:g}..{high:g} {unit}"
                 f" of {self.path}"
             )
-        return min(max(float(value), float(axis[0])), float(axis[-1]))
+        return min(max(value, low), high)
 
     def check_width(self, w):
         if w is None:
@@ -86,9 +95,8 @@ class Table:
         return min(max(float(w), float(low)), float(high))
 
     def _point(self, vgs, vds, vsb, l):
-        values = [self.check(name, value) for name, value in zip(AXES, (l, vsb, vds, vgs))]
-        values[0] = np.log(values[0])
-        return np.array(values)
+        check = self.check
+        return (math.log(check("l", l)), check("vsb", vsb), check("vds", vds), check("vgs", vgs))
 
     def _bias(self, vgs, gm_id, vds, vsb, l, w):
         if (vgs is None) == (gm_id is None):
@@ -114,6 +122,16 @@ class Table:
 
     # inversion along VGS
     def _curve(self, name, vds, vsb, l, w=None):
+        # A sizing asks for the same row many times, so rows are kept, up to a bound
+        key = (name, vds, vsb, l, w)
+        row = self._rows.get(key)
+        if row is None:
+            if len(self._rows) > ROW_CACHE:
+                self._rows.clear()
+            row = self._rows[key] = self._row(name, vds, vsb, l, w)
+        return row
+
+    def _row(self, name, vds, vsb, l, w=None):
         # Multilinear in 1/W, log L, VSB and VDS, for a whole VGS row at once
         width = self.check_width(w)
         base = self._point(self.axes["vgs"][0], vds, vsb, l)
@@ -137,8 +155,22 @@ class Table:
         return self.axes["vgs"], values
 
     def _at(self, name, point, w):
-        grid, curve = self._curve(name, point[2], point[1], float(np.exp(point[0])), w)
-        return float(np.interp(point[3], grid, curve))
+        # the same linear interpolation as np.interp, on plain floats, since a sizing makes
+        # millions of these single look-ups
+        key = (name, point[2], point[1], math.exp(point[0]), w)
+        values = self._lists.get(key)
+        if values is None:
+            if len(self._lists) > ROW_CACHE:
+                self._lists.clear()
+            values = self._lists[key] = self._curve(*key)[1].tolist()
+        grid, x = self._vgs_list, point[3]
+        if x <= grid[0]:
+            return values[0]
+        if x >= grid[-1]:
+            return values[-1]
+        index = bisect_right(grid, x) - 1
+        share = (x - grid[index]) / (grid[index + 1] - grid[index])
+        return values[index] + share * (values[index + 1] - values[index])
 
     def gm_id_curve(self, vds, vsb, l, w=None):
         return self._curve("gm_id", vds, vsb, l, w)

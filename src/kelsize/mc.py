@@ -8,8 +8,8 @@ import math
 from pathlib import Path
 
 from kelsize import mc_plots
-from kelsize.bench import (BenchError, collect, expected_labels, open_config, publish, read_json, row_points,
-                           runs_folder, spice_number, staging_folder, sweep_overrides, worst)
+from kelsize.bench import (BenchError, collect, default_config, expected_labels, open_config, publish, read_json,
+                           row_points, runs_folder, spice_number, staging_folder, sweep_overrides, worst)
 
 BENCHES = ("track", "supply", "step")
 LEVELS = (0.15, 0.75, 1.35)
@@ -134,15 +134,23 @@ def decomposition(build_dir, groups, tables="build/lut"):
     from kelsize.mismatch import MismatchError
     from kelsize.sizing import Point
 
+    from kelsize.v3_model import V3Buffer
+
     sizes = read_json(Path(build_dir) / "sizes.json")
-    if v3_edges.applies(sizes):
-        return None, "the offset model covers v2 only, and the budgets of v3 are not built yet (kelsize:sizing)"
+    v3 = v3_edges.applies(sizes)
     found = {}
     for corner, vdd, temp in groups:
+        point = Point(corner, float(temp), float(vdd))
         try:
-            model = ColumnBuffer(sizes, Point(corner, float(temp), float(vdd)), root=tables)
-            found[corner, vdd, temp] = {level: {name: value * 1e3 for name, value in model.offset_groups(level).items()}
-                                        for level in LEVELS}
+            if v3:
+                # v3 has one term for each matched pair of its sizing budget
+                model = V3Buffer(sizes, point, root=tables)
+                found[corner, vdd, temp] = {level: {name: value * 1e3 for name, value in model.offset_terms(level).items()}
+                                            for level in LEVELS}
+            else:
+                model = ColumnBuffer(sizes, point, root=tables)
+                found[corner, vdd, temp] = {level: {name: value * 1e3 for name, value in model.offset_groups(level).items()}
+                                            for level in LEVELS}
         except (ModelError, LookupError, MismatchError) as exc:
             raise BenchError(f"offset model at {corner}, {vdd:g} V, {temp:g} C: {exc}")
     return found, None
@@ -219,9 +227,9 @@ def characterise(build_dir, config_path=None, runs=40, seed=7, vdd=(1.35,), temp
     if runs < 2:
         raise BenchError(f"--runs must be 2 or more for a sigma, not {runs}")
     if config_path is None:
-        config_path = Path("signoff") / f"{build_dir.name}_mc.toml"
+        config_path = default_config(build_dir, "_mc")
         if not config_path.is_file():
-            config_path = Path("signoff") / f"{build_dir.name}.toml"
+            config_path = default_config(build_dir)
     config = open_config(build_dir, config_path, corners, benches, schematic, reuse)
     sampled = {row.bench for row in config.rows if row.samples}
     unsampled = [bench for bench in benches if bench not in sampled]

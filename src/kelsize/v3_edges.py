@@ -15,9 +15,8 @@ current at the same gate) that MN1 mirrors; the pull-up excess flows into MD2, M
 into MDP2, and MP2 mirrors that. The peak current of each edge is MN1's or MP2's at half the
 supply across it, and the slew is that current over the load.
 
-Settling is not predicted: near a rail the folding sources cut the excess, and the chains
-turn off late, neither of which this model holds (doc/v3.rst, Why the settling rows are out
-of reach).
+Settling is not predicted here: near a rail the folding sources cut the excess, and the
+chains turn off late. The v3 sizing integrates both edges in time (kelsize.v3_model).
 """
 
 from kelsize.buffer_model import ColumnBuffer, ModelError, Point, parts_from_sizes
@@ -58,7 +57,8 @@ def edges(sizes, point, load=STEP_LOAD, root="build/lut"):
     if not load > 0:
         raise ModelError(f"the load must be positive, not {load!r} F")
     parts = parts_from_sizes(sizes)
-    fall_units, rise_units = excess_units(parts)
+    # refuses a block without the chain devices before any look-up
+    excess_units(parts)
     block = ColumnBuffer(sizes, point, root=root)
     dev, vdd = block.dev, point.vdd
 
@@ -68,6 +68,14 @@ def edges(sizes, point, load=STEP_LOAD, root="build/lut"):
     unit = source / parts["MBP"].count
 
     result = {"unit_na": unit * 1e9}
+    result.update(peaks(dev, parts, unit, vdd, load))
+    return result
+
+
+def peaks(dev, parts, unit, vdd, load):
+    """Excess, peak current and slew of each edge from the unit current (A) on the devices dev."""
+    fall_units, rise_units = excess_units(parts)
+    result = {}
     # falling edge: the stack on gn, then MN1
     excess = fall_units * unit
     if not excess > 0:

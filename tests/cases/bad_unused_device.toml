@@ -1,4 +1,4 @@
-# Appended to specs/column_buffer.toml: a device the template never places
+# Appended to specs/column_buffer_v2.toml: a device the template never places
 [devices.MX1]
 model = "nfet_01v8_lvt"
 w = 1.0
