@@ -212,3 +212,9 @@ HOME and 8 cores, with nothing else running, took 76 s for make, 120 s for make 
 tests) and 474 s for sign-off, 673 s of wall time and 68 CPU minutes (3966 s user and 113 s
 system time from ``/usr/bin/time`` around .ci/run), within the 90 CPU minutes of CI. The
 decks that now write raw files add no time that shows against the earlier runs.
+
+The CI run of commit 03a45e0 (sizing as code for v3) on a clean clone with an empty HOME and
+8 cores, with nothing else running, took 68 s for make (the v3 sizing among it), 106 s for
+make test (563 tests passed, 4 listed misses) and 467 s for sign-off, 643 s of wall time and
+65 CPU minutes (3802 s user and 109 s system time from ``/usr/bin/time`` around .ci/run),
+within the 90 CPU minutes of CI.
