@@ -215,6 +215,11 @@ class V3Buffer(ColumnBuffer):
         self.vbj = dev.vgs("MR", self.pcopy("MRS", vdd - 0.6), 0.6)
         self.vbj = dev.vgs("MR", self.pcopy("MRS", vdd - self.vbj), self.vbj)
 
+    def diode_vgs(self, name, current):
+        """Gate voltage of a diode, read again at its own drain voltage."""
+        vgs = self.dev.vgs(name, current, 0.5)
+        return self.dev.vgs(name, current, vgs)
+
     def vgs_floor(self, name, current, vds, vsb=0.0):
         """VGS at current, or at the device's own leakage where the current is less."""
         least = 1.02 * self.dev.current(name, 0.0, vds, vsb)
@@ -348,16 +353,14 @@ class V3Buffer(ColumnBuffer):
         # a switch that passes no more than the pair's own leakage leaves the n pair off
         leak = 2.02 * dev.current("M1", 0.0, 0.4, vsb=0.0)
         if cur["MSD"] > max(1e-3 * cur["MB5"], 2 * leak):
-            v_ns = dev.vgs("MSD", cur["MSD"], 0.5)
-            v_ns = dev.vgs("MSD", cur["MSD"], v_ns)
+            v_ns = self.diode_vgs("MSD", cur["MSD"])
             tn = 0.3
             for _ in range(3):
                 full = dev.current("MB6", v_ns, max(tn, VDS_FLOOR))
                 tn = max(level - dev.vgs("M1", max(full / 2, leak), 0.4, vsb=max(tn, 0.0)), 0.0)
             cur["MB6"] = dev.current("MB6", v_ns, max(tn, VDS_FLOOR))
             cur["MSC"] = cur["MSE"] = dev.current("MSC", v_ns, 0.6)
-            v_se = dev.vgs("MSE", cur["MSC"], 0.5)
-            v_se = dev.vgs("MSE", cur["MSC"], v_se)
+            v_se = self.diode_vgs("MSE", cur["MSC"])
             cur["MSI1"] = cur["MSI2"] = dev.current("MSI1", v_se, vdd - 0.5)
             node["tn"], node["ns"] = tn, v_ns
         else:
@@ -366,22 +369,18 @@ class V3Buffer(ColumnBuffer):
         cur["M1"] = cur["M2"] = cur["MB6"] / 2
 
         # folding: na sits VSG(MK1) above vbk, pa VGS(MJ1) below vbj
-        for source, cascode, pair, name in (("MF1", "MK1", "M1", "na"), ("MF2", "MK2", "M2", "nbx")):
-            vsd = 0.2
+        # each source's drop from its rail: the gate of its cascode less that cascode's VGS
+        folds = ((True, self.pu, self.vbk, "MF1", "MK1", "M1", "na"), (True, self.pu, self.vbk, "MF2", "MK2", "M2", "nbx"),
+                 (False, self.nu, self.vbj, "MG1", "MJ1", "M3", "pa"),
+                 (False, self.nu, self.vbj, "MG2", "MJ2", "M4", "pbx"))
+        for top, copy, bias, source, cascode, pair, name in folds:
+            drop = 0.2
             for _ in range(3):
-                through = max(self.pu(source, vsd) - cur[pair], 1e-12)
-                vsd = max(self.vbk - self.vgs_floor(cascode, through, 0.4, vsb=vsd), VDS_FLOOR)
-            cur[source] = self.pu(source, vsd)
+                through = max(copy(source, drop) - cur[pair], 1e-12)
+                drop = max(bias - self.vgs_floor(cascode, through, 0.4, vsb=drop), VDS_FLOOR)
+            cur[source] = copy(source, drop)
             cur[cascode] = max(cur[source] - cur[pair], 0.0)
-            node[name] = vdd - vsd
-        for sink, cascode, pair, name in (("MG1", "MJ1", "M3", "pa"), ("MG2", "MJ2", "M4", "pbx")):
-            vds = 0.2
-            for _ in range(3):
-                through = max(self.nu(sink, vds) - cur[pair], 1e-12)
-                vds = max(self.vbj - self.vgs_floor(cascode, through, 0.4, vsb=vds), VDS_FLOOR)
-            cur[sink] = self.nu(sink, vds)
-            cur[cascode] = max(cur[sink] - cur[pair], 0.0)
-            node[name] = vds
+            node[name] = vdd - drop if top else drop
 
         # summing diodes and the cross mirror
         cur["M9"] = cur["MK1"] - cur["MJ1"] + cur["MSI1"]
@@ -389,22 +388,18 @@ class V3Buffer(ColumnBuffer):
         for name in ("M9", "M10"):
             if cur[name] <= 0:
                 raise ModelError(f"{name} carries no current at {self.point}, level {level:g} V")
-        node["ny"] = dev.vgs("M9", cur["M9"], 0.5)
-        node["ny"] = dev.vgs("M9", cur["M9"], node["ny"])
-        node["nz"] = dev.vgs("M10", cur["M10"], 0.5)
-        node["nz"] = dev.vgs("M10", cur["M10"], node["nz"])
+        node["ny"] = self.diode_vgs("M9", cur["M9"])
+        node["nz"] = self.diode_vgs("M10", cur["M10"])
         xm = max(self.v_stack_n - dev.vgs("M11C", cur["M9"], 0.5, vsb=0.2), VDS_FLOOR)
         cur["M11"] = cur["M12"] = dev.current("M11", node["ny"], xm)
-        node["nw"] = dev.vgs("M12", cur["M12"], 0.5)
-        node["nw"] = dev.vgs("M12", cur["M12"], node["nw"])
+        node["nw"] = self.diode_vgs("M12", cur["M12"])
 
         self._class_ab(op)
 
         # comparators and their copies: the copy that loses sets the branch current
         vsg_p, vgs_n = node["g1p"], node["g1n"]
         cur["MZ"] = dev.current("MZ", node["nz"], 0.6)
-        node["nzp"] = dev.vgs("MZD", cur["MZ"], 0.5)
-        node["nzp"] = dev.vgs("MZD", cur["MZ"], node["nzp"])
+        node["nzp"] = self.diode_vgs("MZD", cur["MZ"])
         cur["MC1"] = dev.current("MC1", node["nw"], 0.5)
         cur["MC2"] = dev.current("MC2", node["nz"], 0.5)
         cur["MC3"] = dev.current("MC3", node["nzp"], 0.5)
