@@ -1,5 +1,5 @@
-Supply ramp and rest current of the column buffer, INP resting at 0.75 V, 0.15 V and 1.35 V
-.param vdd=1.5 tramp=1m
+Supply ramp and rest current of the column buffer into {cload}, INP resting at 0.75 V, 0.15 V and 1.35 V
+.param vdd=1.5 tramp=1m cload=100p
 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vddb vddb_src 0 pwl(0 0 {tramp} {vdd})
@@ -7,7 +7,7 @@ Vmeasp vddb_src vddb 0
 Vsssb vssb 0 0
 Vin inp 0 pwl(0 0.75 {tramp+100u} 0.75 {tramp+100.01u} 0.15 {tramp+140u} 0.15 {tramp+140.01u} 1.35 {tramp+180u} 1.35)
 xdut vdd 0 vddb vssb inp out out column_buffer
-Cload out 0 100p
+Cload out 0 {cload}
 
 * Three rests, each read over its last 5 us: the first lasts 100 us after the end of the
 * ramp, so that a reference that starts late still has time, and the next two 40 us each.

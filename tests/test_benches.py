@@ -284,7 +284,7 @@ def test_supply_class_b_current_out_of_vssb_reads_negative(tmp_path):
     assert close(values["classb_n_na"][0], -12, 0.01), values["classb_n_na"]
 
 
-@pytest.mark.parametrize("bench", ["step", "large_step", "step_pair", "ramp", "supply"])
+@pytest.mark.parametrize("bench", ["step", "large_step", "step_pair", "ramp", "supply", "rest"])
 def test_missing_cell_stops_the_bench(tmp_path, bench):
     values, errors, code = run_bench(tmp_path, bench, None, netlist_text="* no cell here\n")
     assert errors and code != 0
@@ -328,3 +328,40 @@ def test_ringing_stub_rings_without_the_averaging(tmp_path, monkeypatch):
     values, errors, _ = run_bench(tmp_path, "step", None, netlist_text=ringing_stub())
     assert not errors, errors
     assert values["turnons_p"][0] > 50
+
+
+def rest_stub(ring_hi=0, ring_lo=0, slope_hi="1u", slope_lo="0"):
+    stub = open(os.path.join(CASES, "bench_stub_rest.spice")).read()
+    return stub.replace(".param ring_hi=0 ring_lo=0 slope_hi=1u slope_lo=0",
+                        f".param ring_hi={ring_hi} ring_lo={ring_lo} slope_hi={slope_hi} slope_lo={slope_lo}")
+
+
+@pytest.mark.parametrize("ring_hi, ring_lo, slope_hi, slope_lo, swing, current", [
+    # the rise rings more and draws more
+    (6, 2, "1u", "0", 12, 2.5 + 1.3),
+    # the fall rings more and draws more
+    (2, 6, "0", "1u", 12, 2.5 + 1.3),
+    # at rest: the swing is only the last of the lag (under 1 uV) and the current the stub's own
+    (0, 0, "1u", "0", 0, 2.5 + 1.3),
+])
+def test_rest_picks_the_larger_edge(tmp_path, ring_hi, ring_lo, slope_hi, slope_lo, swing, current):
+    values, errors, _ = run_bench(tmp_path, "rest", None,
+                                  netlist_text=rest_stub(ring_hi, ring_lo, slope_hi, slope_lo))
+    assert not errors, errors
+    # the swing is read on the 10 ns grid of the bench, a little under the peaks of the tank
+    assert abs(values["rest_swing_mv"][0] - swing) < 0.15, values["rest_swing_mv"]
+    assert close(values["rest_iq_ua"][0], current, 0.01), values["rest_iq_ua"]
+
+
+def test_rest_reads_a_swing_just_over_the_row(tmp_path):
+    # 5.6 mV of amplitude is 11.2 mV peak to peak, past the 11 mV of rest_swing
+    values, errors, _ = run_bench(tmp_path, "rest", None, netlist_text=rest_stub(ring_hi=5.6))
+    assert not errors, errors
+    assert 11.0 < values["rest_swing_mv"][0] < 11.3, values["rest_swing_mv"]
+
+
+def test_rest_stops_when_the_run_stops_short(tmp_path):
+    stub = rest_stub().replace(".ends column_buffer", "Bstop blow VSS V = time > 150u ? sqrt(-1) : 0\nRstop blow VSS 1\n.ends column_buffer")
+    values, errors, code = run_bench(tmp_path, "rest", None, netlist_text=stub)
+    assert code != 0 and any(line.startswith("error: the run stopped") for line in errors), errors
+    assert not values, values
