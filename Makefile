@@ -33,7 +33,7 @@ netlist: $(SIZES) $(SIZES_V3)
 
 # kelsize writes the netlist, sizes.json and the budgets together, so sizes.json stands for all;
 # the budgets read the tables, which lut keeps up to date
-$(SIZES): $(SPEC) templates/$(CELL).spice.j2 $(wildcard src/kelsize/*.py) | $(READY) lut
+$(SIZES): $(SPEC) templates/$(CELL).spice.j2 specs/$(CELL)_v2.routing.toml $(wildcard src/kelsize/*.py) | $(READY) lut
 	$(KELSIZE) size $(SPEC) --out $(BUILD)
 
 # v3 is sized from targets: the search reads the tables, the locked limits, the routing file and

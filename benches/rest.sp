@@ -14,10 +14,11 @@ Cload out 0 {cload}
 * larger of the two edges each. A block that has come to rest reads its quiescent current and
 * a swing of a fraction of a mV; one caught in a lasting oscillation reads both high.
 .control
-* Steps of up to 1 us while nothing moves keep the long holds cheap; the edges and any ringing
-* are resolved by the step control (at ff, 27 C, 1.65 V a limit of 10 ns gave 157 mV and
-* 11.7 uA where this gives 150 mV and 10.5 uA).
-tran 10n 222u 0 1u
+* Steps of up to 50 ns keep the long holds affordable. With steps of up to 1 us the run of one
+* mismatch sample (extracted, tt, 27 C, 1.65 V, 100 pF) left the bias network in a state that
+* no physical circuit holds (pb at -0.78 V, 705 uA from VDD), which steps of 10 ns to 100 ns
+* do not give (2.95 uA).
+tran 10n 222u 0 50n
 
 * a run that stops short must not read zero for the windows it never reached
 let stop = vecmax(time)

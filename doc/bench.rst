@@ -91,15 +91,11 @@ cause is found. The tables of a good call replace only the files of the same nam
 Figures at the 45 points
 ------------------------
 
-``make bench`` (``kelsize bench build/column_buffer_v2 --vdd 1.35,1.5,1.65 --temps -10,27,85``)
-ran on 2026-12-25 on the extracted v2 block, and
-``kelsize bench build/column_buffer --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on
-the schematic of v3 rev F. The table gives the worst point of each row from the two
-``summary.md`` files (the track bench was run again once it printed the offsets of
-doc/mc.rst, and the other benches are those of the first run). Every v2 row that sign-off
-takes at the same points has the figure that sign-off printed for the extracted block and that
-stands on signoff/pending, so the reader and sign-off agree. The class-B rows differ only
-because sign-off takes them at 1.35 V alone.
+The v2 column gives the sign-off of the extracted v2 block with its node-1 loads
+(``signoff run signoff/column_buffer.toml``, 2026-12-25), at the points of each row: the
+tracking and class-B rows at 1.35 V, the others at all three supplies. The v3 column gives
+``kelsize bench build/column_buffer --schematic --vdd 1.35,1.5,1.65 --temps -10,27,85`` on the
+schematic of v3 rev F (2026-12-25), the worst point of each row from its ``summary.md``.
 
 .. list-table::
    :header-rows: 1
@@ -110,78 +106,94 @@ because sign-off takes them at 1.35 V alone.
      - v3 rev F, schematic
    * - quiescent_current
      - at most 6 uA
-     - 5.14 uA (ff, 85 C, 1.65 V)
+     - 5.06 uA (ff, 85 C, 1.65 V)
      - 5.86 uA (ff, 85 C, 1.65 V)
    * - startup_tracking
      - at most 10 mV
-     - 43.1 mV (fs, 85 C, 1.35 V), missed
+     - 46.6 mV (fs, 85 C, 1.35 V), missed
      - 6.55 mV (fs, 85 C, 1.35 V)
    * - settling_rise
      - at most 2 us
-     - 9.66 us (ss, -10 C, 1.65 V), missed
+     - 6.70 us (ss, -10 C, 1.65 V), missed
      - 6.02 us (fs, 27 C, 1.35 V), missed
    * - settling_fall
      - at most 2 us
-     - 5.16 us (ss, 27 C, 1.65 V), missed
+     - 4.56 us (ff, 85 C, 1.65 V), missed
      - 6.08 us (fs, -10 C, 1.35 V), missed
    * - phase_margin
      - at least 40 deg
-     - 29.6 deg (ff, 50 pF, -10 C, 1.5 V), missed
+     - 58.3 deg (sf, 50 pF, -10 C, 1.65 V)
      - 40.7 deg (sf, 50 pF, -10 C, 1.35 V)
    * - dc_loop_gain
      - at least 60 dB
-     - 24.2 dB (fs, 100 pF, 85 C, 1.35 V), missed
+     - 20.8 dB (fs, 50 pF, 85 C, 1.35 V), missed
      - 47.6 dB (ff, 100 pF, 85 C, 1.35 V), missed
    * - classb_n_quiescent
      - at most 50 nA
-     - 0.033 nA (sf, 85 C, 1.65 V)
+     - 0.033 nA (sf, 85 C, 1.35 V)
      - 1.34 nA (sf, 85 C, 1.65 V)
    * - classb_p_quiescent
      - at most 50 nA
-     - 7.68 nA (fs, 85 C, 1.65 V)
+     - 7.30 nA (fs, 85 C, 1.35 V)
      - 28.6 nA (fs, 85 C, 1.65 V)
    * - tracking
      - at most 10 mV
-     - 45.4 mV (fs, 85 C, 1.35 V), missed
+     - 47.1 mV (fs, 85 C, 1.35 V), missed
      - 6.27 mV (fs, 85 C, 1.35 V)
    * - body_forward_bias
      - at most 400 mV
-     - 328 mV (sf, -10 C, 1.65 V)
+     - 327 mV (sf, -10 C, 1.65 V)
      - 325 mV (ff, 85 C, 1.35 V)
    * - large_signal_turnons
      - at most 1
-     - 13 (ff, 200 pF, 85 C, 1.35 V), 46 of 90 points over, missed
+     - 11 (ff, 200 pF, 85 C, 1.65 V), 7 of 90 points over, missed
      - 3 (ff, 200 pF, -10 C, 1.65 V), 56 of 90 over, missed
    * - large_signal_ringing
      - at most 11 mV
-     - 223 mV (ff, 50 pF, -10 C, 1.65 V), 29 of 90 over, missed
+     - 11.03 mV (ss, 200 pF, -10 C, 1.35 V), 1 of 90 over, missed
      - 63.4 mV (fs, 200 pF, 27 C, 1.35 V), 35 of 90 over, missed
    * - phase_margin_loaded
      - at least 40 deg
-     - -4.77 deg (sf, 2 uA sourced, -10 C, 1.65 V), missed
+     - 44.9 deg (fs, 2 uA sourced, 85 C, 1.65 V)
      - 22.0 deg (ss, 2 uA sourced, 85 C, 1.35 V), missed
+   * - quiescent_current_50p
+     - at most 6 uA
+     - 5.00 uA (ff, 85 C, 1.65 V)
+     - not run
+   * - rest_current
+     - at most 6 uA
+     - 5.04 uA (ff, 85 C, 1.65 V)
+     - not run
+   * - rest_swing
+     - at most 11 mV
+     - 2.4 uV (fs, 85 C, 1.35 V)
+     - not run
 
-The tracking and class-B rows are judged here at all three supplies, while the
-specification and sign-off take them at 1.35 V. At 1.35 V the class-B rest currents read
-0.033 nA and 7.30 nA for v2 and 1.23 nA and 27.2 nA for v3, and the tracking error is worst
-at 1.35 V in both (v2 stays within 41.2 mV at 1.5 V and 37.6 mV at 1.65 V, track.csv).
-The large-step rows of v3 are given here at all 90 points. The figures of doc/v3.rst for them
-came from 40 of the points, which missed its worst ringing point (63.4 mV against 60.8 mV).
+The last three rows hold the block at 50 pF, where its class-AB loop has the least margin:
+the supply current at rest after the 1 us ramp of the supply bench, and the supply current and
+the peak-to-peak swing of OUT from 100 us to 110 us after each edge of a 0.2 V to 1.3 V step
+and back (the rest bench). With 40 mismatch samples at tt, 27 C, 1.65 V and 100 pF the rest
+bench gives at most 4.48 uA and 0.8 uV (rows rest_current_mc and rest_swing_mc). Outside the
+rows, the same benches were run with ``signoff sim`` at the 45 points at 100 pF and 200 pF (rest
+bench, with 40 mismatch samples at tt, 27 C, 1.65 V at each load) and at 200 pF (supply bench,
+1 us ramp): at most 5.04 uA and 0.30 mV, 4.48 uA and 0.10 mV with mismatch, and 5.08 uA.
+The step benches read the last 2 us or less of a 10 us hold, so they cannot show a block that
+is still oscillating long after an edge; the rest bench holds each edge for 110 us.
 
-The budgets of ``predictions.json`` stand beside the v2 benches in ``summary.md``. Quiescent
-current is predicted at 4.88 uA against 5.14 uA simulated at the same point (ff, 85 C,
-1.65 V), the least phase margin at 32.7 deg against 29.6 deg (ff, -10 C, 1.5 V) and the DC
-loop gain at 19.9 dB against 24.2 dB (fs, 85 C, 1.35 V). The least falling slew is
-predicted at ss, 85 C, but the bench finds it at ff, 85 C, 1.35 V (0.36 V/us against
-1.15 V/us predicted there), where the class-B nfet turns on 12 times in the edge and the
-slew is measured on a ringing edge. For v3 the peak currents and slews of the class-B edges
+The budgets of ``predictions.json`` stand beside the benches in ``summary.md``. For v2 the
+quiescent current is predicted at 4.88 uA against 5.06 uA simulated at the same point (ff,
+85 C, 1.65 V), the least phase margin at 54.2 deg against 58.3 deg (sf, -10 C, 1.65 V) and the
+DC loop gain at 18.3 dB against 20.8 dB (fs, 85 C, 1.35 V), all from the sign-off above.
+For v3 the peak currents and slews of the class-B edges
 are given beside the step bench, least at ss, -10 C, 1.35 V in both (MN1 81.1 uA predicted
 against 57.9 uA simulated, MP2 51.7 uA against 54.5 uA).
 
 Run times
 ---------
 
-On 8 cores shared with the crossing runs, the 45-point run of v2 (six benches, 495 runs)
-took 656 s of wall time and 29 CPU minutes with ``-j 3``, and the run of v3 (nine benches)
+On 8 cores shared with the crossing runs, the 45-point run of v2 with six benches (495 runs,
+before the rest bench was added) took 656 s of wall time and 29 CPU minutes with ``-j 3``, and the run of v3 (nine benches)
 692 s and 43 CPU minutes with ``-j 4``. The track bench takes most of it, since it runs at
-three supplies here against one in sign-off.
+three supplies here against one in sign-off. A run of the rest bench takes about 9 s (one run
+of one mismatch sample of the extracted v2 at tt, 27 C, 1.65 V, alone on the machine, took
+8.95 s of wall time).

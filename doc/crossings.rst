@@ -33,8 +33,10 @@ six corners. v3 rev F ran on its schematic with
 ``kelsize bench build/column_buffer --schematic --config signoff/column_buffer_v3_crossings.toml
 --corners ss_lowrc,ff_highrc,sf_lowrc,sf_highrc,fs_lowrc,fs_highrc
 --benches supply,step,loop,track,large_step,loop_loaded --out build/bench/crossings_v3``.
-Both ran on 2026-12-25, all six benches and not only the shortest, since the whole set
-took 30 CPU minutes for v2 and 26 for v3.
+Both ran on 2026-12-25 with all their benches and not only the shortest. v3 took 26 CPU
+minutes. v2 ran on the block with its node-1 loads, with the seven benches of the sign-off
+configuration, on 8 cores shared with other runs, and its CPU time was not measured (the same
+six benches took 30 CPU minutes on v2 before the loads).
 
 Results
 -------
@@ -54,38 +56,38 @@ locked corner by more than 1% is marked "worse".
      - v3 crossings
    * - quiescent_current
      - at most 6 uA
-     - 5.14 uA (ff)
-     - 5.37 uA (fs_lowrc, 85 C, 1.65 V), worse
+     - 5.06 uA (ff)
+     - 5.29 uA (fs_lowrc, 85 C, 1.65 V), worse
      - 5.86 uA (ff)
      - 5.92 uA (fs_lowrc, 85 C, 1.65 V), worse
    * - startup_tracking
      - at most 10 mV
-     - 43.1 mV (fs)
-     - 45.5 mV (fs_lowrc, 85 C), worse
+     - 46.6 mV (fs)
+     - 52.2 mV (fs_lowrc, 85 C), worse
      - 6.55 mV (fs)
      - 6.70 mV (fs_highrc, 85 C), worse
    * - settling_rise
      - at most 2 us
-     - 9.66 us (ss)
-     - 9.74 us (ff_highrc, 27 C, 1.65 V)
+     - 6.70 us (ss)
+     - 6.73 us (ss_lowrc, -10 C, 1.35 V)
      - 6.02 us (fs)
      - 6.80 us (ff_highrc, 27 C, 1.35 V), worse
    * - settling_fall
      - at most 2 us
-     - 5.16 us (ss)
-     - 5.47 us (sf_highrc, 85 C, 1.5 V), worse
+     - 4.56 us (ff)
+     - 4.65 us (ff_highrc, 85 C, 1.5 V), worse
      - 6.08 us (fs)
      - 7.09 us (fs_highrc, -10 C, 1.35 V), worse
    * - phase_margin
      - at least 40 deg
-     - 29.6 deg (ff)
-     - 28.3 deg (ff_highrc, 50 pF, -10 C, 1.5 V), worse
+     - 58.3 deg (sf)
+     - 57.1 deg (sf_lowrc, 50 pF, -10 C, 1.35 V), worse
      - 40.7 deg (sf)
      - **38.1 deg (sf_lowrc, 50 pF, -10 C, 1.35 V), worse and missed**
    * - dc_loop_gain
      - at least 60 dB
-     - 24.2 dB (fs)
-     - 23.6 dB (fs_lowrc, 100 pF, 85 C, 1.35 V), worse
+     - 20.8 dB (fs)
+     - 20.3 dB (fs_lowrc, 100 pF, 85 C, 1.35 V), worse
      - 47.6 dB (ff)
      - 47.4 dB (ss_lowrc, 100 pF, 85 C, 1.35 V)
    * - classb_n_quiescent
@@ -102,39 +104,58 @@ locked corner by more than 1% is marked "worse".
      - 27.2 nA (fs_highrc)
    * - tracking
      - at most 10 mV
-     - 45.4 mV (fs)
-     - 47.2 mV (fs_lowrc, 85 C), worse
+     - 47.1 mV (fs)
+     - 48.8 mV (fs_lowrc, 85 C), worse
      - 6.27 mV (fs)
      - 6.37 mV (fs_highrc, 85 C), worse
    * - body_forward_bias
      - at most 400 mV
-     - 328 mV (sf)
-     - 329 mV (sf_highrc, -10 C, 1.65 V)
+     - 327 mV (sf)
+     - 328 mV (sf_highrc, -10 C, 1.65 V)
      - 325 mV (ff)
      - 354 mV (fs_lowrc, 85 C, 1.35 V), worse
    * - large_signal_turnons
      - at most 1
-     - 13 (ff)
-     - 11 (ff_highrc)
+     - 11 (ff)
+     - 12 (ff_highrc), worse
      - 3
      - 3 (ss_lowrc, sf_lowrc, sf_highrc)
    * - large_signal_ringing
      - at most 11 mV
-     - 223 mV (ff, 50 pF)
-     - 309 mV (ff_highrc, 50 pF, -10 C, 1.65 V), worse
+     - 11.03 mV (ss, 200 pF)
+     - 18.3 mV (ss_lowrc, 200 pF, -10 C, 1.35 V), worse
      - 63.4 mV (fs, 200 pF)
      - 115 mV (ff_highrc, 200 pF, 85 C, 1.5 V), worse
    * - phase_margin_loaded
      - at least 40 deg
-     - -4.77 deg (sf)
-     - -5.81 deg (sf_highrc, 2 uA sourced, -10 C, 1.65 V), worse
+     - 44.9 deg (fs)
+     - 44.4 deg (fs_lowrc, 2 uA sourced, 85 C, 1.65 V), worse
      - 22.0 deg (ss)
      - 33.2 deg (fs_lowrc)
 
+   * - quiescent_current_50p
+     - at most 6 uA
+     - 5.00 uA (ff)
+     - 5.29 uA (fs_lowrc, 85 C, 1.65 V), worse
+     - not run
+     - not run
+   * - rest_current
+     - at most 6 uA
+     - 5.04 uA (ff)
+     - 5.28 uA (fs_lowrc, 50 pF, 85 C, 1.65 V), worse
+     - not run
+     - not run
+   * - rest_swing
+     - at most 11 mV
+     - 2.4 uV (fs)
+     - 3.9 uV (fs_highrc, 50 pF, 85 C, 1.35 V), worse
+     - not run
+     - not run
+
 Every row that v2 meets at the locked corners is still met at the crossings, and most rows
-that it misses miss by a little more. v2 is the block that stands until v3 replaces it,
-so it is not mended here. Its misses are those of signoff/pending, and the crossing figures
-are added to the row kelsize:crossings.
+that it misses miss by a little more; the ringing at 200 pF grows most (18.3 mV at ss_lowrc
+against 11.03 mV at ss). Its misses are those of signoff/pending, and the crossing figures are
+added to the row kelsize:crossings.
 
 v3 misses one row at a crossing that it meets at the locked corners: the phase margin at
 sf_lowrc, 50 pF, -10 C, 1.35 V is 38.1 deg against 40.7 deg at sf. The low resistor raises

@@ -692,3 +692,14 @@ The reviewer found these to hold on rev A: start-up at every corner of the suppl
 held state of the integrator after any driven state of the benches run, a quiescent current
 of 5.91 uA at worst, a pull-down rest under 1.3 nA, Delta = 0 on the pull-down side seen at
 1.3 uA to 1.5 uA, and a comparator excess of 46% to 66% of the tail at the start of a step.
+
+Fault found after sign-off
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fix and covering rows
+   * - Extracted v2, 50 pF: a lasting 1 MHz oscillation after a fast supply ramp or full-swing step, 12 uA to 19 uA.
+     - Node-1 loads copying MP1 and MN2 (plan rule 5); rows quiescent_current_50p, rest_current, rest_swing and their mismatch rows.

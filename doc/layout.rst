@@ -7,9 +7,9 @@ the PDK's own generators, places and wires them, and writes the GDS::
 
     kelsize layout --sizes build/column_buffer_v2/sizes.json --out build/layout
 
-Magic needs about 4 s for the 152 devices of the v2 netlist (with the class-B lockout),
-which give a block of 51.6 um by 75.6 um (3,899 um2, against the 4,000 um2 limit). The v1
-netlist of 128 devices gave 3,369 um2.
+Magic needs about 5 s for the 158 devices of the v2 netlist (with the class-B lockout and the
+node-1 loads), which give a block of 43.08 um by 81.64 um (``kelsize layout`` on 2026-12-25;
+sign-off measures 3,520 um2 against the 4,000 um2 limit).
 
 Floorplan
 ---------
@@ -20,8 +20,12 @@ around it. So every device, not just every group, has its own ring. The ring of 
 substrate tap tied to its body net, and the ring of a pfet is an n-tap tied to its well. The
 cells are placed in rows, left to right, with the nfets and the resistor in the lower rows and
 the pfets in the upper rows. Within each half the tallest devices come first, which wastes
-the least row height. A row is filled up to a width of about the square root of 1.3 times
-the total device area.
+the least row height. A row is filled up to a target width, the square root of the total cell
+area times a factor. How well the cells and the routing channels pack changes by several
+percent from one width to the next, so the planner tries the factors 0.8 to 2.0 in steps of
+0.05, routes each floorplan, and keeps the one of least block area (the first, narrower one
+wins a tie). For the v2 netlist the planned areas range from 3,517 um2 (factor 0.85, the one
+drawn) to 4,901 um2 (factor 1.8).
 
 The pfets of one row that share the VDD body sit in one n-well, which is drawn over the whole
 row height so that it merges with the wells of the pfet rows above and below. Note that the

@@ -73,7 +73,10 @@ Results on the v2 block
 -----------------------
 
 ``make mc`` (``kelsize mc --runs 40 --seed 7 --vdd 1.35``) ran on the extracted v2 block on
-2026-12-25. Every figure below comes from its ``summary.md``.
+2026-12-25, before v2 had its node-1 loads (the block of commit cec74e7). Every figure below
+comes from its ``summary.md``. It has not been run again on the block with the loads, whose
+mismatch rows are given by its sign-off (doc/sizing.rst, "Loop with the class-AB pair carrying
+current"; tracking_mc on signoff/pending).
 
 .. list-table::
    :header-rows: 1

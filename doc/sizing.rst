@@ -45,6 +45,10 @@ groups of the template (templates/column_buffer.spice.j2).
    * - Class-AB
      - MB7, MB8, stacks MB8R on MN2R and MB7R on MP1R, output MP1, MN2
      - Floating class-AB control with rail-referenced stacks
+   * - Node-1 loads
+     - MPD, MPD2 and their cap MPC; MND, MND2 and their cap MNC
+     - Diodes at g1p and g1n that copy MP1 and MN2, so node 1's conductance follows the
+       class-AB current and the loop holds while the pair carries current
    * - Class-B
      - MC1 to MC4 with cascodes, MD, MA, MU, inverters MI, outputs MN1, MP2
      - Current comparators, current gain, rail-to-rail gate drive
@@ -102,14 +106,15 @@ far past the rest current in large signal, up to what its device gives fully on.
 current and turn-ons are read off the trajectory (30 us, 3000 samples) at 100 pF and 50 pF.
 
 The wiring capacitance of g1p, g1n, ny, nz and nw and of the class-B chain nodes (gn, gp, kn,
-kp, dn and dp) comes from ``specs/column_buffer.routing.toml``, which ``tools/routing_caps.py``
-writes from the last extracted netlist (for the v2 layout 43 fF on node 1, 34 fF to 43 fF on
-the mirror gates, and 22 fF to 70 fF on the chain nodes). The targets table of the specification names
+kp, dn and dp) comes from ``specs/column_buffer_v2.routing.toml``, which ``tools/routing_caps.py``
+writes from the last extracted netlist of v2 (79 fF on node 1, 37 fF to 44 fF on the mirror
+gates, and 19 fF to 65 fF on the chain nodes). The targets table of the specification names
 the limits file, the tables, the stack form, the step, the settling band, the input levels and
 the number of sigmas that the 40 mismatch samples need.
 
-The table compares the predictions with the sign-off of commit a134dbb (v2, extracted), which
-ran on a clean clone on 2026-12-24. The same sizes were predicted by ``kelsize size`` at commit fa4a0bf.
+The table compares the predictions of ``kelsize size`` with the sign-off of the extracted v2
+with its node-1 loads (``signoff run signoff/column_buffer.toml`` on 2026-12-25, the netlist and
+layout of the commit that added the loads).
 
 .. list-table::
    :header-rows: 1
@@ -119,17 +124,17 @@ ran on a clean clone on 2026-12-24. The same sizes were predicted by ``kelsize s
      - Predicted at that point
      - Predicted worst
    * - quiescent_current
-     - 5.14 uA at ff, 85 C, 1.65 V
+     - 5.06 uA at ff, 85 C, 1.65 V
      - 4.88 uA
      - 4.88 uA at the same point
    * - phase_margin
-     - 29.6 deg at ff, -10 C, 1.5 V, 50 pF
-     - 32.7 deg
-     - 32.2 deg at ff, -10 C, 1.65 V
+     - 58.3 deg at sf, -10 C, 1.65 V, 50 pF
+     - 54.2 deg
+     - 54.2 deg at the same point
    * - dc_loop_gain
-     - 24.2 dB at fs, 85 C, 1.35 V
-     - 19.9 dB
-     - 19.9 dB at the same point
+     - 20.8 dB at fs, 85 C, 1.35 V
+     - 18.3 dB
+     - 18.3 dB at the same point
    * - classb_n_quiescent
      - 0.033 nA at sf, 85 C
      - 0.033 nA
@@ -139,32 +144,30 @@ ran on a clean clone on 2026-12-24. The same sizes were predicted by ``kelsize s
      - 7.35 nA
      - 7.35 nA at the same point
    * - settling_rise
-     - 9.66 us at ss, -10 C, 1.65 V
-     - 8.27 us (235 mV of overshoot)
-     - 9.18 us at fs, 85 C, 1.35 V (2.43 us measured there)
+     - 6.70 us at ss, -10 C, 1.65 V
+     - 7.89 us (240 mV of overshoot)
+     - 10.3 us at fs, 85 C, 1.35 V (3.47 us measured there)
    * - settling_fall
-     - 5.16 us at ss, 27 C, 1.65 V
-     - 3.93 us (136 mV of overshoot)
-     - 7.26 us at fs, 27 C, 1.5 V (2.92 us measured there)
+     - 4.56 us at ff, 85 C, 1.65 V
+     - 5.96 us (20 mV of overshoot)
+     - 9.07 us at fs, 27 C, 1.5 V (3.13 us measured there)
    * - tracking_mc
-     - 405 mV worst, 35 mV median, 76 mV at the 90th percentile of 120 samples
+     - 347 mV worst, 25.5 mV median, 68 mV at the 90th percentile of 120 samples
      - sigma 46 mV at 1.35 V
      - 139 mV (3 sigma plus 1.2 mV)
 
 The settling rows are predicted by the time-integrated budget of the on/off chain, which
 replaced a summed budget (turn-on, slew to the dead zone, chain turn-off, then the small-signal
-class-AB loop). Measured is the same v2 block in the CI sign-off of 80f5ec0, which gave the same
-worst figures as a134dbb.
+class-AB loop).
 
-Current, phase margin, DC gain and class-B rest current are predicted within 5% or 4 dB or
-3 degrees at the measured worst point. Settling is predicted within 0.33 to 3.8 times of the
-extracted figure at all 45 points for the rise and 0.33 to 2.5 times for the fall; the summed
-budget it replaced was off by 0.34 to 7.4 times and 1.4 to 20 times, and its predictions fell
-as the measured times rose (correlation of the logarithms -0.37 and -0.42 over the 45 points,
-against +0.32 and +0.20 now). The worst points still differ: the budget puts the slowest rise at
-fs, 85 C, 1.35 V, where the block takes 2.43 us, because it has MP2 turn off early there and
-leaves the rest to an MP1 that rests at a VSG of 0.17 V. It leaves out the lockout and the
-body boost of MN1 and MP2.
+Current, phase margin, DC gain and class-B rest current are predicted within 4%, 3 dB or
+5 degrees at the measured worst point. Settling is predicted within 0.38 to 2.97 times of the
+extracted figure at all 45 points for the rise and 0.33 to 2.9 times for the fall, pessimistic
+at 34 and 37 of the 45 points, and the logarithms of prediction and measurement correlate by
++0.53 and +0.60 over the 45 points. The worst points still differ: the budget puts the slowest
+rise at fs, 85 C, 1.35 V, where the block takes 3.47 us, because it has MP2 turn off early
+there and leaves the rest to an MP1 that rests at a VSG of 0.17 V. It leaves out the lockout
+and the body boost of MN1 and MP2.
 
 The summed budget also got the sense of a size change wrong. With MP1 at 0.42/4 um (and MP1R
 at 0.42/2 um), the run on the headroom of MP1 in doc/v3_plan.rst, it predicted the worst rise to fall from
@@ -173,9 +176,11 @@ The integrated budget predicts 8.31 us to 13.2 us at that point (17.2 us at wors
 ``tests/test_sizing.py`` holds.
 
 ``tests/test_op.py`` holds the budgets against ngspice on the schematic at tt, 27 C, 1.5 V:
-quiescent current within 20% (3.36 uA predicted), class-AB current within 40% (43 nA against
-53 nA), and at 0.75 V and 50 pF the unity-gain frequency within 25% (212 kHz against 214 kHz)
-and the phase margin within 10 degrees (76.9 against 73.8 degrees).
+quiescent current within 20% (3.07 uA predicted against 3.03 uA), class-AB current within 40%
+(43 nA against 53 nA), the current of each node-1 load within 40% (1.15 nA against 1.45 nA at
+g1p, 2.54 nA against 3.27 nA at g1n), and at 0.75 V and 50 pF the unity-gain frequency within
+25% (143 kHz against 127 kHz) and the phase margin within 10 degrees (75.3 against 78.5
+degrees).
 
 ``sizing.md`` also splits the offset sigma by matched pair. For v2 at tt, 27 C, 1.35 V the
 mirrors M9/M11 and M10/M14 (three 0.7/0.5 um units in weak inversion) give 28 mV each at
@@ -240,13 +245,53 @@ Loop with the class-AB pair carrying current
 
 The locked phase margin is taken at rest, where the class-AB pair carries 30 nA to 60 nA.
 Inside the dead zone the pair alone carries whatever current the load asks for, and in weak
-inversion its gm grows with that current while node 1 stays where it was. The loaded loop
-bench (``benches/loop_loaded.sp``) holds 2 uA sourced or sunk at OUT with 50 pF, and the
-project's row phase_margin_loaded asks for 40 degrees there. The v2 layout, extracted and run
-with ``signoff sim`` at all 90 points, gives -4.77 degrees at worst (sf, -10 C, 1.65 V, 2 uA
-sourced) and misses at every point, with the unity-gain frequency at 0.7 MHz to 1 MHz. The
-budgets (the translinear product of the two output currents held, node 1 moved with them)
-predict 8.1 degrees at worst, at ff, -10 C, 1.65 V. This is what rings in the large-step bench.
+inversion its gm grows with that current. If node 1 kept the conductance it has at rest, the
+unity-gain frequency would rise with that current while the node-1 pole stays, and at 50 pF
+the loop would lose its margin. The loaded loop bench (``benches/loop_loaded.sp``) holds
+2 uA sourced or sunk at OUT with 50 pF, and the project's row phase_margin_loaded asks for 40
+degrees there. The rest bench (``benches/rest.sp``) and the supply bench at 50 pF hold the
+consequence: a block whose loop is unstable with current in the class-AB pair can be kicked
+into a lasting oscillation, which keeps that current flowing and draws far more than 6 uA.
+
+v2 therefore gives node 1 loads that follow the class-AB current (kelsize architecture,
+"Version 3", rule 5). MPD over MPD2 (two 0.42/6 um pfets on one gate) is a diode at g1p that
+copies MP1 (two 1/2 um) at about a 29th of its current, and MND over MND2 (two 0.42/8 um
+nfets) is one at g1n that copies MN2 (two 0.5/2 um) at about a 19th. Each sits on a copy of
+the reference current in series (MPC, MNC, 2/2 um, about 140 nA at tt), so a load cannot take
+more than that from node 1 when its output device is driven hard. The six devices add 20 um2
+of gate.
+
+The budget at tt, 27 C, 1.5 V, INP = 0.75 V, 50 pF (``kelsize size``, tables and the routing of
+the extraction): gm1 is 5.4 uS and node 1 has 0.24 uS to its rails from M13, M14 and the
+floating pair, with 144 fF on both halves. At rest the pair carries 43 nA, the loads 1.1 nA and
+2.5 nA, and the loop crosses at 130 kHz with 61 degrees. With 2 uA sourced, MP1 rises to a VSG
+of 0.72 V and a gm of 13.3 uS. Without the loads that would put the crossing near
+5.4 uS x 13.3 uS / (0.24 uS x 2 pi x 50 pF) = 950 kHz with node 1's pole at
+0.24 uS / (2 pi x 144 fF) = 265 kHz, far below it. The g1p load then carries 52 nA and adds
+0.28 uS, so node 1 has 0.52 uS: the crossing falls to about 440 kHz and the pole rises to about
+575 kHz, and the budget gives 44.5 degrees (419 kHz). The ratio of the copies sets the trade.
+A stronger copy holds the loop better under load but lowers node 1's resistance at rest (DC
+gain) and takes more current where MP1 works in triode near VDD, which the loop must make up
+at the input pair (the tracking error at INP = 1.35 V). With MPD and MPD2 at 0.42/4 um (about a
+19th) the extracted block reached 56.2 degrees under load but 10.2 mV of tracking error at tt,
+85 C, 1.35 V, past the 10 mV that v2 meets there; at 0.42/8 um (about a 38th) it kept 7.9 mV
+but fell to 35.1 degrees under load. The sizes above give 44.9 degrees and 8.76 mV.
+
+Sign-off of the extracted block with the loads (``signoff run signoff/column_buffer.toml``,
+2026-12-25, the layout of this commit):
+
+* phase_margin_loaded 44.9 degrees at worst (fs, 85 C, 1.65 V, 2 uA sourced), all 270 values
+  over 40, where the budget predicts 41.8 degrees at worst (fs, -10 C, 1.35 V);
+* phase_margin at rest 58.3 degrees at worst (sf), every one of the 405 values over 40;
+* after the 1 us supply ramp into 50 pF at most 5.00 uA, and 100 us after each edge of a
+  full-swing step into 50 pF at most 5.04 uA with a peak-to-peak swing of 2.4 uV; with 40
+  mismatch samples at tt, 27 C, 1.65 V, 100 pF at most 4.48 uA and 0.8 uV;
+* large_signal_ringing 11.03 mV at worst (ss, -10 C, 1.35 V, 200 pF; 3.66 mV at 50 pF);
+* the DC loop gain falls by 2.0 dB to 10.2 dB against the block without the loads (7.6 dB at
+  the median point), to 20.8 dB at worst, and misses at 249 of the 405 points.
+
+At 100 pF and 200 pF the rest bench and the supply bench (1 us ramp, 200 pF) were also run
+with ``signoff sim`` at the 45 points, outside the rows; see doc/bench.rst.
 
 A series R-C from each half of node 1 to a rail, as the plan allows, was tried on the
 schematic with the resistor table and the MOS capacitance of the kit. With 750 um of
@@ -256,10 +301,8 @@ the loaded margin reached 44.4 degrees (ss, -10 C, 1.65 V) and the margin at res
 35.9 degrees once the wiring of the v2 extraction was added. The zero near 20 kHz also keeps a
 memory of each slew (the capacitor node drains through the resistor with a time constant of
 about 8 us), so the rise at ss, 1.35 V slowed from 4.67 us to 7.91 us. The two resistors and
-capacitors need about 2040 um2 of drawn cells against 101 um2 of headroom. So the passive R-C is
-not taken. A passive network cannot follow the 200-fold spread of output gm over load that the
-rest and loaded cases span; holding R1 at a few MOhm in the summing branch is the other lever
-of the plan and is not studied yet.
+capacitors need about 2040 um2 of drawn cells. A passive network cannot follow the 200-fold
+spread of output gm over load that the rest and loaded cases span, which the diode loads do.
 
 Search
 ------
@@ -357,14 +400,13 @@ Stability
 ---------
 
 The loop has the output pole and node 1 (g1p, g1n). With A1 = gm1 R1 the ratio of the
-unity-gain frequency to the node-1 pole is A1^2 (gm_AB / gm1)(C1 / CL). The class-AB pair
-runs at 27 nA per device (gm_AB about 1.1 uS for the pair), MP1 is 1/2 um twice and MN2
-0.5/2 um twice, so C1 stays near 20 fF. The summing branch carries about 100 nA, and the
-pfet copy M13 (0.42/2 um) with M14 (0.7/0.5 um) gives R1 near 40 MOhm and A1 near 100
-with both pairs on. The loop bench gave 74 degrees at 50 pF at tt with both pairs on and at least 55 degrees
-at the corners of the v1 study, so the estimate above is pessimistic. Sizing as code will
-replace it with the ratio computed from the tables. The comparators
-take their gates from the mirror gates nw and nz, never from node 1.
+unity-gain frequency to the node-1 pole is A1^2 (gm_AB / gm1)(C1 / CL). The budgets solve node 1
+as two nodes joined by the floating pair, with M13, M14 and the node-1 loads to the rails and
+the gates, drains and wiring on each half. At tt, 27 C, 1.5 V and INP = 0.75 V they give
+R1 = 4.5 MOhm (A1 = 24), C1 = 144 fF and 61 degrees at 50 pF (section "Loop with the class-AB
+pair carrying current"); the schematic's loop bench gives 78.5 degrees there without wiring
+(``tests/test_op.py``). The comparators take their gates from the mirror gates nw and nz,
+never from node 1.
 
 Headroom
 --------

@@ -341,8 +341,9 @@ of the front end as it was before the class-B path was replaced (commit 79968df 
 specs/column_buffer_v3.toml, with the v2 class-B path and its lockout). The figures of the
 block as it stands now are in the section "Class-B path". The runs were
 ``signoff sim signoff/column_buffer_v3.toml BENCH --schematic`` (the mismatch rows at tt, 1.35 V, with seed 7 at three temperatures and seed 11
-at -10 C). v2 is shown on its schematic (the same command with signoff/column_buffer.toml)
-and extracted (the sign-off figures on signoff/pending and in the notes of its CI runs), and
+at -10 C). v2, as it was before its node-1 loads (the netlist of commit cec74e7), is shown on
+its schematic (the same command with signoff/column_buffer.toml) and extracted (its sign-off
+figures of that time), and
 the hand budget where it gives the figure.
 
 .. list-table::

@@ -14,6 +14,8 @@ from kelsize.bench import BenchError, Point, Row
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RUNS = CASES / "bench_runs"
+# the configuration that the recorded runs were made with
+RECORDED = CASES / "recorded_runs.toml"
 SUPPLY_DECK = ROOT / "benches" / "supply.sp"
 CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_lowrc"]
 
@@ -247,7 +249,7 @@ def test_each_build_folder_takes_the_configuration_of_its_block():
 
 def test_the_command_writes_the_table_and_the_summary(tmp_path):
     out = runs_copy(tmp_path)
-    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--config", RECORDED, "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5", "--temps", "27", "--out", out)
     assert result.returncode == 0, result.stderr
     rows = list(csv.DictReader(open(out / "supply.csv")))
@@ -264,7 +266,7 @@ def test_the_command_writes_the_table_and_the_summary(tmp_path):
 def test_the_command_fails_on_a_spoiled_run_and_writes_nothing(tmp_path):
     out = runs_copy(tmp_path)
     spoil(out, "tt_temp_27.0_tramp_1m_vdd_1.35", "iq_ua = ", "iq_ua = x")
-    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--config", RECORDED, "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5", "--temps", "27", "--out", out)
     assert result.returncode == 1
     assert "supply tt temp=27.0 tramp=1m vdd=1.35" in result.stderr
@@ -274,7 +276,7 @@ def test_the_command_fails_on_a_spoiled_run_and_writes_nothing(tmp_path):
 
 def test_the_command_names_points_that_did_not_run(tmp_path):
     out = runs_copy(tmp_path)
-    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--config", RECORDED, "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
     assert result.returncode == 1
     assert "supply: no run at 4 of 12 points" in result.stderr and "vdd=1.65" in result.stderr
@@ -486,7 +488,7 @@ def test_a_call_leaves_files_it_does_not_write(tmp_path):
     out = runs_copy(tmp_path)
     (out / "notes.csv").write_text("kept\n")
     (out / "supply.csv").write_text("stale\n")
-    result = kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    result = kelsize("bench", "build/column_buffer_v2", "--config", RECORDED, "--reuse", "--benches", "supply", "--corners", "tt,ss",
                      "--vdd", "1.35,1.5,1.65", "--temps", "27", "--out", out)
     assert result.returncode == 1
     # a failed call writes nothing and removes nothing
@@ -497,7 +499,7 @@ def test_a_call_leaves_files_it_does_not_write(tmp_path):
 # cases from a probe of the reader
 
 def bench_call(out, *extra):
-    return kelsize("bench", "build/column_buffer_v2", "--reuse", "--benches", "supply", "--corners", "tt,ss",
+    return kelsize("bench", "build/column_buffer_v2", "--config", RECORDED, "--reuse", "--benches", "supply", "--corners", "tt,ss",
                    "--vdd", "1.35,1.5", "--temps", "27", "--no-plots", "--out", out, *extra)
 
 

@@ -76,3 +76,31 @@ def test_fault_patch_applies():
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_plan_keeps_the_floorplan_of_least_area(monkeypatch):
+    # plan_at stands in with block sizes per row-width factor; the least area wins in either order
+    for areas in ([(10, 12), (10, 9), (11, 10)], [(11, 10), (10, 9), (10, 12)]):
+        sizes = dict(zip(layout.ROW_WIDTH_FACTORS, areas + [(100, 100)] * len(layout.ROW_WIDTH_FACTORS)))
+        monkeypatch.setattr(layout, "plan_at", lambda data, factor: (factor, sizes[factor]))
+        factor, size = layout.plan(SMALL)
+        assert size == (10, 9)
+        assert factor == layout.ROW_WIDTH_FACTORS[1]
+
+
+def test_plan_takes_the_narrower_of_equal_areas(monkeypatch):
+    sizes = {factor: (100, 100) for factor in layout.ROW_WIDTH_FACTORS}
+    sizes[layout.ROW_WIDTH_FACTORS[2]] = (10, 12)
+    sizes[layout.ROW_WIDTH_FACTORS[5]] = (12, 10)
+    monkeypatch.setattr(layout, "plan_at", lambda data, factor: (factor, sizes[factor]))
+    assert layout.plan(SMALL)[0] == layout.ROW_WIDTH_FACTORS[2]
+
+
+def test_plan_of_the_v2_block_fits_the_area_row():
+    # the floorplan alone, without Magic: the v2 sizes as kelsize size writes them
+    from kelsize import netlist
+    from kelsize.spec import load
+
+    sizes = json.loads(netlist.build(load(ROOT / "specs" / "column_buffer_v2.toml"))["sizes.json"])
+    _, _, _, _, (width, height) = layout.plan(sizes)
+    assert width * height / layout.GRID ** 2 < 4000

@@ -14,6 +14,8 @@ from kelsize.bench import BenchError, Row, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "tests" / "cases" / "mc_runs"
+# the configuration that the recorded runs were made with
+RECORDED = ROOT / "tests" / "cases" / "recorded_runs_mc.toml"
 OFFSETS = ROOT / "tests" / "cases" / "mc_offsets_tt_27.csv"
 
 
@@ -32,7 +34,7 @@ def runs_copy(tmp_path):
 
 def reuse(out, *extra):
     # the raw files that the plots read are not kept with the recorded runs
-    return kelsize("mc", "--runs", "3", "--seed", "7", "--temps", "27", "--reuse", "--no-plots", "--out", out, *extra)
+    return kelsize("mc", "--config", RECORDED, "--runs", "3", "--seed", "7", "--temps", "27", "--reuse", "--no-plots", "--out", out, *extra)
 
 
 # statistics
@@ -115,7 +117,7 @@ def test_failed_samples_that_signoff_reports_are_an_error(tmp_path):
 
 def test_a_missing_sample_is_an_error(tmp_path):
     out = runs_copy(tmp_path)
-    result = kelsize("mc", "--runs", "4", "--seed", "7", "--temps", "27", "--reuse", "--no-plots", "--out", out)
+    result = kelsize("mc", "--config", RECORDED, "--runs", "4", "--seed", "7", "--temps", "27", "--reuse", "--no-plots", "--out", out)
     assert result.returncode == 1
     assert "track: no run at 1 of 5 points, such as tt sample=70004 temp=27" in result.stderr
 

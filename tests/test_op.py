@@ -27,6 +27,10 @@ let error_mv = (v(out) - v(inp)) * 1e3
 let classb_n_na = i(Vssb) * 1e9
 let iq_ua = -(i(Vdd) + i(Vddb)) * 1e6
 let iab_na = (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmp1_2.msky130_fd_pr__pfet_01v8_lvt[id]) * -1e9
+let load_p_na = @m.xdut.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] * 1e9
+let load_n_na = @m.xdut.xmnd.msky130_fd_pr__nfet_01v8_lvt[id] * 1e9
+echo "load_p_na = $&load_p_na"
+echo "load_n_na = $&load_n_na"
 echo "error_mv = $&error_mv"
 echo "classb_n_na = $&classb_n_na"
 echo "iq_ua = $&iq_ua"
@@ -40,7 +44,8 @@ echo "iab_na = $&iab_na"
 def operating_point(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    return run_deck(tmp_path_factory.mktemp("op"), DECK, {"error_mv", "classb_n_na", "iq_ua", "iab_na"})
+    return run_deck(tmp_path_factory.mktemp("op"), DECK,
+                    {"error_mv", "classb_n_na", "iq_ua", "iab_na", "load_p_na", "load_n_na"})
 
 
 def run_deck(folder, deck, names):
@@ -92,6 +97,14 @@ def test_predicted_class_ab_current(operating_point, model):
     # other width bins, so it is 30% low here
     _, bias = model
     assert bias.currents["MP1"] * 1e9 == pytest.approx(abs(operating_point["iab_na"]), rel=0.4)
+
+
+def test_predicted_node1_loads(operating_point, model):
+    # each load is read as one diode of twice the length; a factor of 2 either way would fail
+    _, bias = model
+    # (the sign of a pfet's id depends on the compatibility mode, so magnitudes are compared)
+    assert bias.currents["node-1 load p"] * 1e9 == pytest.approx(abs(operating_point["load_p_na"]), rel=0.4)
+    assert bias.currents["node-1 load n"] * 1e9 == pytest.approx(abs(operating_point["load_n_na"]), rel=0.4)
 
 
 LOOP_DECK = """* loop gain of column_buffer at tt, 27 C, 1.5 V, INP = 0.75 V, 50 pF

@@ -136,19 +136,34 @@ def test_resistor_against_its_sheet_resistance():
     assert res_table.resistance("res_xhigh_po_0p35", "low", 27, 50, TABLES) < value
 
 
+def without_node1_loads(sizes):
+    cut = ("MPC", "MPD", "MPD2", "MNC", "MND", "MND2")
+    return dict(sizes, devices=[entry for entry in sizes["devices"] if entry["device"] not in cut])
+
+
 def test_loaded_loop_against_the_loop_at_rest(sizes):
-    model = ColumnBuffer(sizes, Point("tt", -10.0, 1.65), root=TABLES,
-                         routing=sizing.load_routing(ROOT / "specs" / "column_buffer.routing.toml"))
-    bias = model.bias(0.75)
-    rest = model.loop(bias, 50e-12)
-    unloaded = model.loop_loaded(bias, 50e-12, 0.0)
-    assert unloaded["pm"] == pytest.approx(rest["pm"], abs=0.5)
-    assert unloaded["ugb"] == pytest.approx(rest["ugb"], rel=0.02)
-    # 2 uA either way raises the output gm far more than node 1 moves, so the margin falls
+    routing = sizing.load_routing(ROOT / "specs" / "column_buffer_v2.routing.toml")
+    bare = ColumnBuffer(without_node1_loads(sizes), Point("tt", -10.0, 1.65), root=TABLES, routing=routing)
+    loaded_block = ColumnBuffer(sizes, Point("tt", -10.0, 1.65), root=TABLES, routing=routing)
+    for model in (bare, loaded_block):
+        bias = model.bias(0.75)
+        rest = model.loop(bias, 50e-12)
+        unloaded = model.loop_loaded(bias, 50e-12, 0.0)
+        assert unloaded["pm"] == pytest.approx(rest["pm"], abs=0.5)
+        assert unloaded["ugb"] == pytest.approx(rest["ugb"], rel=0.02)
     for current in (2e-6, -2e-6):
-        loaded = model.loop_loaded(bias, 50e-12, current)
+        # without the node-1 loads, 2 uA either way raises the output gm far more than node 1
+        # moves, so the margin falls
+        bias = bare.bias(0.75)
+        rest = bare.loop(bias, 50e-12)
+        loaded = bare.loop_loaded(bias, 50e-12, current)
         assert loaded["ugb"] > 2 * rest["ugb"]
         assert loaded["pm"] < rest["pm"] - 10
+        # with them, node 1's conductance follows the class-AB current, so the crossover stays
+        # well under that of the bare block and the margin above the row's 40 degrees
+        held = loaded_block.loop_loaded(loaded_block.bias(0.75), 50e-12, current)
+        assert held["ugb"] < 0.7 * loaded["ugb"]
+        assert held["pm"] > 40
 
 
 def test_loaded_loop_refuses_a_load_the_output_cannot_carry(sizes):

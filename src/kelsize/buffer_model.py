@@ -23,6 +23,10 @@ UT_FLOOR = 0.05
 VDS_FLOOR = 0.05
 
 
+def thermal_voltage(temp):
+    return BOLTZMANN_Q * (temp + 273.15)
+
+
 # matched pairs whose mismatch reaches node 1, with the VDS their gm is read at
 OFFSET_PAIRS = (("M1", "M2", 0.5), ("M3", "M4", 0.5), ("MF1", "MF2", 0.2), ("MG1", "MG2", 0.2),
                 ("M9", "M11", 0.45), ("M12", "M13", 0.5), ("M10", "M14", 0.45))
@@ -173,6 +177,15 @@ class Devices:
         except LookupError as exc:
             raise ModelError(f"{name} at {self.point}: {exc}")
 
+    def current_triode(self, name, vgs, vds, vsb=0.0):
+        """Current at a drain voltage under the first step of the table, where the table's own
+        interpolation in log current from VDS = 0 fails; the weak-inversion drain factor scales it."""
+        if vds >= VDS_FLOOR:
+            return self.current(name, vgs, vds, vsb)
+        thermal = thermal_voltage(self.point.temp)
+        scale = (1 - math.exp(-vds / thermal)) / (1 - math.exp(-VDS_FLOOR / thermal))
+        return self.current(name, vgs, VDS_FLOOR, vsb) * scale
+
     def quantity(self, name, quantity, vgs, vds, vsb=0.0):
         table, part, bias = self._bias(name, vds, vsb)
         try:
@@ -254,6 +267,48 @@ class ColumnBuffer:
 
     def pcopy(self, name, vds):
         return self.dev.current(name, self.vpb, vds)
+
+    # node-1 loads: a diode at g1p (MPD over MPD2) and one at g1n (MND over MND2), each in
+    # series with a bias copy (MPC, MNC) that caps its current
+    NODE1_LOADS = {"p": ("MPD", "MPD2", "MPC"), "n": ("MND", "MND2", "MNC")}
+
+    def node1_load(self, side, vgs):
+        """Current (A) and conductance (S) of one node-1 load with its diode gate vgs from the rail.
+
+        The two diodes in series share their gate, so they are read as one device of twice the
+        length: half the current of one of them, which holds for long channels in weak inversion.
+        The cap sits between the rail and the diodes' source x; the drop v across it is solved so
+        that both carry the same current, so the load passes smoothly from a diode (cap in
+        triode) to a current source (cap saturated, little conductance left at node 1). The
+        conductance is the slope of that current against vgs.
+        """
+        diode, lower, cap = self.NODE1_LOADS[side]
+        if diode not in self.parts:
+            return 0.0, 0.0
+        if lower not in self.parts or cap not in self.parts:
+            raise ModelError(f"the node-1 load {diode} needs {lower} in series and the cap {cap}")
+        bias_gate = self.vpb if side == "p" else self.vnb
+
+        def copy(name, drop):
+            # the cap works in triode here, below the floor that the other copies are read at
+            return self.dev.current_triode(name, bias_gate, drop)
+
+        def current(gate):
+            def excess(drop):
+                across = gate - drop
+                return copy(cap, drop) - 0.5 * self.dev.current(diode, across, across, vsb=drop)
+            if excess(1e-5) >= 0:
+                # the cap passes all that the diodes take with no drop worth solving for
+                return 0.5 * self.dev.current(diode, gate, gate)
+            if excess(gate - 1e-4) <= 0:
+                return copy(cap, gate)
+            drop = brentq(excess, 1e-5, gate - 1e-4, xtol=1e-7)
+            return copy(cap, drop)
+
+        step = 2e-3
+        now = current(vgs)
+        slope = (current(vgs + step) - current(vgs - step)) / (2 * step)
+        return now, max(slope, 0.0)
 
     def _stack(self, source, diode, floating, vds_source):
         current = source(vds_source)
@@ -362,7 +417,11 @@ class ColumnBuffer:
         for _ in range(3):
             branch_p = dev.current("M13", v_nw, vsg_guess)
             branch_n = dev.current("M14", v_nz, vgs_guess)
-            branch = min(branch_p, branch_n)
+            # the floating pair carries what M13 and the g1p load bring, which M14 and the g1n
+            # load take away
+            load_p = self.node1_load("p", vsg_guess)[0]
+            load_n = self.node1_load("n", vgs_guess)[0]
+            branch = min(branch_p + load_p, branch_n + load_n)
 
             def mismatch(share):
                 i_mb8 = branch * share
@@ -384,6 +443,8 @@ class ColumnBuffer:
             vsg_guess = self.v_stack_p - dev.vgs("MB7", branch - i_mb8, 0.6, vsb=vsg_guess)
         currents["M13"] = branch_p
         currents["M14"] = branch_n
+        currents["node-1 load p"] = self.node1_load("p", vsg_guess)[0]
+        currents["node-1 load n"] = self.node1_load("n", vgs_guess)[0]
         currents["MB8"] = i_mb8
         currents["MB7"] = branch - i_mb8
         currents["MP1"] = currents["MN2"] = dev.current("MN2", vgs_guess, max(bias.level, VDS_FLOOR))
@@ -399,7 +460,7 @@ class ColumnBuffer:
             "cascode bias": currents["MQ"] + currents["MRS"],
             "class-AB stacks": self.i_stack_n + self.i_stack_p,
             "cross mirror": currents["M12"],
-            "summing branch": currents["M13"],
+            "summing branch": currents["M13"] + currents.get("node-1 load p", 0.0),
             "comparators": currents["MC1"] + currents["MC3"],
             "class-AB pair": currents["MP1"],
         }
@@ -486,6 +547,14 @@ class ColumnBuffer:
 
         return transfer
 
+    def _load_capacitance(self, side, vgs):
+        """Gate of both series diodes of a node-1 load, the upper one's drain on the node."""
+        diode, lower, _ = self.NODE1_LOADS[side]
+        if diode not in self.parts:
+            return 0.0
+        return (self.dev.quantity(diode, "cgg", vgs, vgs) + self.dev.quantity(lower, "cgg", vgs, 0.1)
+                + self.dev.quantity(diode, "cdd", vgs, vgs))
+
     def _stage(self, bias):
         level, vdd = bias.level, self.vdd
         gm_n = self.gm("M1", bias, 0.5, vsb=min(bias.drains["tn"], 1.35)) if bias.currents["M1"] > 2e-9 else 0.0
@@ -497,18 +566,20 @@ class ColumnBuffer:
         vsg_p, vgs_n = bias.gates["g1p"], bias.gates["g1n"]
         out_p, out_n = max(vdd - level, VDS_FLOOR), max(level, VDS_FLOOR)
         across = max(vdd - vsg_p - vgs_n, VDS_FLOOR)
+        load_p = self.node1_load("p", vsg_p)[1]
+        load_n = self.node1_load("n", vgs_n)[1]
         node = {
-            "g13": self._q("M13", "gds", bias, vsg_p),
-            "g14": self._q("M14", "gds", bias, vgs_n),
+            "g13": self._q("M13", "gds", bias, vsg_p) + load_p,
+            "g14": self._q("M14", "gds", bias, vgs_n) + load_n,
             "gm7": self.gm("MB7", bias, across, vsb=vsg_p),
             "gm8": self.gm("MB8", bias, across, vsb=vgs_n),
             "gf": self._q("MB7", "gds", bias, across, vsg_p) + self._q("MB8", "gds", bias, across, vgs_n),
             "cp": (self._q("MP1", "cgg", bias, out_p) + self._q("M13", "cdd", bias, vsg_p)
                    + self._q("MB8", "cdd", bias, across, vgs_n) + self._q("MB7", "cgg", bias, across, vsg_p) / 2
-                   + self.routing.get("g1p", 0.0)),
+                   + self._load_capacitance("p", vsg_p) + self.routing.get("g1p", 0.0)),
             "cn": (self._q("MN2", "cgg", bias, out_n) + self._q("M14", "cdd", bias, vgs_n)
                    + self._q("MB7", "cdd", bias, across, vsg_p) + self._q("MB8", "cgg", bias, across, vgs_n) / 2
-                   + self.routing.get("g1n", 0.0)),
+                   + self._load_capacitance("n", vgs_n) + self.routing.get("g1n", 0.0)),
         }
         gm_p1 = self.gm("MP1", bias, out_p)
         gm_n2 = self.gm("MN2", bias, out_n)

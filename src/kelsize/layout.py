@@ -303,7 +303,13 @@ def fill_rows(cells, kind, target):
     return rows
 
 
-def place_rows(cells):
+# Row widths that the floorplan tries, as squares of the total cell area times these factors.
+# How well the cells and the routing channels pack changes by several percent from one width
+# to the next, so plan() keeps the width that gives the least block area.
+ROW_WIDTH_FACTORS = tuple(round(0.8 + 0.05 * step, 2) for step in range(25))
+
+
+def place_rows(cells, factor=1.3):
     lower = [c for c in cells if c.kind != "pfet"]
     upper = [c for c in cells if c.kind == "pfet"]
     # Tallest first packs rows with less waste; isolated nfets go to the bottom row, far from
@@ -312,7 +318,7 @@ def place_rows(cells):
     upper.sort(key=lambda c: (c.isolated, -c.height))
     area = sum(c.width * c.height for c in cells)
     widest = max(c.width for c in cells)
-    target = max(widest, int(math.sqrt(area * 1.3)))
+    target = max(widest, int(math.sqrt(area * factor)))
     rows = fill_rows(lower, "nfet", target) + fill_rows(upper, "pfet", target)
     for row in rows:
         x = 0
@@ -543,14 +549,25 @@ def tcl_script(data, cells, rows, channels, spines):
     return "\n".join(lines) + "\n"
 
 
-def plan(data):
+def plan_at(data, factor):
     cells = make_cells(data)
-    rows = place_rows(cells)
+    rows = place_rows(cells, factor)
     block_width = max(cell.x + cell.width // 2 for cell in cells)
     channels, spines = route(rows, block_width)
     stack(rows, channels)
     height = stack(rows, channels, well_keepout(rows))
     return cells, rows, channels, spines, (block_width, height)
+
+
+def plan(data):
+    """The floorplan of least block area over ROW_WIDTH_FACTORS; the narrower wins a tie."""
+    best = None
+    for factor in ROW_WIDTH_FACTORS:
+        candidate = plan_at(data, factor)
+        width, height = candidate[-1]
+        if best is None or width * height < best[-1][0] * best[-1][1]:
+            best = candidate
+    return best
 
 
 # Running Magic

@@ -13,10 +13,10 @@ import numpy
 from scipy.optimize import brentq
 
 from kelsize import budgets, lut
-from kelsize.buffer_model import VDS_FLOOR, ColumnBuffer, Devices, ModelError, Point, parts_from_sizes
+from kelsize.buffer_model import (VDS_FLOOR, ColumnBuffer, Devices, ModelError, Point, parts_from_sizes,
+                                  thermal_voltage)
 from kelsize.mismatch import a_vt
 
-BOLTZMANN_Q = 8.617333e-5
 # gate capacitance per area of a long device in strong inversion, read at this length
 COX_LENGTH = 8.0
 # devices in series on one gate are taken as one device of the summed length
@@ -90,10 +90,6 @@ class TableDevices(Devices):
             except (OSError, KeyError, ValueError) as exc:
                 raise ModelError(f"the table of {model} at {self.point} cannot be read ({exc})")
         return self.tables[model]
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN_Q * (temp + 273.15)
 
 
 class Operating:
@@ -226,13 +222,7 @@ class V3Buffer(ColumnBuffer):
         return self.dev.vgs(name, max(current, least), vds, vsb)
 
     def current_triode(self, name, vgs, vds, vsb=0.0):
-        """Current at a drain voltage under the first step of the table, where the table's own
-        interpolation in log current from VDS = 0 fails; the weak-inversion drain factor scales it."""
-        if vds >= VDS_FLOOR:
-            return self.dev.current(name, vgs, vds, vsb)
-        thermal = thermal_voltage(self.point.temp)
-        scale = (1 - math.exp(-vds / thermal)) / (1 - math.exp(-VDS_FLOOR / thermal))
-        return self.dev.current(name, vgs, VDS_FLOOR, vsb) * scale
+        return self.dev.current_triode(name, vgs, vds, vsb)
 
     def pu(self, name, vsd):
         """Current of a pfet copy of the unit diode MBP."""

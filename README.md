@@ -76,7 +76,7 @@ l = 80.0
 group = "bias"
 ```
 
-A `[targets]` table turns the locked limits into budgets. It names the limits file, the tables and a routing file with the wiring capacitance of the high-impedance nets (`specs/column_buffer.routing.toml`, written by `tools/routing_caps.py` from the last extraction), and gives the stack form, the step and settling band, the input levels of the loop and supply benches, and the number of offset sigmas that the mismatch samples need. Two entries are optional: `pending`, the pending list (`signoff/pending`), and `margins`, the amount by which a row's budget must beat its limit (for example `margins = {quiescent_current = 0.6, phase_margin = 5}`, in the row's unit). A budget that misses its limit stops `kelsize size` with a one-line error that names the budget, the point and the best figure reached, unless its row stands on the pending list; it is then listed in `sizing.md`. A bad entry stops `kelsize size` with a one-line error.
+A `[targets]` table turns the locked limits into budgets. It names the limits file, the tables and a routing file with the wiring capacitance of the high-impedance nets (`specs/column_buffer_v2.routing.toml` for v2, written by `tools/routing_caps.py` from the last extraction of v2; v3, which is not laid out yet, reads `specs/column_buffer.routing.toml`, the same tool's output for an earlier v2 layout, as its estimate), and gives the stack form, the step and settling band, the input levels of the loop and supply benches, and the number of offset sigmas that the mismatch samples need. Two entries are optional: `pending`, the pending list (`signoff/pending`), and `margins`, the amount by which a row's budget must beat its limit (for example `margins = {quiescent_current = 0.6, phase_margin = 5}`, in the row's unit). A budget that misses its limit stops `kelsize size` with a one-line error that names the budget, the point and the best figure reached, unless its row stands on the pending list; it is then listed in `sizing.md`. A bad entry stops `kelsize size` with a one-line error.
 
 A `[search]` table names the free sizes and the values each may take, as `"DEVICE.w"`, `"DEVICE.l"` or `"DEVICE.count"` keys (`"MI2P.w" = [0.42, 1, 2]`). `kelsize size` tries each value in turn against the budgets, keeps the one with the least shortfall, prints each step, and renders the netlist with the chosen sizes; `sizing.md` lists them beside the values of `[devices]`.
 
