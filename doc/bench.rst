@@ -114,11 +114,11 @@ schematic of v3 rev F (2026-12-25), the worst point of each row from its ``summa
      - 6.55 mV (fs, 85 C, 1.35 V)
    * - settling_rise
      - at most 2 us
-     - 6.70 us (ss, -10 C, 1.65 V), missed
+     - 6.70 us read at ss, -10 C, 1.65 V, missed; not the worst (see below)
      - 6.02 us (fs, 27 C, 1.35 V), missed
    * - settling_fall
      - at most 2 us
-     - 4.56 us (ff, 85 C, 1.65 V), missed
+     - 4.56 us read at ff, 85 C, 1.65 V, missed; not the worst (see below)
      - 6.08 us (fs, -10 C, 1.35 V), missed
    * - phase_margin
      - at least 40 deg
@@ -168,6 +168,16 @@ schematic of v3 rev F (2026-12-25), the worst point of each row from its ``summa
      - at most 11 mV
      - 2.4 uV (fs, 85 C, 1.35 V)
      - not run
+
+The settling figures of v2 are what the step bench reads, and they are not the worst settling
+of the block. The bench gives each edge a 10 us hold and takes OUT 0.1 us before the next edge
+as the final value, so it cannot read settling beyond 9.9 us, and where OUT is still moving at
+the end of the hold it reads the time to come near a value that is not the final one. At fs,
+85 C, 1.35 V the falling edge first comes near 0.2 V and then creeps towards its DC level,
+which the static offset of that corner (row tracking) puts some 40 mV higher, so it settles
+far later than the bench reads. On v2 before its node-1 loads the same deck with 60 us holds
+took over 24 us there to come within 11 mV of the final value, where the bench read 3.40 us,
+and the rise at sf, 27 C, 1.65 V settled in 10.9 us, past the window. Both rows stay missed.
 
 The last three rows hold the block at 50 pF, where its class-AB loop has the least margin:
 the supply current at rest after the 1 us ramp of the supply bench, and the supply current and

@@ -43,7 +43,9 @@ Results
 
 The table compares the worst point of each row at the six crossings with its worst at the
 five locked corners (doc/bench.rst, 45-point runs). A crossing that is worse than every
-locked corner by more than 1% is marked "worse".
+locked corner by more than 1% is marked "worse". The settling figures are what the step bench
+reads in its 10 us hold, which cannot show settling beyond 9.9 us or a slow creep towards the
+offset level after it (doc/bench.rst), so they are not the worst settling of either block.
 
 .. list-table::
    :header-rows: 1

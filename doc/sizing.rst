@@ -144,11 +144,13 @@ layout of the commit that added the loads).
      - 7.35 nA
      - 7.35 nA at the same point
    * - settling_rise
-     - 6.70 us at ss, -10 C, 1.65 V
+     - 6.70 us read at ss, -10 C, 1.65 V (not the worst; the step bench reads at most 9.9 us and
+       takes OUT at the end of a 10 us hold as final, doc/bench.rst)
      - 7.89 us (240 mV of overshoot)
      - 10.3 us at fs, 85 C, 1.35 V (3.47 us measured there)
    * - settling_fall
-     - 4.56 us at ff, 85 C, 1.65 V
+     - 4.56 us read at ff, 85 C, 1.65 V (not the worst: at fs, 85 C, 1.35 V the fall still
+       creeps towards its offset level at the end of the hold, doc/bench.rst)
      - 5.96 us (20 mV of overshoot)
      - 9.07 us at fs, 27 C, 1.5 V (3.13 us measured there)
    * - tracking_mc
@@ -379,8 +381,9 @@ The same sizes were then laid out (150 devices, 51.7 x 68.7 um, 3553 um2) and ru
 with ``signoff sim`` at all five corners. The phase margin met 40 degrees at all 405 loop points
 (worst 50.7 degrees at ff, -10 C, 1.5 V, 50 pF, where the budgets had predicted 49.4 degrees
 at ff, -10 C, 1.65 V), the DC gain rose to 31.7 dB at worst (114 failing points down to 78),
-the large-signal ringing fell from 223 mV to 14.4 mV at worst, and the rise settled in 7.05 us
-at worst against 9.66 us. The fall took 6.62 us against 5.16 us, the turn-on count missed at
+the large-signal ringing fell from 223 mV to 14.4 mV at worst, and the step bench read the
+slowest rise as 7.05 us against 9.66 us and the slowest fall as 6.62 us against 5.16 us (read in
+its 10 us hold, so not the worst settling; doc/bench.rst), the turn-on count missed at
 64 of 90 points against 19, and at ff, -10 C, 1.5 V the block did not come to rest after the
 1 ms supply ramp (OUT 1.67 V away from INP, and a supply current of -175 uA during the rest).
 So the sizes break the quiescent_current row, which v2 meets, and were not adopted.

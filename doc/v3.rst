@@ -346,6 +346,10 @@ its schematic (the same command with signoff/column_buffer.toml) and extracted (
 figures of that time), and
 the hand budget where it gives the figure.
 
+Settling figures here are what the step bench reads in its 10 us hold with OUT at its end taken
+as final; it cannot read settling beyond 9.9 us or a slow creep towards the offset level after
+it, so they are not the worst settling of the block (doc/bench.rst).
+
 .. list-table::
    :header-rows: 1
 
@@ -815,6 +819,10 @@ points and with 40 mismatch samples at tt, 1.35 V (seed 7 at three temperatures,
 85 C (40 points). v2 is shown on its schematic and extracted as in "Figures" above, and the
 front end of this page with the v2 class-B path; the hand figures are those of the budget
 above, or of predictions.json where the row says so.
+
+Settling figures here are what the step bench reads in its 10 us hold with OUT at its end taken
+as final; it cannot read settling beyond 9.9 us or a slow creep towards the offset level after
+it, so they are not the worst settling of the block (doc/bench.rst).
 
 .. list-table::
    :header-rows: 1

@@ -11,6 +11,10 @@ commit a134dbb (v2, extracted), or ``signoff sim`` runs of candidate netlists.
 Where v2 stands
 ---------------
 
+Settling figures here are what the step bench reads in its 10 us hold with OUT at its end taken
+as final; it cannot read settling beyond 9.9 us or a slow creep towards the offset level after
+it, so they are not the worst settling of the block (doc/bench.rst).
+
 .. list-table::
    :header-rows: 1
 
@@ -137,6 +141,10 @@ MP2 10/2 um in two.
 
 Figures of the candidate (schematic at tt, ss and ff, the loop also at fs, track and supply at
 all five corners, 30 mismatch samples at tt; extracted at the worst points found):
+
+Settling figures here are what the step bench reads in its 10 us hold with OUT at its end taken
+as final; it cannot read settling beyond 9.9 us or a slow creep towards the offset level after
+it, so they are not the worst settling of the block (doc/bench.rst).
 
 .. list-table::
    :header-rows: 1
