@@ -14,11 +14,11 @@ Cload out 0 {cload}
 * larger of the two edges each. A block that has come to rest reads its quiescent current and
 * a swing of a fraction of a mV; one caught in a lasting oscillation reads both high.
 .control
-* Steps of up to 50 ns keep the long holds affordable. With steps of up to 1 us the run of one
+* Steps of up to 100 ns keep the long holds affordable. With steps of up to 1 us the run of one
 * mismatch sample (extracted, tt, 27 C, 1.65 V, 100 pF) left the bias network in a state that
 * no physical circuit holds (pb at -0.78 V, 705 uA from VDD), which steps of 10 ns to 100 ns
 * do not give (2.95 uA).
-tran 10n 222u 0 50n
+tran 10n 222u 0 100n
 
 * a run that stops short must not read zero for the windows it never reached
 let stop = vecmax(time)

@@ -166,7 +166,7 @@ schematic of v3 rev F (2026-12-25), the worst point of each row from its ``summa
      - not run
    * - rest_swing
      - at most 11 mV
-     - 2.4 uV (fs, 85 C, 1.35 V)
+     - 2.6 uV (fs, 85 C, 1.35 V)
      - not run
 
 The settling figures of v2 are what the step bench reads, and they are not the worst settling
@@ -183,9 +183,9 @@ The last three rows hold the block at 50 pF, where its class-AB loop has the lea
 the supply current at rest after the 1 us ramp of the supply bench, and the supply current and
 the peak-to-peak swing of OUT from 100 us to 110 us after each edge of a 0.2 V to 1.3 V step
 and back (the rest bench). With 40 mismatch samples at tt, 27 C, 1.65 V and 100 pF the rest
-bench gives at most 4.48 uA and 0.8 uV (rows rest_current_mc and rest_swing_mc). Outside the
+bench gives at most 4.48 uA and 1.4 uV (rows rest_current_mc and rest_swing_mc). Outside the
 rows, the same benches were run with ``signoff sim`` at the 45 points at 100 pF and 200 pF (rest
-bench, with 40 mismatch samples at tt, 27 C, 1.65 V at each load) and at 200 pF (supply bench,
+bench with steps of up to 50 ns, with 40 mismatch samples at tt, 27 C, 1.65 V at each load) and at 200 pF (supply bench,
 1 us ramp): at most 5.04 uA and 0.30 mV, 4.48 uA and 0.10 mV with mismatch, and 5.08 uA.
 The step benches read the last 2 us or less of a 10 us hold, so they cannot show a block that
 is still oscillating long after an edge; the rest bench holds each edge for 110 us.
@@ -204,6 +204,5 @@ Run times
 On 8 cores shared with the crossing runs, the 45-point run of v2 with six benches (495 runs,
 before the rest bench was added) took 656 s of wall time and 29 CPU minutes with ``-j 3``, and the run of v3 (nine benches)
 692 s and 43 CPU minutes with ``-j 4``. The track bench takes most of it, since it runs at
-three supplies here against one in sign-off. A run of the rest bench takes about 9 s (one run
-of one mismatch sample of the extracted v2 at tt, 27 C, 1.65 V, alone on the machine, took
-8.95 s of wall time).
+three supplies here against one in sign-off. A run of the rest bench takes about 6 s of CPU
+(534 s of user time for its 85 runs in sign-off, 2026-12-25, with ``signoff sim -j 4``).

@@ -35,7 +35,8 @@ six corners. v3 rev F ran on its schematic with
 --benches supply,step,loop,track,large_step,loop_loaded --out build/bench/crossings_v3``.
 Both ran on 2026-12-25 with all their benches and not only the shortest. v3 took 26 CPU
 minutes. v2 ran on the block with its node-1 loads, with the seven benches of the sign-off
-configuration, on 8 cores shared with other runs, and its CPU time was not measured (the same
+configuration (the rest bench then with steps of up to 50 ns, now 100 ns), on 8 cores shared
+with other runs, and its CPU time was not measured (the same
 six benches took 30 CPU minutes on v2 before the loads).
 
 Results
@@ -149,7 +150,7 @@ offset level after it (doc/bench.rst), so they are not the worst settling of eit
      - not run
    * - rest_swing
      - at most 11 mV
-     - 2.4 uV (fs)
+     - 2.6 uV (fs)
      - 3.9 uV (fs_highrc, 50 pF, 85 C, 1.35 V), worse
      - not run
      - not run

@@ -286,8 +286,8 @@ Sign-off of the extracted block with the loads (``signoff run signoff/column_buf
   over 40, where the budget predicts 41.8 degrees at worst (fs, -10 C, 1.35 V);
 * phase_margin at rest 58.3 degrees at worst (sf), every one of the 405 values over 40;
 * after the 1 us supply ramp into 50 pF at most 5.00 uA, and 100 us after each edge of a
-  full-swing step into 50 pF at most 5.04 uA with a peak-to-peak swing of 2.4 uV; with 40
-  mismatch samples at tt, 27 C, 1.65 V, 100 pF at most 4.48 uA and 0.8 uV;
+  full-swing step into 50 pF at most 5.04 uA with a peak-to-peak swing of 2.6 uV; with 40
+  mismatch samples at tt, 27 C, 1.65 V, 100 pF at most 4.48 uA and 1.4 uV;
 * large_signal_ringing 11.03 mV at worst (ss, -10 C, 1.35 V, 200 pF; 3.66 mV at 50 pF);
 * the DC loop gain falls by 2.0 dB to 10.2 dB against the block without the loads (7.6 dB at
   the median point), to 20.8 dB at worst, and misses at 249 of the 405 points.

@@ -205,3 +205,27 @@ def test_on_off_edges_slower_with_a_narrow_class_ab_pfet(sizes):
             device.update(w=0.42)
     point = Point("ss", -10.0, 1.35, "high")
     assert _edges(narrow, point)["rise"]["ts"] > 1.3 * _edges(sizes, point)["rise"]["ts"]
+
+
+def test_node1_load_passes_from_diode_to_capped_source(sizes):
+    model = ColumnBuffer(sizes, Point("tt", 27.0, 1.5), root=TABLES)
+    cap = model.dev.current("MPC", model.vpb, 0.5)
+    # at the rest drive the diodes take a few nA through a cap in triode, with the conductance
+    # of a weak-inversion diode, about its current over n UT
+    rest, g_rest = model.node1_load("p", 0.39)
+    assert 0.2e-9 < rest < 20e-9
+    assert 0.5 * rest / (1.6 * 0.0259) < g_rest < 2 * rest / (1.2 * 0.0259)
+    # driven hard the cap holds the current near its own and the conductance collapses
+    hard, g_hard = model.node1_load("p", 1.2)
+    assert 0.8 * cap < hard <= 1.05 * cap
+    assert g_hard < 0.05 * cap / 0.0259
+
+
+def test_node1_load_without_its_cap_is_refused(sizes):
+    from kelsize.buffer_model import ModelError
+
+    broken = dict(sizes, devices=[entry for entry in sizes["devices"] if entry["device"] != "MPC"])
+    model = ColumnBuffer(without_node1_loads(sizes), Point("tt", 27.0, 1.5), root=TABLES)
+    assert model.node1_load("p", 0.4) == (0.0, 0.0)
+    with pytest.raises(ModelError, match="MPC"):
+        ColumnBuffer(broken, Point("tt", 27.0, 1.5), root=TABLES).bias(0.75)
