@@ -175,9 +175,7 @@ as the final value, so it cannot read settling beyond 9.9 us, and where OUT is s
 the end of the hold it reads the time to come near a value that is not the final one. At fs,
 85 C, 1.35 V the falling edge first comes near 0.2 V and then creeps towards its DC level,
 which the static offset of that corner (row tracking) puts some 40 mV higher, so it settles
-far later than the bench reads. On v2 before its node-1 loads the same deck with 60 us holds
-took over 24 us there to come within 11 mV of the final value, where the bench read 3.40 us,
-and the rise at sf, 27 C, 1.65 V settled in 10.9 us, past the window. Both rows stay missed.
+far later than the bench reads. Both rows stay missed.
 
 The last three rows hold the block at 50 pF, where its class-AB loop has the least margin:
 the supply current at rest after the 1 us ramp of the supply bench, and the supply current and

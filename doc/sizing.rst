@@ -274,10 +274,8 @@ of 0.72 V and a gm of 13.3 uS. Without the loads that would put the crossing nea
 575 kHz, and the budget gives 44.5 degrees (419 kHz). The ratio of the copies sets the trade.
 A stronger copy holds the loop better under load but lowers node 1's resistance at rest (DC
 gain) and takes more current where MP1 works in triode near VDD, which the loop must make up
-at the input pair (the tracking error at INP = 1.35 V). With MPD and MPD2 at 0.42/4 um (about a
-19th) the extracted block reached 56.2 degrees under load but 10.2 mV of tracking error at tt,
-85 C, 1.35 V, past the 10 mV that v2 meets there; at 0.42/8 um (about a 38th) it kept 7.9 mV
-but fell to 35.1 degrees under load. The sizes above give 44.9 degrees and 8.76 mV.
+at the input pair (the tracking error at INP = 1.35 V). The sizes above give 44.9 degrees
+under load and 8.76 mV of tracking error at tt, 85 C, 1.35 V, where the row allows 10 mV.
 
 Sign-off of the extracted block with the loads (``signoff run signoff/column_buffer.toml``,
 2026-12-25, the layout of this commit):

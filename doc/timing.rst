@@ -218,3 +218,14 @@ The CI run of commit 03a45e0 (sizing as code for v3) on a clean clone with an em
 make test (563 tests passed, 4 listed misses) and 467 s for sign-off, 643 s of wall time and
 65 CPU minutes (3802 s user and 109 s system time from ``/usr/bin/time`` around .ci/run),
 within the 90 CPU minutes of CI.
+
+On 2026-12-25 the same machine ran CI far slower than the day before. The CI run of commit
+3435722, which took 69 CPU minutes on 2026-12-24, took 153 s for make, 233 s for make test and
+798 s for sign-off, 19 min 48 s of wall time and 115 CPU minutes (6728 s user and 156 s system
+time from ``/usr/bin/time`` around .ci/run, clean clone, empty HOME, nothing else running),
+so CPU figures of that day cannot be compared with those of the days before. On the same day the CI run of commit 37cd6f6 (the node-1 loads of v2, the rest
+bench and the rows at 50 pF) took 163 CPU minutes, with other runs beside it on the machine,
+so that figure is high. The rows added with the node-1 loads run 85 rest-bench runs (534 s of
+user time with steps of up to 100 ns, ``signoff sim -j 4``) and 45 supply runs at 50 pF (about
+2.3 s each), about 12 CPU minutes of that machine. One extracted step run of the block with the
+loads takes 7.3 s of CPU against 8.1 s without them (tt, -10 C, 1.35 V, run alone).
