@@ -137,7 +137,7 @@ def test_resistor_against_its_sheet_resistance():
 
 
 def without_node1_loads(sizes):
-    cut = ("MPC", "MPD", "MPD2", "MNC", "MND", "MND2")
+    cut = {name for names in ColumnBuffer.NODE1_LOADS.values() for name in names}
     return dict(sizes, devices=[entry for entry in sizes["devices"] if entry["device"] not in cut])
 
 

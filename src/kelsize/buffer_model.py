@@ -272,42 +272,44 @@ class ColumnBuffer:
     # series with a bias copy (MPC, MNC) that caps its current
     NODE1_LOADS = {"p": ("MPD", "MPD2", "MPC"), "n": ("MND", "MND2", "MNC")}
 
-    def node1_load(self, side, vgs):
-        """Current (A) and conductance (S) of one node-1 load with its diode gate vgs from the rail.
+    def node1_load_current(self, side, vgs):
+        """Current (A) of one node-1 load with its diode gate vgs from the rail, or zero.
 
         The two diodes in series share their gate, so they are read as one device of twice the
         length: half the current of one of them, which holds for long channels in weak inversion.
-        The cap sits between the rail and the diodes' source x; the drop v across it is solved so
+        The cap sits between the rail and the diodes' source x; the drop across it is solved so
         that both carry the same current, so the load passes smoothly from a diode (cap in
-        triode) to a current source (cap saturated, little conductance left at node 1). The
-        conductance is the slope of that current against vgs.
+        triode) to a current source (cap saturated).
         """
         diode, lower, cap = self.NODE1_LOADS[side]
         if diode not in self.parts:
-            return 0.0, 0.0
+            return 0.0
         if lower not in self.parts or cap not in self.parts:
             raise ModelError(f"the node-1 load {diode} needs {lower} in series and the cap {cap}")
+        # the cap works in triode here, below the floor that the other copies are read at
         bias_gate = self.vpb if side == "p" else self.vnb
 
-        def copy(name, drop):
-            # the cap works in triode here, below the floor that the other copies are read at
-            return self.dev.current_triode(name, bias_gate, drop)
+        def excess(drop):
+            across = vgs - drop
+            return (self.dev.current_triode(cap, bias_gate, drop)
+                    - 0.5 * self.dev.current(diode, across, across, vsb=drop))
 
-        def current(gate):
-            def excess(drop):
-                across = gate - drop
-                return copy(cap, drop) - 0.5 * self.dev.current(diode, across, across, vsb=drop)
-            if excess(1e-5) >= 0:
-                # the cap passes all that the diodes take with no drop worth solving for
-                return 0.5 * self.dev.current(diode, gate, gate)
-            if excess(gate - 1e-4) <= 0:
-                return copy(cap, gate)
-            drop = brentq(excess, 1e-5, gate - 1e-4, xtol=1e-7)
-            return copy(cap, drop)
+        if excess(1e-5) >= 0:
+            # the cap passes all that the diodes take with no drop worth solving for
+            return 0.5 * self.dev.current(diode, vgs, vgs)
+        if excess(vgs - 1e-4) <= 0:
+            return self.dev.current_triode(cap, bias_gate, vgs)
+        drop = brentq(excess, 1e-5, vgs - 1e-4, xtol=1e-7)
+        return self.dev.current_triode(cap, bias_gate, drop)
 
+    def node1_load(self, side, vgs):
+        """Current (A) and conductance (S) of one node-1 load; the conductance is the slope of
+        the current against vgs, which falls to little once the cap holds the current."""
         step = 2e-3
-        now = current(vgs)
-        slope = (current(vgs + step) - current(vgs - step)) / (2 * step)
+        now = self.node1_load_current(side, vgs)
+        if now == 0.0:
+            return 0.0, 0.0
+        slope = (self.node1_load_current(side, vgs + step) - self.node1_load_current(side, vgs - step)) / (2 * step)
         return now, max(slope, 0.0)
 
     def _stack(self, source, diode, floating, vds_source):
@@ -419,8 +421,8 @@ class ColumnBuffer:
             branch_n = dev.current("M14", v_nz, vgs_guess)
             # the floating pair carries what M13 and the g1p load bring, which M14 and the g1n
             # load take away
-            load_p = self.node1_load("p", vsg_guess)[0]
-            load_n = self.node1_load("n", vgs_guess)[0]
+            load_p = self.node1_load_current("p", vsg_guess)
+            load_n = self.node1_load_current("n", vgs_guess)
             branch = min(branch_p + load_p, branch_n + load_n)
 
             def mismatch(share):
@@ -443,8 +445,8 @@ class ColumnBuffer:
             vsg_guess = self.v_stack_p - dev.vgs("MB7", branch - i_mb8, 0.6, vsb=vsg_guess)
         currents["M13"] = branch_p
         currents["M14"] = branch_n
-        currents["node-1 load p"] = self.node1_load("p", vsg_guess)[0]
-        currents["node-1 load n"] = self.node1_load("n", vgs_guess)[0]
+        currents["node-1 load p"] = self.node1_load_current("p", vsg_guess)
+        currents["node-1 load n"] = self.node1_load_current("n", vgs_guess)
         currents["MB8"] = i_mb8
         currents["MB7"] = branch - i_mb8
         currents["MP1"] = currents["MN2"] = dev.current("MN2", vgs_guess, max(bias.level, VDS_FLOOR))
