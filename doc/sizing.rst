@@ -288,10 +288,26 @@ Sign-off of the extracted block with the loads (``signoff run signoff/column_buf
   mismatch samples at tt, 27 C, 1.65 V, 100 pF at most 4.48 uA and 1.4 uV;
 * large_signal_ringing 11.03 mV at worst (ss, -10 C, 1.35 V, 200 pF; 3.66 mV at 50 pF);
 * the DC loop gain falls by 2.0 dB to 10.2 dB against the block without the loads (7.6 dB at
-  the median point), to 20.8 dB at worst, and misses at 249 of the 405 points.
+  the median point), to 20.8 dB at worst, and misses at 249 of the 405 values.
 
 At 100 pF and 200 pF the rest bench and the supply bench (1 us ramp, 200 pF) were also run
 with ``signoff sim`` at the 45 points, outside the rows; see doc/bench.rst.
+
+The loads cost the 60 dB of dc_loop_gain at 19 points where v2 without them meets it. Taken
+as the row takes it, the least of INP = 0.2, 0.75 and 1.3 V, v2 without the loads (commit
+3435722) meets 60 dB at tt at -10 C and 27 C, at ss and sf at -10 C, 27 C and 85 C, each at
+1.5 V and 1.65 V, and at ff at -10 C (1.5 V and 1.65 V) and 27 C (1.65 V). With the loads none
+of the 45 points meets it: the 19 read 55.7 dB to 59.0 dB against 60.1 dB to 62.6 dB. There
+the loads cost 2.6 dB to 4.6 dB at INP = 0.2 V, 3.3 dB to 5.9 dB at 0.75 V and 5.7 dB to
+10.0 dB at 1.3 V (``signoff sim`` of the loop bench at 100 pF on both extracted netlists,
+2026-12-25; the DC gain is the same at each load). The cost is largest at 1.3 V, where only the
+n pair works: on the schematic at tt, 27 C, 1.5 V the summing branch carries about half its
+current at 0.75 V (M13 59 nA against 104 nA), so node 1 has less conductance of its own, and
+the class-AB pair rests at about 1.6 times its current (42 nA against 27 nA), so the copies
+carry more. The loop at 1.3 V also needs a conductance at rest: without the loads its margin
+at 50 pF is 29.6 degrees (ff, -10 C, 1.5 V, INP = 1.3 V). No sizing of the output pair or of
+the loads, and no load that draws nothing at rest, has given the 60 dB back at these points
+and kept both margins; the row stands on signoff/pending with the runs.
 
 A series R-C from each half of node 1 to a rail, as the plan allows, was tried on the
 schematic with the resistor table and the MOS capacitance of the kit. With 750 um of
