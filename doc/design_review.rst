@@ -704,4 +704,4 @@ Fault found after sign-off
    * - Extracted v2, 50 pF: a lasting 1 MHz oscillation after a fast supply ramp or full-swing step, 12 uA to 19 uA.
      - Node-1 loads copying MP1 and MN2 (plan rule 5); rows quiescent_current_50p, rest_current, rest_swing and their mismatch rows.
    * - Extracted v2: the node-1 loads take dc_loop_gain below 60 dB at 19 points that met it without them.
-     - Not mended: three attempts lost a margin; the row stays on signoff/pending, which names the points.
+     - Not mended: four attempts each lost another row; the row stays on signoff/pending, which names the points.
