@@ -301,11 +301,12 @@ of the 45 points meets it: the 19 read 55.7 dB to 59.0 dB against 60.1 dB to 62.
 the loads cost 2.6 dB to 4.6 dB at INP = 0.2 V, 3.3 dB to 5.9 dB at 0.75 V and 5.7 dB to
 10.0 dB at 1.3 V (``signoff sim`` of the loop bench at 100 pF on both extracted netlists,
 2026-12-25; the DC gain is the same at each load). The cost is largest at 1.3 V, where only the
-n pair works: on the schematic at tt, 27 C, 1.5 V the summing branch carries about half its
-current at 0.75 V (M13 59 nA against 104 nA), so node 1 has less conductance of its own, and
-the class-AB pair rests at about 1.6 times its current (42 nA against 27 nA), so the copies
-carry more. The loop at 1.3 V also needs a conductance at rest: without the loads its margin
-at 50 pF is 29.6 degrees (ff, -10 C, 1.5 V, INP = 1.3 V). No sizing of the output pair or of
+n pair works: on the schematic at tt, 27 C, 1.5 V (operating point) the summing branch carries
+about half its current at 0.75 V (59 nA against 104 nA in each unit of M13), so node 1 has less
+conductance of its own, and the class-AB pair rests at about 1.6 times its current (42 nA
+against 27 nA in each unit of MP1), so the copies carry more. The loop at 1.3 V also needs a
+conductance at rest: without the loads its margin at 50 pF is 29.6 degrees (ff, -10 C, 1.5 V,
+INP = 1.3 V; loop bench on the extracted netlist of commit 3435722). No sizing of the output pair or of
 the loads, and no load that draws nothing at rest, has given the 60 dB back at these points and
 kept every row that holds there: a g1n load that draws nothing at rest gives it back with both
 margins when MN2 is made weaker, but then adds class-B turn-ons after large steps at 50 pF. The
