@@ -180,10 +180,8 @@ far later than the bench reads. Both rows stay missed.
 The DC loop gain misses at every point. v2 without its node-1 loads (commit 3435722) meets the
 60 dB, as the least of the three input levels, at 19 points: tt at -10 C and 27 C, ss and sf at
 every temperature, each at 1.5 V and 1.65 V, and ff at -10 C (1.5 V and 1.65 V) and 27 C
-(1.65 V). The loads take all 19 below it, to 55.7 dB to 59.0 dB, by 2.6 dB to 4.6 dB at
-INP = 0.2 V and 5.7 dB to 10.0 dB at 1.3 V, where the class-AB pair rests at more current and
-the summing branch at less (``signoff sim`` of the loop bench at 100 pF on both extracted
-netlists, 2026-12-25; doc/sizing.rst, "Loop with the class-AB pair carrying current").
+(1.65 V). The loads take all 19 below it; doc/sizing.rst, "Loop with the class-AB pair carrying
+current", gives the losses and their cause.
 
 The last three rows hold the block at 50 pF, where its class-AB loop has the least margin:
 the supply current at rest after the 1 us ramp of the supply bench, and the supply current and

@@ -306,11 +306,11 @@ about half its current at 0.75 V (59 nA against 104 nA in each unit of M13), so 
 conductance of its own, and the class-AB pair rests at about 1.6 times its current (42 nA
 against 27 nA in each unit of MP1), so the copies carry more. The loop at 1.3 V also needs a
 conductance at rest: without the loads its margin at 50 pF is 29.6 degrees (ff, -10 C, 1.5 V,
-INP = 1.3 V; loop bench on the extracted netlist of commit 3435722). No sizing of the output pair or of
-the loads, and no load that draws nothing at rest, has given the 60 dB back at these points and
-kept every row that holds there: a g1n load that draws nothing at rest gives it back with both
-margins when MN2 is made weaker, but then adds class-B turn-ons after large steps at 50 pF. The
-row stands on signoff/pending with the runs.
+INP = 1.3 V; loop bench on the extracted netlist of commit 3435722). No sizing of the output
+pair or of the loads, and no load that draws nothing at rest, has given the 60 dB back at these
+points and kept every row that holds there: a g1n load that draws nothing at rest gives it back
+with both margins when MN2 is made weaker, but then adds class-B turn-ons after large steps at
+50 pF. The row stands on signoff/pending with the runs.
 
 A series R-C from each half of node 1 to a rail, as the plan allows, was tried on the
 schematic with the resistor table and the MOS capacitance of the kit. With 750 um of
